@@ -1,0 +1,19 @@
+* Readout rows for the block benches
+.include ${header}
+.include ${netlist}
+.include ${root}/cells/comp.sp
+.include ${root}/cells/colcore.sp
+.include ${root}/benches/column.sp
+.include ${clocks}
+.param nelec=${electrons} qe=1.602177e-19
+
+VDD vdd 0 {vdd}
+
+* charge transfer into FD
+ITX fd 0 PWL(0 0 ${charge_start} 0 ${charge_rise} {nelec*qe/${charge_length}} ${charge_stop} {nelec*qe/${charge_length}} ${charge_fall} 0)
+
+.save v(out_r) v(out_s) v(fd) v(col) v(xcore.xcs.g4)
+.tran 20n ${stop}
+
+${measures}
+.end

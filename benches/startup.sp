@@ -1,0 +1,91 @@
+* Compensation block start-up
+.include ../cells/comp.sp
+.include ../cells/colcore.sp
+.include column.sp
+.include clocks/fir6.sp
+
+* supply ramp
+VDD vdd 0 PWL(0 0 10u {vdd})
+
+* return the bench bias while VDD ramps
+* an on-chip reference delivers its current only as the supply comes up, so IBIAS ramps with VDD
+IRAMP ck_ibias vdd PWL(0 {ibias_a} 10u 0)
+
+.control
+save v(vb) v(vbp) v(vdd) v(xpix.x) v(col)
+tran 20n 231.1u uic
+
+* sample VB where PHI_CS opens
+* VB1 at the end of the first PHI_CS pulse, VB2 at the end of the second
+foreach row 0 1 2 3 4 5
+  let instant = 2e-6 + 44e-6*$row
+  let vb1_$row = -1e3
+  meas tran vb1_$row find v(vb) at=$&instant
+  let instant = 11e-6 + 44e-6*$row
+  let vb2_$row = -1e3
+  meas tran vb2_$row find v(vb) at=$&instant
+end
+
+* check every sample
+* a failed meas leaves the -1e3 placed before it
+foreach row 0 1 2 3 4 5
+  if vb1_$row < -100
+    echo "error: VB1 sample of row $row is missing"
+    quit 1
+  end
+  if vb2_$row < -100
+    echo "error: VB2 sample of row $row is missing"
+    quit 1
+  end
+end
+
+* reject a bias still drifting in the last row
+* the final values must not be compared with themselves while they move
+let drift1 = abs(vb1_5 - vb1_4)/vb1_5
+let drift2 = abs(vb2_5 - vb2_4)/vb2_5
+print drift1 drift2
+if drift1 > 1e-3
+  echo "error: VB1 still drifts in the last row"
+  quit 1
+end
+if drift2 > 1e-3
+  echo "error: VB2 still drifts in the last row"
+  quit 1
+end
+
+* find the first sample after which all stay within 1%
+let settle1 = 2
+let settle2 = 11
+foreach row 0 1 2 3 4
+  if abs(vb1_$row - vb1_5) > 0.01*vb1_5
+    let settle1 = 46 + 44*$row
+  end
+  if abs(vb2_$row - vb2_5) > 0.01*vb2_5
+    let settle2 = 55 + 44*$row
+  end
+end
+let settle_us = settle1
+if settle2 > settle1
+  let settle_us = settle2
+end
+let vb1_v = vb1_5
+let vb2_v = vb2_5
+print settle1 settle2 vb1_v vb2_v settle_us
+
+* bias of the selected pixel in the reset window
+let vbp_v = -1e3
+let m1_vsd_v = -1e3
+meas tran vbp_v find v(vbp) at=194.5u
+let m1_vsd = v(vdd) - v(xpix.x)
+meas tran m1_vsd_v find m1_vsd at=194.5u
+if vbp_v < -100
+  echo "error: VBP sample is missing"
+  quit 1
+end
+if m1_vsd_v < -100
+  echo "error: M1 V_SD sample is missing"
+  quit 1
+end
+print vbp_v m1_vsd_v
+.endc
+.end

@@ -1,0 +1,36 @@
+* FIR integrator chain with passive IIR stage
+.subckt chain COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS
+* window select
+* lvt transmission gate: under 20 kohm from 0.3 to 1.5 V at ss_cold, so COL stays within 3 mV of OUT at 150 nA
+* off, it leaks under 30 pA at ss_hot while both sides stay below 1.4 V
+XSELN COL SEL OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSELP COL SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integration capacitors
+* C_A 1.2 pF alone in FIR mode
+XCA OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+* C_B 1.8 pF joins while MODE is high, for 3 pF in FIR+IIR mode
+* with MODE low CBOT floats, and C_B adds only about 3 fF through the switch junction
+XCB1 OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+XCB2 OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+* 1 um: under 1 kohm at ss_cold, a 2 ns time constant with C_B, and under 25 pA off at ff_hot
+XMODE CBOT MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset to VREF
+* minimum size: 10 kohm at ss_cold empties 3.4 pF in well under 1 us, and the held OUT leaks least
+XRST OUT RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* IIR stage
+* C_IIR 100 fF, emptied to VREF and then shared with OUT once every T_IIR
+XCIIR IIRN VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XIRST IIRN IIR_RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum lvt gate: under 90 kohm from 0.3 to 1.5 V at ss_cold, so a 150 ns share settles in 18 time constants
+XSHN OUT IIR_SH IIRN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSHP OUT IIR_SH_N IIRN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* local inverters
+XI1N SEL_N SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI1P SEL_N SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XI2N IIR_SH_N IIR_SH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI2P IIR_SH_N IIR_SH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+.ends chain

@@ -1,0 +1,229 @@
+"""Block benches of the readout model."""
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATES = ROOT / "benches" / "blocks"
+CLOCKS = ROOT / "benches" / "clocks"
+
+# the charge pulse ends this long before the signal window opens, and lasts CHARGE_LENGTH
+CHARGE_LEAD = 0.5e-6
+CHARGE_LENGTH = 1e-6
+CHARGE_EDGE = 50e-9
+# outputs are read this long after the signal window closes, before the next row resets the chains
+READ_DELAY = 2e-6
+AC_FREQUENCY = 10e3
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement of a block bench failed."""
+
+
+# numbers
+
+def spice_number(token):
+    """Value of a SPICE number such as 27.5050u or 1.2e-12."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", token.strip(), re.I)
+    if not match:
+        raise BenchError(f"not a SPICE number: {token!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def read_figures(text, names):
+    """Figures printed as 'name = number', one each; a missing, repeated or garbled one fails."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise BenchError(f"figure {name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite: {value}")
+        found[name] = value
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise BenchError("figures missing from the simulator output: " + ", ".join(missing))
+    return found
+
+
+# clocks
+
+def clock_spans(text, source):
+    """(start, stop) in seconds of every high span of one PWL clock source, at its half-level crossings."""
+    pattern = re.compile(r"^\s*%s\s+\S+\s+\S+\s+PWL\s*\((.*)\)\s*$" % re.escape(source), re.I | re.M)
+    lines = pattern.findall(text)
+    if len(lines) != 1:
+        raise BenchError(f"expected one PWL line for {source}, found {len(lines)}")
+    tokens = lines[0].split()
+    if len(tokens) < 2 or len(tokens) % 2:
+        raise BenchError(f"{source}: PWL needs time and value pairs")
+    times = [spice_number(token) for token in tokens[0::2]]
+    values = [1.0 if token.lower() == "{vdd}" else spice_number(token) for token in tokens[1::2]]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{source}: PWL times go backwards")
+
+    # find the half-level crossings
+    half = max(values) / 2
+    if half <= 0:
+        return []
+    spans = []
+    start = times[0] if values[0] > half else None
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 > half) == (v1 > half):
+            continue
+        crossing = t0 + (half - v0) * (t1 - t0) / (v1 - v0)
+        if v1 > half:
+            start = crossing
+        else:
+            spans.append((start, crossing))
+            start = None
+    if start is not None:
+        raise BenchError(f"{source} is still high at the end of its PWL")
+    return spans
+
+
+@dataclass
+class IirTiming:
+    t_iir: float
+    periods: int
+    tail: float
+
+
+def iir_timing(text, window, source="Viirsh_s"):
+    """T_IIR, the number of shares and the time after the last share, within one window."""
+    start, stop = window
+    shares = [span for span in clock_spans(text, source) if span[0] >= start and span[1] <= stop]
+    if not shares:
+        raise BenchError(f"no {source} share inside the window {start:.4g} to {stop:.4g} s")
+    length = stop - start
+    periods = len(shares)
+    t_iir = length / periods
+
+    # check that the shares repeat once every T_IIR
+    ends = [span[1] for span in shares]
+    if any(abs((later - earlier) - t_iir) > 1e-3 * t_iir for earlier, later in zip(ends, ends[1:])):
+        raise BenchError(f"{source} shares are not one every {t_iir:.4g} s")
+    tail = stop - ends[-1]
+    if not 0 <= tail < t_iir:
+        raise BenchError(f"{source}: last share ends {tail:.4g} s before the window closes")
+    return IirTiming(t_iir, periods, tail)
+
+
+# measurements
+
+def cds_step(dark, charged, electrons):
+    """CDS step per electron, from the (reset chain, signal chain) outputs of a dark and a charged row."""
+    if not electrons > 0:
+        raise BenchError(f"the charged row needs electrons, got {electrons!r}")
+    (dark_r, dark_s), (charged_r, charged_s) = dark, charged
+    return ((charged_s - charged_r) - (dark_s - dark_r)) / electrons
+
+
+def error_pct(transistor, model):
+    """|transistor/model - 1| in percent."""
+    if not (math.isfinite(model) and model != 0 and math.isfinite(transistor)):
+        raise BenchError(f"cannot compare {transistor!r} with a model value of {model!r}")
+    return abs(transistor / model - 1) * 100
+
+
+# simulation
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    workdir: Path
+
+
+def corner_from_env():
+    """The corner that signoff runs this command at."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    corner = Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
+                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    for path in (corner.header, corner.netlist, corner.workdir):
+        if not path.exists():
+            raise BenchError(f"{path} does not exist")
+    return corner
+
+
+def write_deck(template, path, **values):
+    text = Template((TEMPLATES / template).read_text()).substitute(values)
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(deck):
+    """Run one deck in batch mode in its own folder and return its output; any error fails."""
+    print(f"simulating {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck}")
+    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise BenchError(f"ngspice reported errors on {deck}: " + "; ".join(errors[:3]))
+    return output
+
+
+def run_rows(corner, name, clocks, electrons, charge_window, probes):
+    """One transient over every row of a clocks file, with charge before the given signal window.
+
+    probes maps a figure name to (node, time in s); the run stops just after the last one.
+    """
+    charge_stop = charge_window[0] - CHARGE_LEAD
+    charge_start = charge_stop - CHARGE_LENGTH
+    measures = "\n".join(f".meas tran {figure} find v({node}) at={time:.6g}"
+                         for figure, (node, time) in probes.items())
+    deck = write_deck(
+        "row.sp", corner.workdir / f"{name}.sp",
+        header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks,
+        electrons=electrons, charge_length=f"{CHARGE_LENGTH:.6g}",
+        charge_start=f"{charge_start:.6g}", charge_rise=f"{charge_start + CHARGE_EDGE:.6g}",
+        charge_stop=f"{charge_stop:.6g}", charge_fall=f"{charge_stop + CHARGE_EDGE:.6g}",
+        stop=f"{max(time for _, time in probes.values()) + 0.1e-6:.6g}", measures=measures)
+    return read_figures(run_ngspice(deck), probes)
+
+
+@dataclass
+class Blocks:
+    gm: float
+    c_fd: float
+    c_fir: float
+    c_iir: float
+    i_col: float
+
+
+def run_blocks(corner, name, bias, mode_high):
+    """gm, C_FD,eff, C_FIR,eff and C_IIR,eff at a mid-window bias point (fd, g4, col in V)."""
+    deck = write_deck(
+        "bias.sp", corner.workdir / f"{name}.sp",
+        header=corner.header, netlist=corner.netlist, root=ROOT,
+        mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
+        fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}")
+    figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared"))
+    for figure in ("gm", "c_fd", "c_fir", "c_shared"):
+        if figures[figure] <= 0:
+            raise BenchError(f"{figure} is {figures[figure]:.4g}, not positive")
+    return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
+                  figures["c_shared"] - figures["c_fir"], figures["i_col"])

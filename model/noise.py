@@ -1,0 +1,209 @@
+"""Read noise from .noise spectra"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+T_INT = 14e-6
+T_SEP = 16e-6
+
+SPECTRA_FILE = "spectra.txt"
+BIAS_FILE = "bias.txt"
+BIAS_KEYS = ("fd_bias_v", "g4_bias_v", "col_bias_v", "temp_c", "i_net_a", "gm_s", "c_fd_eff_f", "c_fir_eff_f")
+
+TOTAL_IN = "inoise_spectrum"
+TOTAL_OUT = "onoise_spectrum"
+M1 = "onoise.m.xpix.xm1.msky130_fd_pr__pfet_01v8_lvt"
+M2 = "onoise.m.xpix.xm2.msky130_fd_pr__pfet_01v8"
+M4 = "onoise.m.xcore.xcs.xm4.msky130_fd_pr__nfet_01v8"
+COMP = "onoise.m.xcomp."
+
+CONTRIBUTORS = ("m1_thermal", "m1_flicker", "m2", "m4_thermal", "m4_flicker", "comp")
+
+# integration grid
+POINTS_PER_PERIOD = 64
+
+NOTE = ("read noise is a .noise estimate at the integration bias point, weighted by the CDS sinc "
+        "of two 14 us windows 16 us apart, with the chain kT/C terms added by calculation")
+
+
+class NoiseDataError(Exception):
+    pass
+
+
+def cds_weight(f, t_int=T_INT, t_sep=T_SEP):
+    """|W(f)|^2 = sinc^2(pi f T_int) * 4 sin^2(pi f T_sep)"""
+    return np.sinc(f * t_int) ** 2 * 4 * np.sin(np.pi * f * t_sep) ** 2
+
+
+def cds_variance(freq, density, t_int=T_INT, t_sep=T_SEP):
+    """Integral of S(f) |W(f)|^2 df over 0 to infinity, for a one-sided density S on a rising grid.
+
+    S is resampled on a uniform grid fine enough for the weight's ripple. Past the last
+    frequency S is taken as white and |W|^2 as its mean, 1/(pi f T_int)^2.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    f_last = freq[-1]
+
+    # resample S on a uniform grid from 0
+    step = 1 / (POINTS_PER_PERIOD * max(t_int, t_sep))
+    f = np.linspace(0, f_last, math.ceil(f_last / step) + 1)
+    s = np.interp(f, freq, density)
+
+    # integrate up to the last frequency
+    variance = np.trapezoid(s * cds_weight(f, t_int, t_sep), f)
+
+    # add the white tail
+    variance += density[-1] / (math.pi ** 2 * t_int ** 2 * f_last)
+    return float(variance)
+
+
+def read_spectra(path):
+    """Columns of a wrdata file with one frequency column and a header of vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseDataError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise NoiseDataError(f"{path}: fewer than two frequencies")
+    names, rows = lines[0], lines[1:]
+    if names[0] != "frequency":
+        raise NoiseDataError(f"{path}: first column is {names[0]}, not frequency")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise NoiseDataError(f"{path}:{number}: {len(row)} fields for {len(names)} names")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise NoiseDataError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise NoiseDataError(f"{path}: a value is not finite")
+    if np.any(table[:, 0] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseDataError(f"{path}: frequencies are not positive and rising")
+    if np.any(table[:, 1:] < 0):
+        raise NoiseDataError(f"{path}: a noise density is negative")
+    return dict(zip(names, table.T))
+
+
+def read_bias(path):
+    """The bench's bias figures, one "name = value" a line, in SI units."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseDataError(f"{path}: missing")
+    bias = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            value = float(text) if equals else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise NoiseDataError(f"{path}:{number}: cannot read {line!r}")
+        bias[name.strip()] = value
+    missing = [key for key in BIAS_KEYS if key not in bias]
+    if missing:
+        raise NoiseDataError(f"{path}: no {', '.join(missing)}")
+    for key in ("gm_s", "c_fd_eff_f", "c_fir_eff_f"):
+        if bias[key] <= 0:
+            raise NoiseDataError(f"{path}: {key} = {bias[key]} is not positive")
+    return bias
+
+
+def device_totals(names):
+    """Vectors that sum one device's generators, such as onoise.m.x1.m1 beside onoise.m.x1.m1.id"""
+    parents = {name.rsplit(".", 1)[0] for name in names}
+    return [name for name in names if name in parents]
+
+
+def contributor_vectors(names):
+    """The ngspice noise vectors that make up each named contributor."""
+    devices = device_totals(names)
+    return {
+        "m1_thermal": [M1 + ".id"],
+        "m1_flicker": [M1 + ".1overf"],
+        "m2": [M2],
+        "m4_thermal": [M4 + ".id"],
+        "m4_flicker": [M4 + ".1overf"],
+        # comp reaches COL only through VBP on M2's gate, because M4's gate is held
+        "comp": [name for name in devices if name.startswith(COMP)],
+    }
+
+
+def input_densities(spectra):
+    """Each contributor's density referred to FD in V^2/Hz, the rest being the total less the named ones."""
+    groups = contributor_vectors(spectra)
+    missing = [name for name in (TOTAL_IN, TOTAL_OUT) if name not in spectra]
+    missing += [column for group in groups.values() for column in group if column not in spectra]
+    missing += [f"for {name}" for name, group in groups.items() if not group]
+    if missing:
+        raise NoiseDataError(f"no spectrum {', '.join(missing)}")
+    total = spectra[TOTAL_IN] ** 2
+    if np.any(spectra[TOTAL_OUT] <= 0):
+        raise NoiseDataError("output noise is zero, so the gain to FD is unknown")
+
+    # refer output densities to FD through the bench's own gain
+    inverse_gain = (spectra[TOTAL_IN] / spectra[TOTAL_OUT]) ** 2
+    densities = {name: sum(spectra[column] ** 2 for column in group) * inverse_gain
+                 for name, group in groups.items()}
+
+    rest = total - sum(densities.values())
+    if np.any(rest < -1e-6 * total):
+        raise NoiseDataError("named contributors exceed the total noise")
+    densities["rest"] = np.maximum(rest, 0.0)
+    densities["total"] = total
+    return densities
+
+
+def read_noise(run_dir, t_int=T_INT, t_sep=T_SEP):
+    """Read noise in e- rms and each contributor's share, from a noise bench's run folder."""
+    run_dir = Path(run_dir)
+    spectra = read_spectra(run_dir / SPECTRA_FILE)
+    bias = read_bias(run_dir / BIAS_FILE)
+    freq = spectra["frequency"]
+    print(f"noise: {len(spectra) - 1} noise vectors, {len(freq)} frequencies from {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+
+    # C_FD,eff / q turns FD volts into electrons
+    volts_to_electrons = bias["c_fd_eff_f"] / ELECTRON
+    electrons = {name: math.sqrt(cds_variance(freq, density, t_int, t_sep)) * volts_to_electrons
+                 for name, density in input_densities(spectra).items()}
+
+    # add both chains' reset kT/C, referred back through CG = q gm T_int / (C_FD,eff C_FIR,eff)
+    kelvin = bias["temp_c"] + 273.15
+    c_fir = bias["c_fir_eff_f"]
+    conversion_gain = ELECTRON * bias["gm_s"] * t_int / (bias["c_fd_eff_f"] * c_fir)
+    electrons["ktc"] = math.sqrt(2 * BOLTZMANN * kelvin / c_fir) / conversion_gain
+
+    electrons["read_noise"] = math.hypot(electrons.pop("total"), electrons["ktc"])
+    return electrons, bias, conversion_gain
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m model.noise RUN_DIR", file=sys.stderr)
+        return 2
+    try:
+        electrons, bias, conversion_gain = read_noise(argv[1])
+    except NoiseDataError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    print(f"read_noise_e = {electrons['read_noise']:.4f}")
+    for name in (*CONTRIBUTORS, "rest", "ktc"):
+        print(f"{name}_e = {electrons[name]:.4f}")
+    print(f"gm_us = {bias['gm_s'] * 1e6:.4f}")
+    print(f"c_fd_eff_ff = {bias['c_fd_eff_f'] * 1e15:.4f}")
+    print(f"c_fir_eff_pf = {bias['c_fir_eff_f'] * 1e12:.4f}")
+    print(f"cg_uv_per_e = {conversion_gain * 1e6:.2f}")
+    print(f"i_net_na = {bias['i_net_a'] * 1e9:.3f}")
+    print(NOTE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

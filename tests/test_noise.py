@@ -1,0 +1,187 @@
+"""Read-noise integral of the noise bench."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise
+from model.noise import BOLTZMANN, ELECTRON, NoiseDataError, cds_variance, cds_weight
+
+ROOT = Path(__file__).resolve().parents[1]
+KELVIN = 300.15
+GAMMA = 2 / 3
+GM = 2.0e-6
+C_FD = 4.0e-15
+C_FIR = 1.6e-12
+FREQ = np.logspace(0, 9, 181)
+
+COMP_DEVICE = "onoise.m.xcomp.xma.msky130_fd_pr__pfet_01v8"
+
+
+def thermal_density(gm=GM):
+    """White drain-current noise 4kT gamma gm, referred to FD as 4kT gamma / gm in V^2/Hz."""
+    return np.full_like(FREQ, 4 * BOLTZMANN * KELVIN * GAMMA / gm)
+
+
+def write_run(folder, columns, bias=None):
+    """A run folder as the bench leaves it, spectra in V/sqrt(Hz) or A/sqrt(Hz)."""
+    names = ["frequency", *columns]
+    table = np.column_stack([FREQ, *columns.values()])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in table]
+    (folder / "spectra.txt").write_text("\n".join(lines) + "\n")
+    bias = bias or {"fd_bias_v": 1.49, "g4_bias_v": 0.79, "col_bias_v": 0.59, "temp_c": KELVIN - 273.15,
+                    "i_net_a": 15e-9, "gm_s": GM, "c_fd_eff_f": C_FD, "c_fir_eff_f": C_FIR}
+    (folder / "bias.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in bias.items()))
+    return folder
+
+
+def bench_columns(m1_thermal, m4_flicker):
+    """Output spectra with M1 thermal and M4 flicker noise only, through a gain gm from FD to COL."""
+    zero = np.zeros_like(FREQ)
+    onoise = np.sqrt(m1_thermal ** 2 + m4_flicker ** 2)
+    return {
+        "inoise_spectrum": onoise / GM,
+        "onoise_spectrum": onoise,
+        noise.M1: m1_thermal,
+        noise.M1 + ".id": m1_thermal,
+        noise.M1 + ".1overf": zero,
+        noise.M2: zero,
+        noise.M2 + ".id": zero,
+        noise.M4: m4_flicker,
+        noise.M4 + ".id": zero,
+        noise.M4 + ".1overf": m4_flicker,
+        COMP_DEVICE: zero,
+        COMP_DEVICE + ".id": zero,
+    }
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, "-m", "model.noise", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# weight
+
+def test_weight_is_both_windows_and_the_cds_difference():
+    f = 1 / (2 * noise.T_SEP)
+    x = math.pi * f * noise.T_INT
+    print(f"|W|^2 at {f:.0f} Hz: {cds_weight(np.array([f]))[0]:.4f}")
+    assert cds_weight(np.array([f]))[0] == pytest.approx(4 * (math.sin(x) / x) ** 2, rel=1e-9)
+    assert cds_weight(np.array([0.0]))[0] == 0
+
+
+# integral
+
+@pytest.mark.parametrize("t_sep", [14e-6, 16e-6, 28e-6])
+def test_white_density_gives_4kt_gamma_over_gm_t_int(t_sep):
+    expected = 4 * BOLTZMANN * KELVIN * GAMMA / (GM * noise.T_INT)
+    variance = cds_variance(FREQ, thermal_density(), noise.T_INT, t_sep)
+    print(f"T_sep {t_sep * 1e6:.0f} us: {variance:.4e} V^2 against {expected:.4e} V^2")
+    assert variance == pytest.approx(expected, rel=0.01)
+
+
+def test_flicker_density_of_adjacent_windows_gives_4_ln2():
+    corner = 1e-10
+    variance = cds_variance(FREQ, corner / FREQ, noise.T_INT, noise.T_INT)
+    print(f"1/f, adjacent windows: {variance / corner:.4f} K against 4 ln 2 = {4 * math.log(2):.4f} K")
+    assert variance == pytest.approx(4 * math.log(2) * corner, rel=0.01)
+
+
+def test_flicker_grows_with_window_separation():
+    corner = 1e-10
+    near = cds_variance(FREQ, corner / FREQ, noise.T_INT, 16e-6)
+    far = cds_variance(FREQ, corner / FREQ, noise.T_INT, 64e-6)
+    print(f"1/f: {near / corner:.3f} K at 16 us, {far / corner:.3f} K at 64 us")
+    assert math.isfinite(far)
+    assert near < far < 2 * near
+
+
+# run folder
+
+def test_run_folder_gives_each_contributor(tmp_path):
+    m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
+    m4_flicker = np.sqrt(1e-10 * GM ** 2 / FREQ)
+    electrons, _, conversion_gain = noise.read_noise(write_run(tmp_path, bench_columns(m1_thermal, m4_flicker)))
+
+    thermal_e = math.sqrt(4 * BOLTZMANN * KELVIN * GAMMA / (GM * noise.T_INT)) * C_FD / ELECTRON
+    flicker_e = math.sqrt(cds_variance(FREQ, 1e-10 / FREQ)) * C_FD / ELECTRON
+    ktc_e = math.sqrt(2 * BOLTZMANN * KELVIN / C_FIR) / (ELECTRON * GM * noise.T_INT / (C_FD * C_FIR))
+    print({name: round(value, 4) for name, value in electrons.items()})
+    assert conversion_gain == pytest.approx(ELECTRON * GM * noise.T_INT / (C_FD * C_FIR))
+    assert electrons["m1_thermal"] == pytest.approx(thermal_e, rel=0.01)
+    assert electrons["m4_flicker"] == pytest.approx(flicker_e, rel=0.01)
+    assert electrons["m1_flicker"] == electrons["m2"] == electrons["comp"] == 0
+    assert electrons["rest"] < 0.01 * thermal_e
+    assert electrons["ktc"] == pytest.approx(ktc_e, rel=1e-9)
+    assert electrons["read_noise"] == pytest.approx(math.sqrt(thermal_e ** 2 + flicker_e ** 2 + ktc_e ** 2),
+                                                    rel=0.01)
+
+
+def test_post_prints_figures_and_the_estimate_note(tmp_path):
+    m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
+    result = run_post(write_run(tmp_path, bench_columns(m1_thermal, np.zeros_like(FREQ))))
+    print(result.stdout)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    for name in ("read_noise_e", "m1_thermal_e", "m4_thermal_e", "comp_e", "rest_e", "ktc_e"):
+        assert math.isfinite(float(figures[name]))
+    assert any(".noise estimate" in line and "=" not in line for line in result.stdout.splitlines())
+
+
+# bad input
+
+def test_missing_spectra_fails(tmp_path):
+    write_run(tmp_path, bench_columns(np.ones_like(FREQ), np.ones_like(FREQ)))
+    (tmp_path / "spectra.txt").unlink()
+    result = run_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_missing_bias_fails(tmp_path):
+    write_run(tmp_path, bench_columns(np.ones_like(FREQ), np.ones_like(FREQ)))
+    (tmp_path / "bias.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_garbled_number_fails(tmp_path):
+    write_run(tmp_path, bench_columns(np.ones_like(FREQ), np.ones_like(FREQ)))
+    path = tmp_path / "spectra.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    with pytest.raises(NoiseDataError):
+        noise.read_spectra(path)
+
+
+def test_complex_bias_value_fails(tmp_path):
+    write_run(tmp_path, bench_columns(np.ones_like(FREQ), np.ones_like(FREQ)))
+    path = tmp_path / "bias.txt"
+    path.write_text(path.read_text().replace("c_fir_eff_f = 1.6000000000e-12", "c_fir_eff_f = 1.6e-12,0.0"))
+    with pytest.raises(NoiseDataError):
+        noise.read_bias(path)
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_empty_spectrum_fails(tmp_path):
+    write_run(tmp_path, bench_columns(np.ones_like(FREQ), np.ones_like(FREQ)))
+    path = tmp_path / "spectra.txt"
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    result = run_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+
+
+def test_missing_contributor_fails(tmp_path):
+    columns = bench_columns(np.ones_like(FREQ), np.ones_like(FREQ))
+    del columns[noise.M4 + ".1overf"]
+    write_run(tmp_path, columns)
+    with pytest.raises(NoiseDataError, match="1overf"):
+        noise.read_noise(tmp_path)

@@ -1,0 +1,128 @@
+"""Row clock timing rules."""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import rowclocks  # noqa: E402
+
+
+def waveforms(lines, vdd=1.8):
+    """{clock name: (times in us, volts)} from the generated PWL lines."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"V(\w+) \w+ 0 PWL\((.*)\)", line)
+        if not match:
+            raise ValueError(f"not a PWL clock: {line!r}")
+        words = match[2].split()
+        if len(words) % 2:
+            raise ValueError(f"odd PWL list in {match[1]}")
+        times = [float(word.rstrip("u")) for word in words[0::2]]
+        volts = [vdd if word == "{vdd}" else float(word) for word in words[1::2]]
+        found[match[1]] = (times, volts)
+    return found
+
+
+def level(wave, time):
+    times, volts = wave
+    if time <= times[0]:
+        return volts[0]
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return volts[-1]
+
+
+def spans_high(wave, threshold=0.05):
+    """(start, stop) of each stretch where the clock is above threshold, sampled every 5 ns."""
+    times = wave[0]
+    spans, start, step = [], None, 0.005
+    for index in range(int(times[-1] / step) + 2):
+        time = index * step
+        high = level(wave, time) > threshold
+        if high and start is None:
+            start = time
+        if not high and start is not None:
+            spans.append((start, time))
+            start = None
+    if start is not None:
+        spans.append((start, times[-1]))
+    return spans
+
+
+@pytest.fixture(params=[(1, "fir"), (3, "fir"), (1, "iir")])
+def clocks(request):
+    rows, mode = request.param
+    return waveforms(rowclocks.row_clocks(rows, mode)), rows, mode
+
+
+def test_times_increase(clocks):
+    waves, _, _ = clocks
+    for name, (times, _) in waves.items():
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+
+
+def test_window_lengths(clocks):
+    waves, rows, mode = clocks
+    expected = 14.0 if mode == "fir" else 4.0
+    for chain in ("sel_r", "sel_s"):
+        spans = spans_high(waves[chain], threshold=0.9)
+        assert len(spans) == rows
+        for start, stop in spans:
+            assert stop - start == pytest.approx(expected, abs=0.02)
+
+
+def test_park_waits_after_select(clocks):
+    waves, _, _ = clocks
+    for chain in ("sel_r", "sel_s"):
+        for _, stop in spans_high(waves[chain]):
+            park_starts = [start for start, _ in spans_high(waves["park"]) if start >= stop - 1e-9]
+            assert park_starts and park_starts[0] - stop >= rowclocks.SKEW_GAP_US - 0.006
+
+
+def test_park_and_cb2_off_while_reset_conducts(clocks):
+    waves, _, _ = clocks
+    for start, stop in spans_high(waves["rst"], threshold=0.0):
+        for name in ("park", "cb2"):
+            for time in (start + 0.001, (start + stop) / 2, stop - 0.001):
+                assert level(waves[name], time) == 0, (name, time)
+        # both park and cb2 wait 0.5 us after the reset has ramped off
+        assert level(waves["park"], stop + 0.49) == 0
+        assert level(waves["cb2"], stop + 0.49) == 0
+
+
+def test_second_sample_inside_cb2(clocks):
+    waves, _, _ = clocks
+    cb2 = spans_high(waves["cb2"])
+    samples = spans_high(waves["phi_cs"])
+    inside = [span for span in samples if any(low <= span[0] and span[1] <= high for low, high in cb2)]
+    assert len(inside) == len(cb2) > 0
+
+
+def test_iir_clocks_never_overlap(clocks):
+    waves, rows, mode = clocks
+    for chain in ("r", "s"):
+        empty = spans_high(waves[f"iirrst_{chain}"])
+        share = spans_high(waves[f"iirsh_{chain}"])
+        assert len(empty) == len(share) == (10 * rows if mode == "iir" else 0)
+        for a, b in empty:
+            for c, d in share:
+                assert b <= c or d <= a
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_iir_clocks_inside_own_window(rows):
+    waves = waveforms(rowclocks.row_clocks(rows, "iir"))
+    for chain in ("r", "s"):
+        windows = spans_high(waves[f"sel_{chain}"])
+        for start, stop in spans_high(waves[f"iirsh_{chain}"]):
+            assert any(low <= start and stop <= high + 0.01 for low, high in windows)
+
+
+def test_garbled_clock_line_fails():
+    with pytest.raises(ValueError):
+        waveforms(["Vpark ck_park 0 PWL(0u 0 1u)"])
+    with pytest.raises(ValueError):
+        waveforms(["Rpark ck_park park 1k"])
