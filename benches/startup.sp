@@ -4,7 +4,7 @@
 .include column.sp
 .include clocks/fir6.sp
 
-* supply ramp
+* ramp the supply
 VDD vdd 0 PWL(0 0 10u {vdd})
 
 * return the bench bias while VDD ramps
@@ -12,7 +12,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 IRAMP ck_ibias vdd PWL(0 {ibias_a} 10u 0)
 
 .control
-save v(vb) v(vbp) v(vdd) v(xpix.x) v(col)
+save v(vb) v(vbp) v(vdd) v(xpix.x) v(col) v(xcore.xcs.g4)
 tran 20n 231.1u uic
 
 * sample VB where PHI_CS opens
@@ -72,7 +72,27 @@ let vb1_v = vb1_5
 let vb2_v = vb2_5
 print settle1 settle2 vb1_v vb2_v settle_us
 
-* bias of the selected pixel in the reset window
+* check that VB is back at VB1 when the last row samples it
+* the step from just before PHI_CS closes shows what C_CS, still at VB2, leaves on VB
+* the held gate against VB at both instants shows whether the PHI_CS switch keeps up
+let vb_open = -1e3
+let vb_closed = -1e3
+let gate_first = -1e3
+let gate_second = -1e3
+meas tran vb_open find v(vb) at=219.9u
+meas tran vb_closed find v(vb) at=222u
+meas tran gate_first find v(xcore.xcs.g4) at=222u
+meas tran gate_second find v(xcore.xcs.g4) at=231u
+if vb_open < -100 or vb_closed < -100 or gate_first < -100 or gate_second < -100
+  echo "error: a return or tracking sample is missing"
+  quit 1
+end
+let vb1_return_pct = 100*(vb_closed - vb_open)/vb_open
+let cs1_track_mv = 1e3*(gate_first - vb1_5)
+let cs2_track_mv = 1e3*(gate_second - vb2_5)
+print vb1_return_pct cs1_track_mv cs2_track_mv
+
+* measure the selected pixel's bias in the reset window
 let vbp_v = -1e3
 let m1_vsd_v = -1e3
 meas tran vbp_v find v(vbp) at=194.5u

@@ -2,38 +2,38 @@
 .subckt comp VB VBP IBIAS RST_N RST CB2 VDD VSS
 * replica pixels
 * 32 separate instances, so their mismatch averages; the smallest legal MIM stands for each FD
-XR1 FDR1 COLR COLR VBP RST_N RST VDD VSS pixel
-XR2 FDR2 COLR COLR VBP RST_N RST VDD VSS pixel
-XR3 FDR3 COLR COLR VBP RST_N RST VDD VSS pixel
-XR4 FDR4 COLR COLR VBP RST_N RST VDD VSS pixel
-XR5 FDR5 COLR COLR VBP RST_N RST VDD VSS pixel
-XR6 FDR6 COLR COLR VBP RST_N RST VDD VSS pixel
-XR7 FDR7 COLR COLR VBP RST_N RST VDD VSS pixel
-XR8 FDR8 COLR COLR VBP RST_N RST VDD VSS pixel
-XR9 FDR9 COLR COLR VBP RST_N RST VDD VSS pixel
-XR10 FDR10 COLR COLR VBP RST_N RST VDD VSS pixel
-XR11 FDR11 COLR COLR VBP RST_N RST VDD VSS pixel
-XR12 FDR12 COLR COLR VBP RST_N RST VDD VSS pixel
-XR13 FDR13 COLR COLR VBP RST_N RST VDD VSS pixel
-XR14 FDR14 COLR COLR VBP RST_N RST VDD VSS pixel
-XR15 FDR15 COLR COLR VBP RST_N RST VDD VSS pixel
-XR16 FDR16 COLR COLR VBP RST_N RST VDD VSS pixel
-XR17 FDR17 COLR COLR VBP RST_N RST VDD VSS pixel
-XR18 FDR18 COLR COLR VBP RST_N RST VDD VSS pixel
-XR19 FDR19 COLR COLR VBP RST_N RST VDD VSS pixel
-XR20 FDR20 COLR COLR VBP RST_N RST VDD VSS pixel
-XR21 FDR21 COLR COLR VBP RST_N RST VDD VSS pixel
-XR22 FDR22 COLR COLR VBP RST_N RST VDD VSS pixel
-XR23 FDR23 COLR COLR VBP RST_N RST VDD VSS pixel
-XR24 FDR24 COLR COLR VBP RST_N RST VDD VSS pixel
-XR25 FDR25 COLR COLR VBP RST_N RST VDD VSS pixel
-XR26 FDR26 COLR COLR VBP RST_N RST VDD VSS pixel
-XR27 FDR27 COLR COLR VBP RST_N RST VDD VSS pixel
-XR28 FDR28 COLR COLR VBP RST_N RST VDD VSS pixel
-XR29 FDR29 COLR COLR VBP RST_N RST VDD VSS pixel
-XR30 FDR30 COLR COLR VBP RST_N RST VDD VSS pixel
-XR31 FDR31 COLR COLR VBP RST_N RST VDD VSS pixel
-XR32 FDR32 COLR COLR VBP RST_N RST VDD VSS pixel
+XR1 FDR1 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR2 FDR2 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR3 FDR3 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR4 FDR4 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR5 FDR5 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR6 FDR6 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR7 FDR7 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR8 FDR8 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR9 FDR9 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR10 FDR10 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR11 FDR11 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR12 FDR12 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR13 FDR13 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR14 FDR14 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR15 FDR15 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR16 FDR16 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR17 FDR17 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR18 FDR18 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR19 FDR19 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR20 FDR20 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR21 FDR21 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR22 FDR22 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR23 FDR23 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR24 FDR24 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR25 FDR25 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR26 FDR26 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR27 FDR27 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR28 FDR28 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR29 FDR29 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR30 FDR30 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR31 FDR31 COLR COLR VBPR RST_N RST VDD VSS pixel
+XR32 FDR32 COLR COLR VBPR RST_N RST VDD VSS pixel
 XCR1 FDR1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR2 FDR2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR3 FDR3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -66,6 +66,11 @@ XCR29 FDR29 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR30 FDR30 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR31 FDR31 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR32 FDR32 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* replica column load
+* 1 pF keeps the replica loop well inside its reset switch pole (55 deg at ss_cold without it)
+* and brings its reset-off response nearer the column pixel's
+XCCOLR COLR VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * replica sink
 * exactly 32 copies of the column sink M4, one by one
@@ -110,40 +115,61 @@ XM4X3 COLR VB SX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 
 XSX SX CB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica diode while CB2 is high
-* low-Vt gate: a standard pair is 0.6 Mohm near 0.85 V at ss_cold, too slow for the 2.5 us before PHI_CS opens
-XDN COLR CB2 VB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDP COLR CB2_N VB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-Vt pair: a standard one is 0.6 Mohm near 0.85 V at ss_cold, too slow for the 2.5 us before PHI_CS opens
+* 0.5 um long, so the open pair leaks 2 nA rather than 17 nA from COLR into VB at ff_hot
+XDN COLR CB2 VB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP COLR CB2_N VB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference diode
-* one sink copy on IBIAS, mirrored into the VBP branch
+* one sink copy on IBIAS, mirrored into the bias branches below
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascode bias
-* MA in triode drops about 0.15 V, so M1 keeps that much V_SD under an M2 copy
-* a standard-Vt MA tracks MB across corners; 0.42/6 gives 0.11 V cold to 0.17 V hot
+* MA in triode under an M2 copy leaves M1 about 0.15 V of V_SD
+* standard-Vt MA tracks MB, so the drop stays within 0.11 V cold to 0.17 V hot at 150 nA
 XMA YB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB VBP VBP YB VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMBS VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* replica cascode bias
+* the replica selects get their own copy, because COLR swings by 0.8 V at each CB2 edge
+* and their drain capacitance would kick the column's VBP at the start of the reset window
+XMAR YBR VBPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBR VBPR VBPR YBR VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBSR VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * VB1 driver
-* four copies of the VBP branch feed four sink copies, so VB1 is still M4's gate at IBIAS
-* the fourfold current is the start-up kick: VB slews, and recovers from C_CS, four times faster
+* eight copies of the VBP branch feed eight sink copies, so VB1 is still M4's gate at IBIAS
+* the eightfold current is the start-up kick: after power-up C_CS still holds a wrong VB2
+* when the second row samples, and VB must recover from that share within 2 us
 XMAD1 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD2 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD3 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD4 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAD5 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAD6 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAD7 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAD8 YD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMBD1 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMBD2 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMBD3 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMBD4 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBD5 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBD6 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBD7 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMBD8 VR VBP YD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMRD1 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD2 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD3 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRD4 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRD5 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRD6 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRD7 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRD8 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VB1 switch while CB2 is low
-XRN VR CB2_N VB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP VR CB2 VB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN VR CB2_N VB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP VR CB2 VB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * local inverter
 XIN CB2_N CB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -10,9 +10,10 @@ XM4 COL G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd
 XCCS G4 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gate sample switch
-* minimum transmission gate, so the two channel charges mostly cancel
-XSN VB PHI_CS G4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSP VB PHI_CS_N G4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum lvt transmission gate: a standard-Vt pair is 4.5 Mohm near 0.83 V at ss_cold and leaves C_CS unsettled
+* held, both gates sit 0.7 V or more beyond their sources, so the lvt pair still leaks nothing measurable
+XSN VB PHI_CS G4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSP VB PHI_CS_N G4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * local inverter
 XIN PHI_CS_N PHI_CS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

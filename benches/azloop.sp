@@ -1,0 +1,90 @@
+* Auto-zero loop stability
+.include ../cells/comp.sp
+.include ../cells/colcore.sp
+.include array.sp
+
+VDD vdd 0 {vdd}
+
+* clocks
+* held at the auto-zero state, through the array's 1 kohm
+VSELROW ck_selrow 0 {vdd}
+VRST ck_rst 0 {vdd}
+VRSTN ck_rst_n 0 0
+VPARK ck_park 0 0
+VCB2 ck_cb2 0 0
+VSELR ck_sel_r 0 0
+VSELS ck_sel_s 0 0
+VRSTR ck_rst_r 0 {vdd}
+VRSTS ck_rst_s 0 {vdd}
+VMODE ck_mode 0 0
+VIIRRSTR ck_iirrst_r 0 0
+VIIRSHR ck_iirsh_r 0 0
+VIIRRSTS ck_iirrst_s 0 0
+VIIRSHS ck_iirsh_s 0 0
+
+* sampled sink gate
+* PHI_CS stays on, so the held gate takes VB1 as its DC value; C_CS grounds it for AC either way
+VPHICS ck_phi_cs 0 {vdd}
+
+* selected pixel
+* its reset reaches COL only through the probe
+XPIX fd col az sel_n rst_n rst vdd 0 pixel
+CFD fd 0 {cfd}
+
+* stability probe
+* VPROBE opens the loop for the voltage run, IPROBE drives COL for the current run
+VPROBE az col DC 0 AC 1
+IPROBE 0 col DC 0 AC 0
+
+.control
+* record the bias point
+op
+let fd_v = v(fd)
+let col_v = v(col)
+print fd_v col_v
+
+* run the voltage injection
+ac dec 40 1 10g
+let tv = -v(col)/v(az)
+
+* run the current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 10g
+let ti = (1 + i(vprobe))/(-i(vprobe))
+
+* combine the two runs
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* refer the phase to the low-frequency end
+* the continuous phase can start a whole turn away from zero
+let turn = floor((loop_deg[0] + 180)/360)
+let loop_deg = loop_deg - 360*turn
+let dc_gain_db = db(loop_mag[0])
+let dc_deg = loop_deg[0]
+print dc_gain_db dc_deg
+if abs(dc_deg) > 90
+  echo "error: the loop is not negative at low frequency"
+  quit 1
+end
+
+* find the crossover
+let ugf_hz = -1
+let cross_deg = -1e3
+meas ac ugf_hz when loop_mag=1 fall=1
+meas ac cross_deg find loop_deg at=ugf_hz
+if ugf_hz < 0
+  echo "error: the loop gain never crosses unity"
+  quit 1
+end
+if cross_deg < -900
+  echo "error: no phase at the crossover"
+  quit 1
+end
+let phase_margin_deg = 180 + cross_deg
+let ugf_mhz = ugf_hz/1e6
+print phase_margin_deg ugf_mhz
+.endc
+.end

@@ -1,0 +1,102 @@
+"""Loop-gain probe of the azloop bench."""
+import cmath
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "azloop.sp"
+GM = 2.3e-6
+R_COL = 100e6
+C_COL = 0.35e-12
+C_FD = 4e-15
+
+
+def control_block():
+    """The bench's own .control section, verbatim."""
+    match = re.search(r"^\.control\n(.*?)^\.endc\n", DECK.read_text(), re.S | re.M)
+    assert match, "azloop.sp has no .control section"
+    return match.group(1)
+
+
+def exact_loop(frequency, r_switch, gm):
+    """Loop gain of the stand-in loop broken at the switch, with both sides loaded."""
+    s = 2j * math.pi * frequency
+    z_col = 1 / (1 / R_COL + s * C_COL)
+    z_switch = r_switch + 1 / (s * C_FD)
+    return gm * z_col * z_switch / (z_col + z_switch) / (1 + s * r_switch * C_FD)
+
+
+def exact_margin(r_switch, gm):
+    """Unity-gain frequency and phase margin of the stand-in loop, by bisection on |T| = 1."""
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(exact_loop(middle, r_switch, gm)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(cmath.phase(exact_loop(low, r_switch, gm)))
+
+
+def run_probe(tmp_path, r_switch, gm, probe=True):
+    """Run the bench's probe on a transconductor, a column load and a switch into FD."""
+    lines = ["* azloop probe check",
+             f"G1 col 0 fd 0 {gm}",
+             f"RA col 0 {R_COL}",
+             f"CA col 0 {C_COL}",
+             f"CB fd 0 {C_FD}"]
+    if probe:
+        lines += ["VPROBE az col DC 0 AC 1", "IPROBE 0 col DC 0 AC 0", f"RB az fd {r_switch}"]
+    else:
+        lines += [f"RB col fd {r_switch}"]
+    lines += [".control", "set num_threads=1", control_block().rstrip("\n"), ".endc", ".end"]
+    deck = tmp_path / "azloop_check.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    print(f"ngspice exit {result.returncode}, phase margin {figures.get('phase_margin_deg')}")
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("r_switch", [300e3, 40e6])
+def test_known_answer(tmp_path, r_switch):
+    crossover, margin = exact_margin(r_switch, GM)
+    code, figures = run_probe(tmp_path, r_switch, GM)
+    assert code == 0
+    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_low_margin_is_not_mistaken(tmp_path):
+    code, figures = run_probe(tmp_path, 40e6, GM)
+    assert code == 0
+    assert 45 < figures["phase_margin_deg"] < 60
+
+
+def test_positive_loop_fails(tmp_path):
+    code, figures = run_probe(tmp_path, 300e3, -GM)
+    assert code != 0
+    assert "phase_margin_deg" not in figures
+
+
+def test_weak_loop_fails(tmp_path):
+    code, figures = run_probe(tmp_path, 300e3, GM / 1e3)
+    assert code != 0
+    assert "phase_margin_deg" not in figures
+
+
+def test_missing_probe_fails(tmp_path):
+    code, figures = run_probe(tmp_path, 300e3, GM, probe=False)
+    assert code != 0
+    assert "phase_margin_deg" not in figures

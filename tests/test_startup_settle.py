@@ -1,0 +1,134 @@
+"""Start-up settling measure of the startup bench."""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "startup.sp"
+ROW_US = 44.0
+FIRST_US = 2.0
+SECOND_US = 11.0
+FINAL = 0.8
+
+
+def control_block():
+    """The bench's own .control section, verbatim."""
+    text = DECK.read_text()
+    match = re.search(r"^\.control\n(.*?)^\.endc\n", text, re.S | re.M)
+    assert match, "startup.sp has no .control section"
+    return match.group(1)
+
+
+def sample_source(first, second):
+    """PWL for VB that holds each sample value for 1 us around its PHI_CS instant."""
+    instants = [(FIRST_US + ROW_US * row, value) for row, value in enumerate(first)]
+    instants += [(SECOND_US + ROW_US * row, value) for row, value in enumerate(second)]
+    points = [(0.0, instants[0][1])]
+    for time, value in sorted(instants):
+        points += [(time - 0.5, value), (time + 0.5, value)]
+    return "VVB vb 0 PWL(" + " ".join(f"{time:.3f}u {value:.6f}" for time, value in points) + ")"
+
+
+def run_bench(tmp_path, first, second, with_vb=True):
+    """Run the bench's measure on stand-in waveforms; return the exit code and printed figures."""
+    lines = ["* startup measure check",
+             "VDD vdd 0 1.8",
+             "VBP vbp 0 0.6",
+             "VCOL col 0 0.5",
+             ".subckt stub VDD",
+             "VX VDD x 0.15",
+             "RX x 0 1meg",
+             ".ends stub",
+             "XPIX vdd stub",
+             ".subckt sink VB",
+             "VG VB g4 2m",
+             "RG g4 0 1meg",
+             ".ends sink",
+             ".subckt core VB",
+             "XCS VB sink",
+             ".ends core",
+             "XCORE vb core" if with_vb else "XCORE vbx core"]
+    lines.append(sample_source(first, second) if with_vb else "VVB vbx 0 0.8")
+    lines += [".control", "set num_threads=1", control_block().rstrip("\n"), ".endc", ".end"]
+    deck = tmp_path / "startup_check.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    print(f"ngspice exit {result.returncode}, settle_us {figures.get('settle_us')}")
+    return result.returncode, figures
+
+
+def settled(first_late=0, second_late=0, offset=0.0125):
+    """Six rows of samples, off by offset until the given row."""
+    first = [0.0] + [FINAL * (1 - offset) if row < first_late else FINAL for row in range(1, 6)]
+    second = [0.5] + [FINAL * (1 + offset) if row < second_late else FINAL for row in range(1, 6)]
+    return first, second
+
+
+def test_known_answer(tmp_path):
+    first, second = settled(first_late=2, second_late=1)
+    code, figures = run_bench(tmp_path, first, second)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(90.0)
+    assert figures["vbp_v"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["m1_vsd_v"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["cs1_track_mv"] == pytest.approx(-2.0, rel=1e-4)
+    assert figures["cs2_track_mv"] == pytest.approx(-2.0, rel=1e-4)
+    assert figures["vb1_return_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_one_percent_bound(tmp_path):
+    first, second = settled(first_late=2, second_late=1, offset=0.0094)
+    code, figures = run_bench(tmp_path, first, second)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(55.0)
+
+
+@pytest.mark.parametrize("first_late, second_late, expected", [(1, 3, 143.0), (3, 1, 134.0)])
+def test_later_kind_wins_in_both_orders(tmp_path, first_late, second_late, expected):
+    first, second = settled(first_late, second_late)
+    code, figures = run_bench(tmp_path, first, second)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(expected)
+
+
+def test_late_excursion_counts(tmp_path):
+    first, second = settled(first_late=1, second_late=1)
+    first[3] = FINAL * 0.985
+    code, figures = run_bench(tmp_path, first, second)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(178.0)
+
+
+@pytest.mark.parametrize("kind", ["first", "second"])
+def test_drifting_last_rows_fail(tmp_path, kind):
+    first, second = settled(first_late=1, second_late=1)
+    samples = first if kind == "first" else second
+    samples[4] = FINAL * 1.002
+    code, figures = run_bench(tmp_path, first, second)
+    assert code != 0
+    assert "settle_us" not in figures
+
+
+def test_small_drift_passes(tmp_path):
+    first, second = settled(first_late=1, second_late=1)
+    first[4] = FINAL * 1.0005
+    code, figures = run_bench(tmp_path, first, second)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(55.0)
+
+
+def test_missing_vb_fails(tmp_path):
+    first, second = settled()
+    code, figures = run_bench(tmp_path, first, second, with_vb=False)
+    assert code != 0
+    assert "settle_us" not in figures

@@ -1,0 +1,86 @@
+# bison-readout
+
+bison-readout is the pixel and column readout of a low-light inspection imager on SKY130 (`sky130_fd_pr`, 1.8 V devices only). Each pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window. Two windows, one before and one after charge transfer, land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and suppresses flicker noise. An auto-zero reset ties FD to the column, so the pixel current equals the sampled column current whatever the transconductor's threshold, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range with no trim.
+
+The technique follows the Gm-cell pixel with an adjustable sinc-type filter (L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Temporal Noise CMOS Image Sensor With Adjustable Sinc-Type Filter to Achieve Photon-Counting Capability," IEEE Solid-State Circuits Letters, 2021, section II).
+
+## Block diagram
+
+```
+                 VDD                                          VDD
+                  |                                            |
+  FD ---------| M1 pfet_01v8_lvt                     comp: 32 replica pixels on COLR,
+  |               |  X                               32 + 3 sink copies, MREF on IBIAS,
+  +--[MRST p | MRSTN n]-- AZ                         VBP generator, VB1 driver
+  |                       |                           VB (VB1, or VB2 while CB2)   VBP
+ C_FD 2.5 fF   SEL_N -| M2 pfet_01v8 (cascode)               |                   |
+ (testbench)              |                                   |        row driver -> SEL_N
+                +---------+-- COL (127 deselected pixels, 160 fF wire)
+                |         |            |             |
+         PARK to VREF   chain R       chain S      csrc: PHI_CS switch, C_CS 1 pF,
+                        OUT_R         OUT_S        M4 nfet_01v8 sink to VSS
+```
+
+A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` is the current sink, both chains and the park switch.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Cell (file) | Ports |
+|---|---|
+| `pixel` (cells/pixel.sp) | FD COL AZ SEL_N RST_N RST VDD VSS |
+| `comp` (cells/comp.sp) | VB VBP IBIAS RST_N RST CB2 VDD VSS |
+| `csrc` (cells/csrc.sp) | COL VB PHI_CS VDD VSS |
+| `chain` (cells/chain.sp) | COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS |
+| `colcore` (cells/colcore.sp) | COL VB PHI_CS PARK SEL_R RST_R IIRSH_R IIRRST_R OUT_R SEL_S RST_S IIRSH_S IIRRST_S OUT_S MODE VREF VDD VSS |
+
+AZ is the column side of the pixel's reset. It must be wired to COL in the array (and is wired to COLR inside comp). It is a port of its own so that the auto-zero loop can be opened for the stability bench.
+
+## Operation
+
+You supply IBIAS (150 nA into the pin), VREF (0.5 V) and the clocks. Every row runs the following sequence, with RST and RST_N ramping over 0.5 us and every other clock switching in 5 ns.
+
+| Time (us) | Action |
+|---|---|
+| 0 | SEL_N to VBP, PARK on, PHI_CS on (M4's gate to VB1), chain resets on |
+| 2.0 | PHI_CS off, auto-zero current held on C_CS |
+| 2.5 to 8.0 | PARK off, reset on: the pixel and the replicas auto-zero; the reset ramps off from 7.5 |
+| 8.5 | PARK on, CB2 on (VB to VB2) |
+| 9.0 to 11.0 | PHI_CS on, then off: the window current is held; CB2 off at 11.2 |
+| 11.3 | reset-chain reset off |
+| 11.5 to 25.5 | PARK off, reset-chain select on: reset window, T_int = 14 us |
+| 25.6 | PARK on |
+| 25.5 to 27.5 | charge transfer into FD |
+| 27.3 | signal-chain reset off |
+| 27.5 to 41.5 | PARK off, signal-chain select on: signal window |
+| 41.6 | PARK on, outputs held until the next row; the row period is 44 us |
+
+Timing requirements:
+- PARK must turn on at least 0.1 us after a chain select turns off. A select that is still on when PARK closes discharges the held output to VREF.
+- PARK and CB2 must stay off until 0.5 us after the reset has finished ramping off.
+- In FIR+IIR mode, MODE is high, each window lasts M x T_IIR (T_IIR = 400 ns, M = 10), and each chain receives its own non-overlapping IIR_RST and IIR_SH clocks during its own window only.
+
+`benches/rowclocks.py` writes this timing as ngspice clock sources into `benches/clocks/` (generated files, committed with their generator).
+
+## Using the project
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+    make          # a typical readout (dark, 10 e- and 40 e- rows at tt), with its figures
+    make check    # what CI runs: regenerate the clocks, run the tests, then signoff run on signoff/readout.toml
+
+`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`.
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a file |
+| benches/ | one ngspice deck a bench, the top `column.sp`, block decks and the row clocks |
+| model/ | the Python model: closed-form gain, noise integral, block benches |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest for the model and every measurement, and the planted faults |
+| doc/ | design review table and design notes |
+
+CPU_AND_CI
