@@ -16,7 +16,7 @@ BIAS_KEYS = ("fd_bias_v", "g4_bias_v", "col_bias_v", "temp_c", "i_net_a", "gm_s"
 
 TOTAL_IN = "inoise_spectrum"
 TOTAL_OUT = "onoise_spectrum"
-M1 = "onoise.m.xpix.xm1.msky130_fd_pr__pfet_01v8_lvt"
+M1 = "onoise.m.xpix.xm1.msky130_fd_pr__pfet_01v8"
 M2 = "onoise.m.xpix.xm2.msky130_fd_pr__pfet_01v8"
 M4 = "onoise.m.xcore.xcs.xm4.msky130_fd_pr__nfet_01v8"
 COMP = "onoise.m.xcomp."

@@ -13,3 +13,33 @@ The plan took V_SG of the lvt M1 as 0.84 V at ss_cold, which put FD below the pM
 
 ## The long sink failed the model check when cold
 A 0.42/20 um nfet_01v8 stops ngspice at ss and -40 C with "Fatal: Pclm is not positive" from the BSIM4 parameter check of its bin, and 0.42/19 um does the same. M4, its 35 copies in comp and the reference devices are 0.42/18 um, which passes the check at every corner.
+
+## VBP left M1 in triode
+The first VBP generator used a 0.42/8 um lvt pMOS in triode under an M2 copy. It dropped only 0.02 to 0.11 V, so M1 ran at a V_SD below its saturation voltage. That cut the FD-to-COL transconductance from 2.24 to 1.46 uS at tt, and let the VBP branch's noise reach COL through M2's gate, for a read noise of 1.81 e-. A standard-V_t 0.42/6 um pMOS tracks M2 across corners and leaves M1 0.11 to 0.17 V. The read noise at tt fell to 1.32 e-.
+
+## VB1 missed its second-row sample after power-up
+At row 2, C_CS still held row 1's VB2, taken while VDD was ramping, and it kicked VB up by about 80 mV when PHI_CS closed. At one times IBIAS, VB recovered with a time constant of about 2.5 us and was still 2.4% off at the sample, so VB1 settled only at 90 us. Four copies of the bias branch left it 1.02% off. The VB1 driver is now eight copies of the VBP branch into eight sink-copy diodes, which leaves 0.24% at 46 us for 1.2 uA more supply current.
+
+## VB2 settled slowly at ss_cold
+The standard-V_t transmission gates in comp reach 0.6 Mohm near 0.85 V at ss_cold. lvt gates at 0.35 um leaked 17 nA at ff_hot and moved VB1 by 9 mV. lvt gates 1/0.5 um give 22 kohm at ss_cold and about 2 nA of leakage.
+
+## VBP kicked at the start of the reset window
+COLR swings by 0.8 V at each CB2 edge, and the replica selects' drain capacitance coupled that into VBP (-41 mV and +24 mV). The replicas now take their select bias from a branch of their own (VBPR), and VBP stays within 0.606 to 0.610 V at tt.
+
+## The replica loop had 55 deg of margin at ss_cold
+With little capacitance on COLR the replica auto-zero loop crossed unity near 37 MHz. A 1 pF MIM on COLR brings the margin to 79 to 91 deg over the corners, and improves the replica's tracking of the post-reset current.
+
+## The C_CS sample switch was too slow at ss_cold
+The minimum standard-V_t transmission gate is 4.5 Mohm near 0.83 V at ss_cold, so C_CS ended a 2 us sample 12 mV away from VB1 (10% in current). The gate is now a minimum lvt pair. While it holds, both gates sit 0.7 V or more beyond their sources, so the lvt devices do not leak.
+
+## M4's thermal noise is twice the hand budget
+The kit's nfet_01v8 uses the holistic thermal noise model, which gives a channel noise of 4kT·γ·gm with γ near 2.1 at M4's bias rather than 2/3. M4 thermal noise referred to FD is about 0.6 e-, not 0.3 e-. The read noise still meets 1.5 e- at tt.
+
+## Chain switch sizes
+A 3 um MODE switch, off with its gate at 0 V, leaked up to 70 pA from the floating bottom plate of C_B into OUT at ff_hot. The switch is now 1 um (760 ohm with C_B, about 1.4 ns) and the OUT reset 0.42 um (10 kohm at ss_cold).
+
+## The letter's FIR+IIR gain overstates these clocks
+The FIR+IIR transfer of the Han and Theuwissen letter (section II) weights the latest period fully, as if each share came at the start of its period. The row clocks end every period with a share while the integration runs on, so the model applies the factor alpha + (1 - alpha)·tail/T_IIR, with the tail taken from the clocks. Without it the iir error at tt would be about 2.0% instead of 0.74%.
+
+## Deck details
+A node named `temper` crashed ngspice with a malloc error, so the noise deck calls its temperature probe `tprobe`. Vectors do not carry across analysis plots in a `.control` block, so the noise deck passes values between analyses as control variables.
