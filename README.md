@@ -25,7 +25,24 @@ A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `make check` (`signoff run signoff/readout.toml`) on the schematic netlists of every block, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The column core is not drawn yet, so no figure comes from an extracted layout. The worst value over the row's corners is given.
+
+| Row | Limit | Value | Where | Netlist |
+|---|---|---|---|---|
+| read_noise | at most 1.5 e- rms | 1.17 e- rms | tt | schematic, .noise estimate weighted by the CDS sinc, kT/C added |
+| conversion_gain | at least 500 uV/e- | 787 uV/e- (787 to 1108) | ss_hot | schematic (column core not drawn yet) |
+| dark_output | 0.3 to 1.5 V | 0.67 to 1.14 V | 16 samples at each corner | schematic |
+| comp_settling | at most 100 us | 55 us | every corner | schematic |
+| iir_gain | at most 10 % | 0.93 % | tt | schematic against the model's closed form |
+| column_power | at most 14 uW | 12.2 uW | tt | schematic |
+| model_agreement | at most 5 % | 0.50 % | ff_hot | model against schematic |
+| readout_typical | at most 2 % | 0.41 % | tt | schematic |
+| readout | at most 5 % | 0.71 % | ff_hot | schematic |
+| autozero_stability | at least 60 deg | 87.5 deg | ss_cold | schematic |
+| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.17 e- rms, missed | tt | schematic |
+| photon_counting (stretch) | at least 3 peaks | not measured | | the model's histogram is not built |
+
+At tt the read noise splits into M1 flicker 0.87 e-, M4 thermal 0.51 e-, M1 thermal 0.44 e-, M4 flicker 0.33 e-, the bias branches 0.14 e-, the chain resets' kT/C 0.07 e- and M2 0.04 e- (noise bench, schematic). Items that are not met or not built stand in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -83,4 +100,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | tests/ | pytest for the model and every measurement, and the planted faults |
 | doc/ | design review table and design notes |
 
-CPU_AND_CI
+CPU_TIME_AND_CI

@@ -43,3 +43,6 @@ The FIR+IIR transfer of the Han and Theuwissen letter (section II) weights the l
 
 ## Deck details
 A node named `temper` crashed ngspice with a malloc error, so the noise deck calls its temperature probe `tprobe`. Vectors do not carry across analysis plots in a `.control` block, so the noise deck passes values between analyses as control variables.
+
+## An lvt transconductor failed at ff_hot
+With M1 a pfet_01v8_lvt, ff_hot needed only 0.07 to 0.13 V of V_SG at 150 nA. FD sat near VDD during auto-zero, so M1 and M2 both ran in triode and the auto-zero loop had -7 dB of gain. The pMOS reset, off with its gate at VDD, leaked FD down by 0.17 V within 1 us, and the pixel then ran at 625 nA in the windows. CG fell to 110 uV/e-, the model missed the transistors by 33%, and one dark sample reached 1.53 V. A standard-V_t pfet_01v8 of the same size puts FD at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS helper of the reset conducts. Every row is met at every corner with it, and the read noise at tt fell from 1.32 to 1.17 e-, because gm rose to 3.1 uS.
