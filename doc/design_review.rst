@@ -106,6 +106,6 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
    * - 16
      - Found in simulation after the review: an lvt M1 needs only 0.07 to 0.13 V of V_SG at ff_hot, so FD sits near VDD, M1 and M2 run in triode, the open pMOS reset leaks FD down, the auto-zero loop gain falls to -7 dB and CG to 110 uV/e-.
      - breaks conversion_gain, dark_output, model_agreement and autozero_stability at ff_hot
-     - M1 is a standard-V_t pfet_01v8 (0.8/0.35 um). FD sits at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS helper of the reset conducts.
+     - M1 is a standard-V_t pfet_01v8 (0.8/0.35 um). FD sits at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS of the reset conducts.
      - cg, dark, model and azloop at every corner
      - met at every corner

@@ -100,4 +100,6 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 | tests/ | pytest for the model and every measurement, and the planted faults |
 | doc/ | design review table and design notes |
 
-CPU_TIME_AND_CI
+## Run time
+
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (19.7 s for the two rows of cg, 37.9 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The signoff run holds about 150 row-equivalents over its corners, samples and planted fault. CI_WALL

@@ -9,7 +9,7 @@ The first transient showed the selected pixel's FD falling by about 0.5 mV/us af
 `.meas tran ... deriv` fails with "function 'deriv' currently not supported". The dark bench takes the window slope from two FIND points 4 us apart instead.
 
 ## The simulated V_SG of M1 is far below the hand estimate
-The plan took V_SG of the lvt M1 as 0.84 V at ss_cold, which put FD below the pMOS reset's reach. A DC sweep of a 0.8/0.35 um pfet_01v8_lvt at 150 nA gives 0.20 to 0.26 V at tt and 0.47 to 0.53 V at ss_cold (V_SD 0.5 to 1.5 V). FD therefore sits at about 1.49 V at tt and 1.1 V at ss_cold after auto-zero, where the pMOS reset conducts with more than 0.5 V of overdrive. The nMOS helper is kept because it costs little and covers a slow, cold and low-supply pixel whose FD sits lower still.
+The plan took V_SG of the lvt M1 as 0.84 V at ss_cold, which put FD below the pMOS reset's reach. A DC sweep of a 0.8/0.35 um pfet_01v8_lvt at 150 nA gives 0.20 to 0.26 V at tt and 0.47 to 0.53 V at ss_cold (V_SD 0.5 to 1.5 V). With the lvt M1, FD therefore sat at about 1.49 V at tt and 1.1 V at ss_cold after auto-zero, where the pMOS reset conducts with more than 0.5 V of overdrive. The nMOS beside the pMOS reset was kept, and it carries the reset at ss_cold now that M1 is a standard-V_t device (see below).
 
 ## The long sink failed the model check when cold
 A 0.42/20 um nfet_01v8 stops ngspice at ss and -40 C with "Fatal: Pclm is not positive" from the BSIM4 parameter check of its bin, and 0.42/19 um does the same. M4, its 35 copies in comp and the reference devices are 0.42/18 um, which passes the check at every corner.
@@ -45,4 +45,4 @@ The FIR+IIR transfer of the Han and Theuwissen letter (section II) weights the l
 A node named `temper` crashed ngspice with a malloc error, so the noise deck calls its temperature probe `tprobe`. Vectors do not carry across analysis plots in a `.control` block, so the noise deck passes values between analyses as control variables.
 
 ## An lvt transconductor failed at ff_hot
-With M1 a pfet_01v8_lvt, ff_hot needed only 0.07 to 0.13 V of V_SG at 150 nA. FD sat near VDD during auto-zero, so M1 and M2 both ran in triode and the auto-zero loop had -7 dB of gain. The pMOS reset, off with its gate at VDD, leaked FD down by 0.17 V within 1 us, and the pixel then ran at 625 nA in the windows. CG fell to 110 uV/e-, the model missed the transistors by 33%, and one dark sample reached 1.53 V. A standard-V_t pfet_01v8 of the same size puts FD at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS helper of the reset conducts. Every row is met at every corner with it, and the read noise at tt fell from 1.32 to 1.17 e-, because gm rose to 3.1 uS.
+With M1 a pfet_01v8_lvt, ff_hot needed only 0.07 to 0.13 V of V_SG at 150 nA. FD sat near VDD during auto-zero, so M1 and M2 both ran in triode and the auto-zero loop had -7 dB of gain. The pMOS reset, off with its gate at VDD, leaked FD down by 0.17 V within 1 us, and the pixel then ran at 625 nA in the windows. CG fell to 110 uV/e-, the model missed the transistors by 33%, and one dark sample reached 1.53 V. A standard-V_t pfet_01v8 of the same size puts FD at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS of the reset conducts. Every row is met at every corner with it, and the read noise at tt fell from 1.32 to 1.17 e-, because gm rose to 3.1 uS.
