@@ -1,25 +1,15 @@
 """Loop-gain probe of the azloop bench."""
 import cmath
 import math
-import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "azloop.sp"
+from deckrun import run_with_control
+
 GM = 2.3e-6
 R_COL = 100e6
 C_COL = 0.35e-12
 C_FD = 4e-15
-
-
-def control_block():
-    """The bench's own .control section, verbatim."""
-    match = re.search(r"^\.control\n(.*?)^\.endc\n", DECK.read_text(), re.S | re.M)
-    assert match, "azloop.sp has no .control section"
-    return match.group(1)
 
 
 def exact_loop(frequency, r_switch, gm):
@@ -53,20 +43,9 @@ def run_probe(tmp_path, r_switch, gm, probe=True):
         lines += ["VPROBE az col DC 0 AC 1", "IPROBE 0 col DC 0 AC 0", f"RB az fd {r_switch}"]
     else:
         lines += [f"RB col fd {r_switch}"]
-    lines += [".control", "set num_threads=1", control_block().rstrip("\n"), ".endc", ".end"]
-    deck = tmp_path / "azloop_check.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                pass
-    print(f"ngspice exit {result.returncode}, phase margin {figures.get('phase_margin_deg')}")
-    return result.returncode, figures
+    code, figures = run_with_control(tmp_path, "azloop_check", lines, "benches/azloop.sp")
+    print(f"ngspice exit {code}, phase margin {figures.get('phase_margin_deg')}")
+    return code, figures
 
 
 @pytest.mark.parametrize("r_switch", [300e3, 40e6])

@@ -1,24 +1,12 @@
 """Start-up settling measure of the startup bench."""
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "startup.sp"
+from deckrun import run_with_control
+
 ROW_US = 44.0
 FIRST_US = 2.0
 SECOND_US = 11.0
 FINAL = 0.8
-
-
-def control_block():
-    """The bench's own .control section, verbatim."""
-    text = DECK.read_text()
-    match = re.search(r"^\.control\n(.*?)^\.endc\n", text, re.S | re.M)
-    assert match, "startup.sp has no .control section"
-    return match.group(1)
 
 
 def sample_source(first, second):
@@ -51,20 +39,9 @@ def run_bench(tmp_path, first, second, with_vb=True):
              ".ends core",
              "XCORE vb core" if with_vb else "XCORE vbx core"]
     lines.append(sample_source(first, second) if with_vb else "VVB vbx 0 0.8")
-    lines += [".control", "set num_threads=1", control_block().rstrip("\n"), ".endc", ".end"]
-    deck = tmp_path / "startup_check.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                pass
-    print(f"ngspice exit {result.returncode}, settle_us {figures.get('settle_us')}")
-    return result.returncode, figures
+    code, figures = run_with_control(tmp_path, "startup_check", lines, "benches/startup.sp")
+    print(f"ngspice exit {code}, settle_us {figures.get('settle_us')}")
+    return code, figures
 
 
 def settled(first_late=0, second_late=0, offset=0.0125):

@@ -1,0 +1,30 @@
+"""Run a bench's own .control block on a stand-in circuit."""
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def control_block(deck):
+    """The .control section of a bench deck, verbatim."""
+    match = re.search(r"^\.control\n(.*?)^\.endc\n", (ROOT / deck).read_text(), re.S | re.M)
+    assert match, f"{deck} has no .control section"
+    return match.group(1)
+
+
+def run_with_control(tmp_path, name, circuit, deck):
+    """Run ngspice on circuit lines plus the deck's .control block; return (exit code, figures)."""
+    lines = circuit + [".control", "set num_threads=1", control_block(deck).rstrip("\n"), ".endc", ".end"]
+    path = tmp_path / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    return result.returncode, figures

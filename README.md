@@ -102,4 +102,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (19.7 s for the two rows of cg, 37.9 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The signoff run holds about 150 row-equivalents over its corners, samples and planted fault. CI_WALL
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (19.7 s for the two rows of cg, 37.9 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The signoff run holds about 150 row-equivalents over its corners, samples and planted fault. `make check` took 275 s of wall time in a clean clone on 8 cores (`.ci/run`, which also installs the Python packages first).
