@@ -10,10 +10,9 @@ all: readout
 readout:
 	signoff sim $(CONFIG) readout --corner tt
 
-# regenerate the row clocks into build/, then compare with the committed ones
+# regenerate the row clocks into build/; signoff's rebuilt check compares them with the committed ones
 clocks:
 	$(PYTHON) benches/rowclocks.py build/clocks
-	diff -r benches/clocks build/clocks
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 * charge transfer into FD in the second row
 ITX fd 0 PWL(0 0 70.0u 0 70.05u {nelec*qe/1u} 71.0u {nelec*qe/1u} 71.05u 0)
 
-.save v(out_r) v(out_s) v(fd) v(col) v(vb) v(vbp) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id]
+.save v(out_r) v(out_s) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id]
 .tran 20n 87.9u
 
 .meas tran cds_dark find par('v(out_s)-v(out_r)') at=43.5u

@@ -6,7 +6,7 @@
 
 VDD vdd 0 {vdd}
 
-.save v(out_r) v(out_s) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id]
+.save v(out_r) v(out_s) @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id]
 .tran 20n 43.5u
 
 * held outputs, both chains
