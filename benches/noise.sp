@@ -15,7 +15,7 @@ VDD vdd 0 {vdd}
 VFDHOLD fd_hold 0 dc 0
 RFDHOLD fd_hold fd 1e30 noisy=0
 VG4HOLD g4_hold 0 dc 0
-RG4HOLD g4_hold xcore.xcs.g4 1e30 noisy=0
+RG4HOLD g4_hold xcore.g4 1e30 noisy=0
 VCOLHOLD col_hold 0 dc 0
 RCOLHOLD col_hold col 1e30 noisy=0
 
@@ -28,13 +28,13 @@ RTEMP tprobe 0 1meg noisy=0
 
 .control
 * find the bias at mid-window of the reset window
-save fd col xcore.xcs.g4
+save fd col xcore.g4
 tran 20n 18.6u
 let fd_bias_v = 1e99
 let g4_bias_v = 1e99
 let col_bias_v = 1e99
 meas tran fd_bias_v find v(fd) at=18.5u
-meas tran g4_bias_v find v(xcore.xcs.g4) at=18.5u
+meas tran g4_bias_v find v(xcore.g4) at=18.5u
 meas tran col_bias_v find v(col) at=18.5u
 if fd_bias_v > 1e98 | g4_bias_v > 1e98 | col_bias_v > 1e98
   echo "Error: no bias point from the transient"

@@ -12,7 +12,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 IRAMP ck_ibias vdd PWL(0 {ibias_a} 10u 0)
 
 .control
-save v(vb) v(vbp) v(vdd) v(xpix.x) v(col) v(xcore.xcs.g4)
+save v(vb) v(vbp) v(vdd) v(xpix.x) v(col) v(xcore.g4)
 tran 20n 231.1u uic
 
 * sample VB where PHI_CS opens
@@ -81,8 +81,8 @@ let gate_first = -1e3
 let gate_second = -1e3
 meas tran vb_open find v(vb) at=219.9u
 meas tran vb_closed find v(vb) at=222u
-meas tran gate_first find v(xcore.xcs.g4) at=222u
-meas tran gate_second find v(xcore.xcs.g4) at=231u
+meas tran gate_first find v(xcore.g4) at=222u
+meas tran gate_second find v(xcore.g4) at=231u
 if vb_open < -100 or vb_closed < -100 or gate_first < -100 or gate_second < -100
   echo "error: a return or tracking sample is missing"
   quit 1

@@ -1,5 +1,5 @@
 * Sampled column current sink
-.subckt csrc COL VB PHI_CS VDD VSS
+.subckt csrc COL VB PHI_CS G4 VDD VSS
 * sink
 * 0.42/18: strong inversion at 150 nA (gm/I about 7/V), so gm4 is about 0.4 gm1
 * longer fails the model's Pclm check at ss and -40 C

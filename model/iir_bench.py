@@ -22,7 +22,7 @@ def main():
     middle = (window[0] + window[1]) / 2
     read = window[1] + READ_DELAY
     outputs = {"out_r": ("out_r", read), "out_s": ("out_s", read)}
-    bias_probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.xcs.g4", middle), "col_bias": ("col", middle)}
+    bias_probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle)}
     dark = run_rows(corner, "iir_dark", clocks, 0, window, {**bias_probes, **outputs})
     charged = run_rows(corner, "iir_charged", clocks, ELECTRONS, window, outputs)
     transistor = cds_step((dark["out_r"], dark["out_s"]), (charged["out_r"], charged["out_s"]), ELECTRONS)

@@ -19,7 +19,7 @@ def main():
     # run a dark row, then a charged row, as the conversion-gain deck does
     middle = (signal[0][0] + signal[0][1]) / 2
     reads = [window[1] + READ_DELAY for window in signal]
-    probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.xcs.g4", middle), "col_bias": ("col", middle)}
+    probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle)}
     for row, time in enumerate(reads, 1):
         probes[f"out_r{row}"] = ("out_r", time)
         probes[f"out_s{row}"] = ("out_s", time)

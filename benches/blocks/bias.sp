@@ -27,7 +27,7 @@ Viirsh_s ck_iirsh_s 0 0
 * mid-window holds
 * FD and M4's gate have no DC path once the reset and PHI_CS are open, so they are held at their transient values
 VFD fd 0 dc ${fd} ac 1
-VG4 xcore.xcs.g4 0 dc ${g4}
+VG4 xcore.g4 0 dc ${g4}
 * COL is held by the sensing source, whose current is the column's net current
 VCOL col 0 dc ${col} ac 0
 
