@@ -11,8 +11,7 @@ XM2 COL SEL_N X VDD sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=
 
 * auto-zero reset
 * its column side AZ is a port of its own, wired to COL above, so a bench can open the loop there
-* minimum lvt pair, so the injected charge stays small against 2.5 fF
-* the nMOS conducts where FD sits too low for the pMOS, down to 0.6 V at ss_cold
-XMRST FD RST_N AZ VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRSTN FD RST AZ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pMOS alone: an nMOS helper's n+ drain on FD leaked FD down by 0.06 mV/us at 85 C, a 21 mV dark CDS offset
+* 0.63 um wide for 70 deg of auto-zero margin at ss_cold, where FD sits at 0.6 V and the pMOS is barely on
+XMRST FD RST_N AZ VDD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 .ends pixel

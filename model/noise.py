@@ -18,7 +18,7 @@ TOTAL_IN = "inoise_spectrum"
 TOTAL_OUT = "onoise_spectrum"
 M1 = "onoise.m.xpix.xm1.msky130_fd_pr__pfet_01v8"
 M2 = "onoise.m.xpix.xm2.msky130_fd_pr__pfet_01v8"
-M4 = "onoise.m.xcore.xcs.xm4.msky130_fd_pr__nfet_01v8"
+CORE = "onoise.m.xcore."
 COMP = "onoise.m.xcomp."
 
 CONTRIBUTORS = ("m1_thermal", "m1_flicker", "m2", "m4_thermal", "m4_flicker", "comp")
@@ -124,12 +124,15 @@ def device_totals(names):
 def contributor_vectors(names):
     """The ngspice noise vectors that make up each named contributor."""
     devices = device_totals(names)
+    core = [name for name in devices if name.startswith(CORE)]
     return {
         "m1_thermal": [M1 + ".id"],
         "m1_flicker": [M1 + ".1overf"],
         "m2": [M2],
-        "m4_thermal": [M4 + ".id"],
-        "m4_flicker": [M4 + ".1overf"],
+        # the extracted core renumbers its devices, so M4 is found as the core's channel noise:
+        # with PARK, both selects and the PHI_CS switch open and G4 held, only M4 conducts into COL
+        "m4_thermal": [name + ".id" for name in core],
+        "m4_flicker": [name + ".1overf" for name in core],
         # comp reaches COL only through VBP on M2's gate, because M4's gate is held
         "comp": [name for name in devices if name.startswith(COMP)],
     }

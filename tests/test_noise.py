@@ -19,6 +19,9 @@ C_FIR = 1.6e-12
 FREQ = np.logspace(0, 9, 181)
 
 COMP_DEVICE = "onoise.m.xcomp.xma.msky130_fd_pr__pfet_01v8"
+# extracted core devices are numbered, not named
+SINK = "onoise.m.xcore.x12.msky130_fd_pr__nfet_01v8"
+CORE_SWITCH = "onoise.m.xcore.x3.msky130_fd_pr__nfet_01v8_lvt"
 
 
 def thermal_density(gm=GM):
@@ -50,9 +53,12 @@ def bench_columns(m1_thermal, m4_flicker):
         noise.M1 + ".1overf": zero,
         noise.M2: zero,
         noise.M2 + ".id": zero,
-        noise.M4: m4_flicker,
-        noise.M4 + ".id": zero,
-        noise.M4 + ".1overf": m4_flicker,
+        SINK: m4_flicker,
+        SINK + ".id": zero,
+        SINK + ".1overf": m4_flicker,
+        CORE_SWITCH: zero,
+        CORE_SWITCH + ".id": zero,
+        CORE_SWITCH + ".1overf": zero,
         COMP_DEVICE: zero,
         COMP_DEVICE + ".id": zero,
     }
@@ -181,7 +187,7 @@ def test_empty_spectrum_fails(tmp_path):
 
 def test_missing_contributor_fails(tmp_path):
     columns = bench_columns(np.ones_like(FREQ), np.ones_like(FREQ))
-    del columns[noise.M4 + ".1overf"]
+    del columns[SINK + ".1overf"]
     write_run(tmp_path, columns)
     with pytest.raises(NoiseDataError, match="1overf"):
         noise.read_noise(tmp_path)

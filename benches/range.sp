@@ -1,0 +1,81 @@
+* Signal range up to saturation
+.include ../cells/comp.sp
+.include ../cells/colcore.sp
+.include column.sp
+.include clocks/fir6.sp
+.param qe=1.602177e-19
+
+VDD vdd 0 {vdd}
+
+* charge transfer into FD: a dark row, then 10, 100, 300, 1000 and 3000 e-
+* 3000 e- lies well past saturation at every corner, where a leaking switch on COL once folded the output back
+ITX fd 0 PWL(0 0
++ 70.0u 0 70.05u {10*qe/1u} 71.0u {10*qe/1u} 71.05u 0
++ 114.0u 0 114.05u {100*qe/1u} 115.0u {100*qe/1u} 115.05u 0
++ 158.0u 0 158.05u {300*qe/1u} 159.0u {300*qe/1u} 159.05u 0
++ 202.0u 0 202.05u {1000*qe/1u} 203.0u {1000*qe/1u} 203.05u 0
++ 246.0u 0 246.05u {3000*qe/1u} 247.0u {3000*qe/1u} 247.05u 0)
+
+.control
+save v(out_r) v(out_s)
+tran 20n 263.6u
+
+* read the held CDS output of every row
+compose charge values 0 10 100 300 1000 3000
+let cds = v(out_s) - v(out_r)
+foreach row 0 1 2 3 4 5
+  let instant = 43.5e-6 + 44e-6*$row
+  let cds_$row = -1e3
+  meas tran cds_$row find cds at=$&instant
+  if cds_$row < -100
+    echo "error: CDS output of row $row is missing"
+    quit 1
+  end
+end
+let dark_r_v = -1e3
+let dark_s_v = -1e3
+let top_s_v = -1e3
+meas tran dark_r_v find v(out_r) at=43.5u
+meas tran dark_s_v find v(out_s) at=43.5u
+meas tran top_s_v find v(out_s) at=263.5u
+if dark_r_v < -100 or dark_s_v < -100 or top_s_v < -100
+  echo "error: an output level is missing"
+  quit 1
+end
+
+* compare each step per electron with the 10 e- one
+let gain_10_uv_per_e = 1e6*(cds_1 - cds_0)/charge[1]
+if gain_10_uv_per_e <= 0
+  echo "error: the 10 e- step is not positive"
+  quit 1
+end
+let min_rise_mv = 1e6
+let linear_range_e = charge[5]
+let inside = 1
+let last_step = 0
+let last_dev = 0
+foreach row 1 2 3 4 5
+  let step_mv_$row = 1e3*(cds_$row - cds_0)
+  let gain_dev_pct_$row = 100*((1e3*step_mv_$row/charge[$row])/gain_10_uv_per_e - 1)
+  print step_mv_$row gain_dev_pct_$row
+
+  * track the smallest rise between neighbouring charges
+  if $row > 1
+    let rise = step_mv_$row - last_step
+    if rise < min_rise_mv
+      let min_rise_mv = rise
+    end
+
+    * interpolate the first crossing of 2% from the 10 e- gain
+    let here = abs(gain_dev_pct_$row)
+    if inside > 0 and here > 2
+      let linear_range_e = charge[$row - 1] + (2 - last_dev)*(charge[$row] - charge[$row - 1])/(here - last_dev)
+      let inside = 0
+    end
+  end
+  let last_step = step_mv_$row
+  let last_dev = abs(gain_dev_pct_$row)
+end
+print gain_10_uv_per_e min_rise_mv linear_range_e dark_r_v dark_s_v top_s_v
+.endc
+.end
