@@ -46,3 +46,12 @@ A node named `temper` crashed ngspice with a malloc error, so the noise deck cal
 
 ## An lvt transconductor failed at ff_hot
 With M1 a pfet_01v8_lvt, ff_hot needed only 0.07 to 0.13 V of V_SG at 150 nA. FD sat near VDD during auto-zero, so M1 and M2 both ran in triode and the auto-zero loop had -7 dB of gain. The pMOS reset, off with its gate at VDD, leaked FD down by 0.17 V within 1 us, and the pixel then ran at 625 nA in the windows. CG fell to 110 uV/e-, the model missed the transistors by 33%, and one dark sample reached 1.53 V. A standard-V_t pfet_01v8 of the same size puts FD at 0.60 V (ss_cold) to 1.28 V (ff_hot) during auto-zero, where the nMOS of the reset conducts. Every row is met at every corner with it, and the read noise at tt fell from 1.32 to 1.17 e-, because gm rose to 3.1 uS.
+
+## The nMOS reset helper leaked FD at 85 C
+At ff_hot and ss_hot the selected pixel's FD fell by 0.055 to 0.057 mV/us between the windows, which gave a dark CDS offset of 19 to 21.5 mV (about 20 e-). With the FD-side junction of MRSTN set to zero the droop stopped, and about two thirds of it came from the junction's perimeter, so no layout of that n+ drain can remove it. The nMOS helper was dropped and the pMOS reset widened from 0.42 to 0.63 um. The auto-zero loop keeps 70 deg at ss_cold, where FD sits at 0.60 V and the pMOS is barely on, and the remaining p+ junction lifts FD by 0.014 mV/us at ff_hot, a dark CDS offset of -4.2 mV (droop bench at ff_hot, schematic). The pMOS alone also injects less charge, so the post-reset current is 0.91 to 0.95 of the auto-zero current at every corner instead of 1.19 to 1.60.
+
+## Bright pixels folded back past saturation
+With charges up to 4000 e-, the CDS output fell again past saturation at tt (1.02 V at 2000 e-, 0.89 V at 4000 e-) and at ff, 1.62 V, 85 C (0.72 V at 1000 e-, -0.07 V at 4000 e-). Once COL saturates within about 0.1 V of VDD, the selected pixel's reset pMOS, whose source is COL and whose gate is at VDD, leaks about 150 pA into FD. FD then climbs past its reset level, the pixel current drops below the sink current, and the output integrates back down. A 0.7 um long reset cut the leak but left 17 deg of auto-zero margin at ss_cold, and a standard-V_t reset does not conduct at ss_cold at all. The pixels' reset sources now sit on a column line of their own (AZL), which the azsw switch joins to COL only during auto-zero and parks at VREF otherwise.
+
+## The held reset-chain output rose while COL was saturated
+With AZL in place, ff at 1.62 V and 85 C still folded back: the held OUT_R rose from 0.59 to 1.35 V while the signal window drove COL to 1.55 V. The chain select's lvt pMOS, off with its gate at VDD, leaked from the saturated COL into the held output. A standard-V_t pMOS of the same size stops the leak (1000 e- 0.856 V, 3000 e- 1.001 V at that corner), and the 10 to 40 e- readout at ss_cold is unchanged (0.77%).
