@@ -7,12 +7,12 @@ XSELN COL SEL OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.2
 XSELP COL SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integration capacitors
+* one 0.3 pF unit for both, so the two chains match in either mode
 * C_A 1.2 pF alone in FIR mode
-XCA OUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCA OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=4
 * C_B 1.8 pF joins while MODE is high, for 3 pF in FIR+IIR mode
 * with MODE low CBOT floats, and C_B adds only about 3 fF through the switch junction
-XCB1 OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
-XCB2 OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06
+XCB OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=6
 * 1 um: under 1 kohm at ss_cold, a 2 ns time constant with C_B, and under 25 pA off at ff_hot
 XMODE CBOT MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -22,7 +22,7 @@ XRST OUT RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.1
 
 * IIR stage
 * C_IIR 100 fF, emptied to VREF and then shared with OUT once every T_IIR
-XCIIR IIRN VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCIIR IIRN VSS sky130_fd_pr__cap_mim_m3_1 w=6.4 l=7.44
 XIRST IIRN IIR_RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum lvt gate: under 90 kohm from 0.3 to 1.5 V at ss_cold, so a 150 ns share settles in 18 time constants
 XSHN OUT IIR_SH IIRN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

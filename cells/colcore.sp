@@ -8,11 +8,4 @@ XCHS COL OUT_S SEL_S RST_S IIRSH_S IIRRST_S MODE VREF VDD VSS chain
 * park switch
 * holds COL at VREF between windows
 XPARK COL PARK VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-* routing of the drawn core, until it is extracted
-CWCOL COL VSS 40f
-CWOUTR OUT_R VSS 30f
-CWOUTS OUT_S VSS 30f
-CWVB VB VSS 10f
 .ends colcore

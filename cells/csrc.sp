@@ -6,8 +6,8 @@
 XM4 COL G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * held gate
-* 1 pF: switch charge and kT/C move the sink by well under 0.1 nA
-XCCS G4 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 0.9 pF, three chain units: it holds the sink for both windows, so switch charge and kT/C cancel in the CDS
+XCCS G4 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=3
 
 * gate sample switch
 * minimum lvt transmission gate: a standard-Vt pair is 4.5 Mohm near 0.83 V at ss_cold and leaves C_CS unsettled

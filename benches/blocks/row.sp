@@ -2,7 +2,6 @@
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/comp.sp
-.include ${root}/cells/colcore.sp
 .include ${root}/benches/column.sp
 .include ${clocks}
 .param nelec=${electrons} qe=1.602177e-19
