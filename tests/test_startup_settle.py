@@ -30,12 +30,12 @@ def run_bench(tmp_path, first, second, with_vb=True):
              "RX x 0 1meg",
              ".ends stub",
              "XPIX vdd stub",
-             ".subckt sink VB",
-             "VG VB g4 2m",
-             "RG g4 0 1meg",
+             ".subckt sink VB G4",
+             "VG VB G4 2m",
+             "RG G4 0 1meg",
              ".ends sink",
              ".subckt core VB",
-             "XCS VB sink",
+             "XCS VB g4 sink",
              ".ends core",
              "XCORE vb core" if with_vb else "XCORE vbx core"]
     lines.append(sample_source(first, second) if with_vb else "VVB vbx 0 0.8")
