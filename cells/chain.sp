@@ -11,7 +11,7 @@ XSELP COL SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0
 * C_A 1.2 pF alone in FIR mode
 XCA OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=4
 * C_B 1.8 pF joins while MODE is high, for 3 pF in FIR+IIR mode
-* with MODE low CBOT floats, and C_B adds only about 3 fF through the switch junction
+* with MODE low CBOT floats, and C_B adds only CBOT's wiring and switch junction, about 0.1 pF as drawn
 XCB OUT CBOT sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=6
 * 1 um: under 1 kohm at ss_cold, a 2 ns time constant with C_B, and under 25 pA off at ff_hot
 XMODE CBOT MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,7 +6,7 @@
 XM4 COL G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * held gate
-* 0.9 pF, three chain units: it holds the sink for both windows, so switch charge and kT/C cancel in the CDS
+* 0.9 pF, three chain units: one sample holds the sink through both windows, so its switch charge and kT/C are common to both
 XCCS G4 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=9.08 m=3
 
 * gate sample switch
