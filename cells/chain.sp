@@ -1,10 +1,10 @@
 * FIR integrator chain with passive IIR stage
 .subckt chain COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS
 * window select
-* lvt transmission gate: under 20 kohm from 0.3 to 1.5 V at ss_cold, so COL stays within 3 mV of OUT at 150 nA
-* off, it leaks under 30 pA at ss_hot while both sides stay below 1.4 V
+* transmission gate: COL stays within 11 mV of OUT at 150 nA from 0.3 to 1.5 V at ss_cold
+* 1.5 um long pMOS: at 0.35 um, off with its gate at VDD, it leaked a saturated COL into the held output
 XSELN COL SEL OUT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSELP COL SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSELP COL SEL_N OUT VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * integration capacitors
 * one 0.3 pF unit for both, so the two chains match in either mode

@@ -91,11 +91,11 @@ set nmos_rows {
 set pmos_rows {
     XSP    pfet_01v8_lvt  0.42 0.35 G4       PHI_CSN   VB
     XIP    pfet_01v8      0.42 0.15 VDD      PHI_CS    PHI_CSN
-    XSELPR pfet_01v8_lvt  2    0.35 OUT_R    SELN_R    COL
+    XSELPR pfet_01v8_lvt  3    1.5  OUT_R    SELN_R    COL
     XSHPR  pfet_01v8_lvt  0.42 0.35 OUT_R    IIRSHN_R  IIRN_R
     XI1PR  pfet_01v8      0.84 0.15 SELN_R   SEL_R     VDD
     XI2PR  pfet_01v8      0.84 0.15 IIRSHN_R IIRSH_R   VDD
-    XSELPS pfet_01v8_lvt  2    0.35 COL      SELN_S    OUT_S
+    XSELPS pfet_01v8_lvt  3    1.5  COL      SELN_S    OUT_S
     XSHPS  pfet_01v8_lvt  0.42 0.35 IIRN_S   IIRSHN_S  OUT_S
     XI1PS  pfet_01v8      0.84 0.15 VDD      SEL_S     SELN_S
     XI2PS  pfet_01v8      0.84 0.15 VDD      IIRSH_S   IIRSHN_S

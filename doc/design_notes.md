@@ -54,4 +54,4 @@ At ff_hot and ss_hot the selected pixel's FD fell by 0.055 to 0.057 mV/us betwee
 With charges up to 4000 e-, the CDS output fell again past saturation at tt (1.02 V at 2000 e-, 0.89 V at 4000 e-) and at ff, 1.62 V, 85 C (0.72 V at 1000 e-, -0.07 V at 4000 e-). Once COL saturates within about 0.1 V of VDD, the selected pixel's reset pMOS, whose source is COL and whose gate is at VDD, leaks about 150 pA into FD. FD then climbs past its reset level, the pixel current drops below the sink current, and the output integrates back down. A 0.7 um long reset cut the leak but left 17 deg of auto-zero margin at ss_cold, and a standard-V_t reset does not conduct at ss_cold at all. The pixels' reset sources now sit on a column line of their own (AZL), which the azsw switch joins to COL only during auto-zero and parks at VREF otherwise.
 
 ## The held reset-chain output rose while COL was saturated
-With AZL in place, ff at 1.62 V and 85 C still folded back: the held OUT_R rose from 0.59 to 1.35 V while the signal window drove COL to 1.55 V. The chain select's lvt pMOS, off with its gate at VDD, leaked from the saturated COL into the held output. A standard-V_t pMOS of the same size stops the leak (1000 e- 0.856 V, 3000 e- 1.001 V at that corner), and the 10 to 40 e- readout at ss_cold is unchanged (0.77%).
+With AZL in place, ff at 1.62 V and 85 C still folded back: the held OUT_R rose from 0.59 to 1.35 V while the signal window drove COL to 1.55 V. The chain select's lvt pMOS, off with its gate at VDD, leaked from the saturated COL into the held output. A standard-V_t pMOS of the same size stops the leak (1000 e- 0.856 V, 3000 e- 1.001 V at that corner) but leaves a dead band at ss_cold, where neither half of the gate conducts near 0.9 V and COL sits 190 mV above OUT at 150 nA. Widening it to 6 um still left 174 mV. The select pMOS is now an lvt device 3/1.5 um, whose longer channel cuts the drain-induced leak: COL stays within 11 mV of OUT at ss_cold, and the output still rises by 8 mV from 1000 to 3000 e- at ff, 1.62 V, 85 C (schematic, range bench with the AZ line).
