@@ -1,4 +1,5 @@
 * Column array around the selected pixel
+.include ../cells/rowbias.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
@@ -33,19 +34,36 @@ RFDD fdd_src fdd 1meg
 * column wire
 CWIRE col 0 160f
 
+* shared row blocks
+* the select level and the row drivers serve all 128 columns; they draw from vdd_row,
+* so the power bench can count one column's share of them
+VROWSUP vdd vdd_row 0
+IIBIASROW vdd_row ck_ibias_row {ibias_a}
+RIBIASROW ck_ibias_row ibias_row 1k
+XROWBIAS vbp ibias_row vdd_row 0 rowbias
+
 * row drivers
 * SEL_N swings between VDD and VBP
-XDRVP sel_n selrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XDRVP sel_n selrow vdd_row vdd_row sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
 XDRVN sel_n selrow vbp 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
-XDRVQ sel_n selrow_n vbp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XDRVQ sel_n selrow_n vbp vdd_row sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
 XDRVIN selrow_n selrow 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRVIP selrow_n selrow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
-XDSLP seld_n 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XDRVIP selrow_n selrow vdd_row vdd_row sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
+XDSLP seld_n 0 vdd_row vdd_row sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
 CWSEL sel_n 0 20f
 
+* rest of the row line
+* the other 127 columns' M2 with source at the selected X level and drain mid-window, and 1.3 mm of row wire at 0.23 fF/um
+XM2ROW colrow sel_n xrow vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=127
+BXROW xrow 0 V=max(v(vdd)-0.12, 0)
+VCOLROW colrow 0 0.7
+CWROW sel_n 0 300f
+
 * column core and compensation
+* AZR meets COLR through the replica reset return, which azloop opens
 XCORE col vb phi_cs park sel_r rst_r iirsh_r iirrst_r out_r sel_s rst_s iirsh_s iirrst_s out_s mode vref vdd 0 colcore
-XCOMP vb vbp ibias rst_n rst cb2 vdd 0 comp
+XCOMP vb ibias rst_n rst cb2 colr azr vdd 0 comp
+RAZR azr colr 1
 
 * next-stage loads
 COUTR out_r 0 50f

@@ -52,10 +52,10 @@ def spans_high(wave, threshold=0.05):
     return spans
 
 
-@pytest.fixture(params=[(1, "fir"), (3, "fir"), (1, "iir")])
+@pytest.fixture(params=[(1, "fir", False), (3, "fir", False), (1, "iir", False), (2, "fir", True), (2, "iir", True)])
 def clocks(request):
-    rows, mode = request.param
-    return waveforms(rowclocks.row_clocks(rows, mode)), rows, mode
+    rows, mode, toggle = request.param
+    return waveforms(rowclocks.row_clocks(rows, mode, toggle)), rows, mode
 
 
 def test_times_increase(clocks):
@@ -119,6 +119,50 @@ def test_iir_clocks_inside_own_window(rows):
         windows = spans_high(waves[f"sel_{chain}"])
         for start, stop in spans_high(waves[f"iirsh_{chain}"]):
             assert any(low <= start and stop <= high + 0.01 for low, high in windows)
+
+
+@pytest.mark.parametrize("rows", [1, 3])
+def test_held_row_never_lets_go(rows):
+    waves = waveforms(rowclocks.row_clocks(rows, "fir"))
+    spans = spans_high(waves["selrow"], threshold=0.9)
+    assert len(spans) == 1
+    assert spans[0][0] == 0.0
+    assert spans[0][1] == pytest.approx(rows * rowclocks.ROW_US, abs=0.01)
+
+
+@pytest.mark.parametrize("rows, mode", [(1, "fir"), (2, "fir"), (3, "fir"), (2, "iir")])
+def test_toggled_row_taken_at_each_row_start(rows, mode):
+    waves = waveforms(rowclocks.row_clocks(rows, mode, toggle=True))
+    selrow = waves["selrow"]
+    print(f"{rows} {mode} row(s): selected spans {spans_high(selrow, threshold=0.9)}")
+    assert level(selrow, 0.0) == 0
+    spans = spans_high(selrow, threshold=0.9)
+    assert len(spans) == rows
+    for row, (start, _) in enumerate(spans):
+        assert start == pytest.approx(row * rowclocks.ROW_US, abs=rowclocks.EDGE_US + 0.006)
+
+
+@pytest.mark.parametrize("rows, mode", [(2, "fir"), (3, "fir"), (2, "iir")])
+def test_toggled_row_held_while_the_row_needs_it(rows, mode):
+    waves = waveforms(rowclocks.row_clocks(rows, mode, toggle=True))
+    selected = spans_high(waves["selrow"], threshold=0.9)
+    for name in ("rst", "sel_r", "sel_s", "iirsh_r", "iirsh_s"):
+        for low, high in spans_high(waves[name]):
+            assert any(start <= low and high <= stop for start, stop in selected), (name, low, high)
+
+
+@pytest.mark.parametrize("rows, mode", [(2, "fir"), (3, "fir"), (2, "iir")])
+def test_toggled_row_let_go_only_while_parked(rows, mode):
+    waves = waveforms(rowclocks.row_clocks(rows, mode, toggle=True))
+    selected = spans_high(waves["selrow"], threshold=0.05)
+    for row, (_, stop) in enumerate(selected):
+        # park has held COL for at least the skew gap when the row goes
+        for time in (stop - rowclocks.SKEW_GAP_US + 0.01, stop, stop + 0.01):
+            assert level(waves["park"], time) > 0.9 * 1.8, (row, time)
+        # and the row stays let go until the next row start
+        following = (row + 1) * rowclocks.ROW_US
+        for time in (stop + 0.01, (stop + following) / 2, following - 0.001):
+            assert level(waves["selrow"], time) == 0 or time >= rows * rowclocks.ROW_US
 
 
 def test_garbled_clock_line_fails():

@@ -1,0 +1,88 @@
+* Row select in the array
+.include ../cells/comp.sp
+.include ../cells/colcore.sp
+.include column.sp
+.include clocks/fir2row.sp
+.param nelec=50 qe=1.602177e-19
+.csparam nelec={nelec}
+
+VDD vdd 0 {vdd}
+
+* charge transfer into FD in the second row
+ITX fd 0 PWL(0 0 70.0u 0 70.05u {nelec*qe/1u} 71.0u {nelec*qe/1u} 71.05u 0)
+
+.control
+save v(out_r) v(out_s) v(sel_n) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdrvp.msky130_fd_pr__pfet_01v8[id]
+tran 20n 87.9u
+
+* sample both rows
+* a failed meas leaves the -1e3 placed before it
+let dark_r = -1e3
+let dark_s = -1e3
+let sig_r = -1e3
+let sig_s = -1e3
+let i_az_dark = -1e3
+let i_az_sig = -1e3
+let i_post_dark = -1e3
+let sel_dark = -1e3
+let sel_sig = -1e3
+let sel_free = -1e3
+let sel_held = -1e3
+let q_row = -1e3
+meas tran dark_r find v(out_r) at=43.4u
+meas tran dark_s find v(out_s) at=43.4u
+meas tran sig_r find v(out_r) at=87.4u
+meas tran sig_s find v(out_s) at=87.4u
+meas tran i_az_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=7.4u
+meas tran i_az_sig find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=51.4u
+meas tran i_post_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=18.5u
+meas tran sel_dark find v(sel_n) at=7.4u
+meas tran sel_sig find v(sel_n) at=51.4u
+meas tran sel_held find v(sel_n) at=41.6u
+meas tran sel_free find v(sel_n) at=43.9u
+meas tran q_row integ @m.xdrvp.msky130_fd_pr__pfet_01v8[id] from=41.7u to=43.9u
+if dark_r < -100 or dark_s < -100 or sig_r < -100 or sig_s < -100
+  echo "error: an output sample is missing"
+  quit 1
+end
+if i_az_dark < -100 or i_az_sig < -100 or i_post_dark < -100
+  echo "error: a pixel current sample is missing"
+  quit 1
+end
+if sel_dark < -100 or sel_sig < -100 or sel_held < -100 or sel_free < -100 or q_row < -100
+  echo "error: a row line sample is missing"
+  quit 1
+end
+
+* report the dark row and the gain
+let dark_out_v = dark_r
+print dark_out_v
+let dark_out_v = dark_s
+print dark_out_v
+let cds_dark = dark_s - dark_r
+let cds_sig = sig_s - sig_r
+let cg_uv_per_e = (cds_sig - cds_dark)/nelec*1e6
+let i_az_dark_na = abs(i_az_dark)*1e9
+let i_az_charged_na = abs(i_az_sig)*1e9
+let post_over_az = i_post_dark/i_az_dark
+print cg_uv_per_e i_az_dark_na i_az_charged_na post_over_az
+
+* time the select level at each row start
+* the last sample more than 1 mV off the level held at 7.4 us, counted from the row start
+let off_dark = (time lt 7.4u)*(abs(v(sel_n) - sel_dark) gt 1m)
+let off_sig = (time gt 44u)*(time lt 51.4u)*(abs(v(sel_n) - sel_sig) gt 1m)
+let settle_dark_us = vecmax(time*off_dark)*1e6
+let settle_sig_us = (vecmax(time*off_sig) - 44u)*1e6
+let sel_settle_us = settle_dark_us
+if settle_sig_us > sel_settle_us
+  let sel_settle_us = settle_sig_us
+end
+let sel_level_v = sel_sig
+let sel_drift_mv = (sel_held - sel_dark)*1e3
+print sel_level_v sel_settle_us sel_drift_mv
+
+* size the row line from the charge its driver gives it between rows
+let row_line_pf = abs(q_row)/(sel_free - sel_held)*1e12
+print row_line_pf
+.endc
+.end
