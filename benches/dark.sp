@@ -6,22 +6,164 @@
 
 VDD vdd 0 {vdd}
 
-.save v(out_r) v(out_s) @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 43.5u
+* hold FD, M4's gate and COL
+* 1e30 ohm leaves them free in the transient, and the control block closes the holds to 1 ohm
+VFDHOLD fd_hold 0 dc 0
+RFDHOLD fd_hold fd 1e30
+VG4HOLD g4_hold 0 dc 0
+RG4HOLD g4_hold xcore.g4 1e30
+VCOLHOLD col_hold 0 dc 0
+RCOLHOLD col_hold col 1e30
 
-* held outputs, both chains
-.meas tran dark_out_v find v(out_r) at=43.4u
-.meas tran dark_out_v find v(out_s) at=43.4u
+.control
+* save what the row is judged by
+* comp holds eleven replica pixels
+let replicas = 11
+save v(out_r) v(out_s) v(fd) v(col) v(xcore.g4) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id]
+let k = 1
+while k le replicas
+  save @m.xcomp.xr{$&k}.xm1.msky130_fd_pr__pfet_01v8[id]
+  let k = k + 1
+end
+tran 20n 43.5u
 
-* net current from the window slopes, at the nominal C_FIR,eff of 1.6 pF
-.meas tran out_r_a find v(out_r) at=16.5u
-.meas tran out_r_b find v(out_r) at=20.5u
-.meas tran out_s_a find v(out_s) at=32.5u
-.meas tran out_s_b find v(out_s) at=36.5u
-.meas tran i_net_r_na param='(out_r_b-out_r_a)/4u*1.6e-12*1e9'
-.meas tran i_net_s_na param='(out_s_b-out_s_a)/4u*1.6e-12*1e9'
+* sum the replica pixels' currents
+let k = 1
+let i_rep = 0*time
+while k le replicas
+  let i_rep = i_rep + @m.xcomp.xr{$&k}.xm1.msky130_fd_pr__pfet_01v8[id]
+  let k = k + 1
+end
 
-* deselected pixels' leakage into COL in the reset window
-.meas tran leak_na find @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id] at=18.5u
-.meas tran leak_col_na param='abs(leak_na)*1e9'
+* sample the row
+* a failed meas leaves the -1e3 placed before it
+let out_r_end = -1e3
+let out_s_end = -1e3
+let out_r_a = -1e3
+let out_r_b = -1e3
+let out_s_a = -1e3
+let out_s_b = -1e3
+let fd_reset_mid_v = -1e3
+let fd_signal_mid_v = -1e3
+let g4_bias_v = -1e3
+let col_bias_v = -1e3
+let i_pix_az = -1e3
+let i_pix_post = -1e3
+let i_rep_az = -1e3
+let i_rep_post = -1e3
+let leak = -1e3
+meas tran out_r_end find v(out_r) at=43.4u
+meas tran out_s_end find v(out_s) at=43.4u
+meas tran out_r_a find v(out_r) at=16.5u
+meas tran out_r_b find v(out_r) at=20.5u
+meas tran out_s_a find v(out_s) at=32.5u
+meas tran out_s_b find v(out_s) at=36.5u
+meas tran fd_reset_mid_v find v(fd) at=18.5u
+meas tran fd_signal_mid_v find v(fd) at=34.5u
+meas tran g4_bias_v find v(xcore.g4) at=18.5u
+meas tran col_bias_v find v(col) at=18.5u
+meas tran i_pix_az find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=7.4u
+meas tran i_pix_post find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=18.5u
+meas tran i_rep_az find i_rep at=7.4u
+meas tran i_rep_post find i_rep at=10.9u
+meas tran leak find @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id] at=18.5u
+if out_r_end < -100 or out_s_end < -100 or out_r_a < -100 or out_r_b < -100 or out_s_a < -100 or out_s_b < -100
+  echo "error: an output sample is missing"
+  quit 1
+end
+if fd_reset_mid_v < -100 or fd_signal_mid_v < -100 or g4_bias_v < -100 or col_bias_v < -100
+  echo "error: a bias sample is missing"
+  quit 1
+end
+if i_pix_az < -100 or i_pix_post < -100 or i_rep_az < -100 or i_rep_post < -100 or leak < -100
+  echo "error: a current sample is missing"
+  quit 1
+end
+
+* report the held outputs and their CDS
+let dark_out_v = out_r_end
+print dark_out_v
+let dark_out_v = out_s_end
+print dark_out_v
+let dark_cds_mv = (out_s_end - out_r_end)*1e3
+print dark_cds_mv
+
+* compare the post-reset currents
+* the pixel integrates in the reset window; the replicas are sampled for I_CS2 just before PHI_CS opens
+let i_pixel_az_na = abs(i_pix_az)*1e9
+let i_pixel_post_na = abs(i_pix_post)*1e9
+let i_replica_az_na = abs(i_rep_az)/replicas*1e9
+let i_replica_post_na = abs(i_rep_post)/replicas*1e9
+let pixel_ratio = i_pix_post/i_pix_az
+let replica_ratio = i_rep_post/i_rep_az
+let ratio_difference = pixel_ratio - replica_ratio
+print i_pixel_az_na i_pixel_post_na i_replica_az_na i_replica_post_na
+print pixel_ratio replica_ratio ratio_difference
+
+* measure FD's droop between the window midpoints, 18.5 and 34.5 us, positive as FD falls
+let fd_droop_mv_per_us = (fd_reset_mid_v - fd_signal_mid_v)/16*1e3
+print fd_reset_mid_v fd_signal_mid_v fd_droop_mv_per_us
+
+* report the deselected pixels' leakage into COL
+let leak_col_na = abs(leak)*1e9
+print leak_col_na
+
+* keep what the small-signal runs need
+* vectors stay with the transient's plot, so carry them over as variables
+set fd_bias = $&fd_reset_mid_v
+set g4_bias = $&g4_bias_v
+set col_bias = $&col_bias_v
+let slope_r = (out_r_b - out_r_a)/4u
+let slope_s = (out_s_b - out_s_a)/4u
+set slope_r = $&slope_r
+set slope_s = $&slope_s
+set supply = $&@vdd[dc]
+
+* close the holds at the reset window's midpoint values
+delete all
+alter rfdhold = 1
+alter rg4hold = 1
+alter rcolhold = 1
+alter vfdhold dc = $fd_bias
+alter vg4hold dc = $g4_bias
+alter vcolhold dc = $col_bias
+
+* hold the clocks in the reset window
+* the resets and CB2 stay on, so the replica FDs, COLR and C_IIR have DC paths and the operating point converges;
+* the pixel's reset then only joins two holds
+alter vselrow dc = $supply
+alter vrst dc = $supply
+alter vrst_n dc = 0
+alter vpark dc = 0
+alter vphi_cs dc = 0
+alter vcb2 dc = $supply
+alter vsel_r dc = $supply
+alter vrst_r dc = 0
+alter vsel_s dc = 0
+alter vrst_s dc = $supply
+alter viirrst_r dc = $supply
+alter viirrst_s dc = $supply
+
+* measure C_FIR,eff from COL
+op
+if abs(v(fd) - $fd_bias) > 1e-3
+  echo "error: held operating point is off, FD at $&v(fd) V"
+  quit 1
+end
+alter vcolhold ac = 1
+ac lin 1 1k 1k
+let c_fir_eff = -imag(i(vcolhold))/(2*pi*real(frequency))
+let c_fir_eff_pf = c_fir_eff*1e12
+if c_fir_eff_pf < 0.5 or c_fir_eff_pf > 5
+  echo "error: C_FIR,eff of $&c_fir_eff_pf pF is not the chain's"
+  quit 1
+end
+print c_fir_eff_pf
+
+* scale the window slopes to the net current
+let i_net_r_na = $slope_r*c_fir_eff*1e9
+let i_net_s_na = $slope_s*c_fir_eff*1e9
+print i_net_r_na i_net_s_na
+.endc
 .end
