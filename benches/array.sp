@@ -1,5 +1,6 @@
 * Column array around the selected pixel
 .include ../cells/rowbias.sp
+.include ../cells/azsw.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
@@ -9,7 +10,6 @@ RIBIAS ck_ibias ibias 1k
 VVREF ck_vref 0 {vref_v}
 RVREF ck_vref vref 1k
 RSELROW ck_selrow selrow 1k
-RRST ck_rst rst 1k
 RRSTN ck_rst_n rst_n 1k
 RPARK ck_park park 1k
 RPHICS ck_phi_cs phi_cs 1k
@@ -23,16 +23,22 @@ RIIRRSTR ck_iirrst_r iirrst_r 1k
 RIIRSHR ck_iirsh_r iirsh_r 1k
 RIIRRSTS ck_iirrst_s iirrst_s 1k
 RIIRSHS ck_iirsh_s iirsh_s 1k
+RAZSW ck_azsw azsw 1k
 
 * deselected pixels
 * one instance scaled by m: they only load and leak into COL, and one mismatch draw for all is the pessimistic case
-XDESEL fdd col col seld_n vdd 0 vdd 0 pixel m=127
+XDESEL fdd col azl seld_n vdd vdd pixel m=127
 CFDD fdd 0 {127*cfd}
 VFDD fdd_src 0 1.4
 RFDD fdd_src fdd 1meg
 
 * column wire
 CWIRE col 0 160f
+
+* auto-zero line
+* the pixels' reset sources run on a wire of their own beside COL, joined to it only during auto-zero
+CWAZL azl 0 160f
+XAZSW azl col azsw vref vdd 0 azsw
 
 * shared row blocks
 * the select level and the row drivers serve all 128 columns; they draw from vdd_row,
@@ -62,7 +68,7 @@ CWROW sel_n 0 300f
 * column core and compensation
 * AZR meets COLR through the replica reset return, which azloop opens
 XCORE col vb phi_cs park sel_r rst_r iirsh_r iirrst_r out_r sel_s rst_s iirsh_s iirrst_s out_s mode vref vdd 0 colcore
-XCOMP vb ibias rst_n rst cb2 colr azr vdd 0 comp
+XCOMP vb ibias rst_n cb2 colr azr vdd 0 comp
 RAZR azr colr 1
 
 * next-stage loads

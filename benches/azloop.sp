@@ -8,7 +8,6 @@ VDD vdd 0 {vdd}
 * clocks
 * held at the auto-zero state, through the array's 1 kohm
 VSELROW ck_selrow 0 {vdd}
-VRST ck_rst 0 {vdd}
 VRSTN ck_rst_n 0 0
 VPARK ck_park 0 0
 VCB2 ck_cb2 0 0
@@ -26,15 +25,18 @@ VIIRSHS ck_iirsh_s 0 0
 * PHI_CS stays on, so the held gate takes VB1 as its DC value; C_CS grounds it for AC either way
 VPHICS ck_phi_cs 0 {vdd}
 
+* auto-zero line joined to COL
+VAZSW ck_azsw 0 {vdd}
+
 * selected pixel
 * its reset reaches COL only through the probe
-XPIX fd col az sel_n rst_n rst vdd 0 pixel
+XPIX fd col az sel_n rst_n vdd pixel
 CFD fd 0 {cfd}
 
 * stability probes
 * VPROBE opens the loop for the voltage run, IPROBE drives COL for the current run
-VPROBE az col DC 0 AC 1
-IPROBE 0 col DC 0 AC 0
+VPROBE az azl DC 0 AC 1
+IPROBE 0 azl DC 0 AC 0
 * the replicas' pair sits across the array's reset return, which the second block opens
 VPROBER azr colr DC 0 AC 0
 IPROBER 0 colr DC 0 AC 0
@@ -48,7 +50,7 @@ print fd_v col_v
 
 * run the voltage injection
 ac dec 40 1 10g
-let tv = -v(col)/v(az)
+let tv = -v(azl)/v(az)
 
 * run the current injection
 alter vprobe acmag=0

@@ -17,8 +17,8 @@ RCOLHOLD col_hold col 1e30
 
 .control
 * save what the row is judged by
-* comp holds eleven replica pixels
-let replicas = 11
+* comp holds 32 replica pixels
+let replicas = 32
 save v(out_r) v(out_s) v(fd) v(col) v(xcore.g4) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id]
 let k = 1
@@ -133,7 +133,7 @@ alter vcolhold dc = $col_bias
 * the resets and CB2 stay on, so the replica FDs, COLR and C_IIR have DC paths and the operating point converges;
 * the pixel's reset then only joins two holds
 alter vselrow dc = $supply
-alter vrst dc = $supply
+alter vazsw dc = $supply
 alter vrst_n dc = 0
 alter vpark dc = 0
 alter vphi_cs dc = 0

@@ -64,7 +64,7 @@ alter vcolhold dc = $col_bias
 * set the clocks to their mid-window levels
 * the reset chain's select stays open and its reset closed, so its switch noise is left to the kT/C term
 alter vselrow dc = $supply
-alter vrst dc = 0
+alter vazsw dc = 0
 alter vrst_n dc = $supply
 alter vpark dc = 0
 alter vphi_cs dc = 0

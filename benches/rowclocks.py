@@ -16,6 +16,7 @@ T_IIR_US = 0.4
 FIR = {
     "t_cs1": (0.0, 2.0),
     "t_reset": (2.5, 7.5),
+    "t_azsw": (2.4, 8.2),
     "t_cb2": (8.5, 11.2),
     "t_cs2": (9.0, 11.0),
     "window_r": (11.5, 25.5),
@@ -26,6 +27,8 @@ FIR = {
 
 def windows(mode):
     """Reset-chain and signal-chain windows; FIR+IIR mode runs M = 10 periods of T_IIR."""
+    if mode not in ("fir", "iir"):
+        raise ValueError(f"unknown mode {mode!r}: fir or iir")
     if mode == "fir":
         return FIR["window_r"], FIR["window_s"]
     length = 10 * T_IIR_US
@@ -98,10 +101,9 @@ def row_clocks(rows, mode="fir", toggle=False):
     reset = every((FIR["t_reset"][0], FIR["t_reset"][1] + RESET_EDGE_US))
     lines = [
         pwl("selrow", "ck_selrow", row_select(rows, mode, toggle)),
-        pwl("rst", "ck_rst", [(0.0, "0")] + [point for start, stop in reset for point in
-            ((start, "0"), (start + RESET_EDGE_US, "{vdd}"), (stop - RESET_EDGE_US, "{vdd}"), (stop, "0"))]),
         pwl("rst_n", "ck_rst_n", [(0.0, "{vdd}")] + [point for start, stop in reset for point in
             ((start, "{vdd}"), (start + RESET_EDGE_US, "0"), (stop - RESET_EDGE_US, "0"), (stop, "{vdd}"))]),
+        pwl("azsw", "ck_azsw", pulses(every(FIR["t_azsw"]))),
         pwl("park", "ck_park", pulses(park)),
         pwl("phi_cs", "ck_phi_cs", pulses(phi_cs)),
         pwl("cb2", "ck_cb2", pulses(every(FIR["t_cb2"]))),

@@ -1,20 +1,40 @@
 * Compensation replica and column bias
-.subckt comp VB IBIAS RST_N RST CB2 COLR AZR VDD VSS
+.subckt comp VB IBIAS RST_N CB2 COLR AZR VDD VSS
 * replica pixels
-* eleven separate instances, so their mismatch averages; eleven keeps COLR at 3 pF for the pixel's loop speed,
-* and one extra sink copy then sets I_net to 1/12 of the pixel current
+* 32 separate instances, so their mismatch averages
 * the smallest legal MIM stands for each FD: 2.65 fF, near the pixel's 2.5 fF
-XR1 FDR1 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR2 FDR2 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR3 FDR3 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR4 FDR4 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR5 FDR5 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR6 FDR6 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR7 FDR7 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR8 FDR8 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR9 FDR9 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR10 FDR10 COLR AZR VBPR RST_N RST VDD VSS pixel
-XR11 FDR11 COLR AZR VBPR RST_N RST VDD VSS pixel
+XR1 FDR1 COLR AZR VBPR RST_N VDD pixel
+XR2 FDR2 COLR AZR VBPR RST_N VDD pixel
+XR3 FDR3 COLR AZR VBPR RST_N VDD pixel
+XR4 FDR4 COLR AZR VBPR RST_N VDD pixel
+XR5 FDR5 COLR AZR VBPR RST_N VDD pixel
+XR6 FDR6 COLR AZR VBPR RST_N VDD pixel
+XR7 FDR7 COLR AZR VBPR RST_N VDD pixel
+XR8 FDR8 COLR AZR VBPR RST_N VDD pixel
+XR9 FDR9 COLR AZR VBPR RST_N VDD pixel
+XR10 FDR10 COLR AZR VBPR RST_N VDD pixel
+XR11 FDR11 COLR AZR VBPR RST_N VDD pixel
+XR12 FDR12 COLR AZR VBPR RST_N VDD pixel
+XR13 FDR13 COLR AZR VBPR RST_N VDD pixel
+XR14 FDR14 COLR AZR VBPR RST_N VDD pixel
+XR15 FDR15 COLR AZR VBPR RST_N VDD pixel
+XR16 FDR16 COLR AZR VBPR RST_N VDD pixel
+XR17 FDR17 COLR AZR VBPR RST_N VDD pixel
+XR18 FDR18 COLR AZR VBPR RST_N VDD pixel
+XR19 FDR19 COLR AZR VBPR RST_N VDD pixel
+XR20 FDR20 COLR AZR VBPR RST_N VDD pixel
+XR21 FDR21 COLR AZR VBPR RST_N VDD pixel
+XR22 FDR22 COLR AZR VBPR RST_N VDD pixel
+XR23 FDR23 COLR AZR VBPR RST_N VDD pixel
+XR24 FDR24 COLR AZR VBPR RST_N VDD pixel
+XR25 FDR25 COLR AZR VBPR RST_N VDD pixel
+XR26 FDR26 COLR AZR VBPR RST_N VDD pixel
+XR27 FDR27 COLR AZR VBPR RST_N VDD pixel
+XR28 FDR28 COLR AZR VBPR RST_N VDD pixel
+XR29 FDR29 COLR AZR VBPR RST_N VDD pixel
+XR30 FDR30 COLR AZR VBPR RST_N VDD pixel
+XR31 FDR31 COLR AZR VBPR RST_N VDD pixel
+XR32 FDR32 COLR AZR VBPR RST_N VDD pixel
 XCR1 FDR1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR2 FDR2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR3 FDR3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -26,12 +46,33 @@ XCR8 FDR8 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR9 FDR9 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR10 FDR10 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR11 FDR11 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR12 FDR12 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR13 FDR13 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR14 FDR14 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR15 FDR15 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR16 FDR16 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR17 FDR17 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR18 FDR18 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR19 FDR19 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR20 FDR20 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR21 FDR21 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR22 FDR22 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR23 FDR23 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR24 FDR24 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR25 FDR25 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR26 FDR26 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR27 FDR27 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR28 FDR28 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR29 FDR29 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR30 FDR30 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR31 FDR31 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCR32 FDR32 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * replica column load
-* 3 pF, eleven times the pixel's 0.27 pF on COL, so the replica loop runs at the pixel's 9 uS/pF
-* and keeps the same residue of the reset ramp; at 1 pF the replicas lost 13% of their current
-* after the reset opened at ff_hot while the pixel gained 19%
-XCCOLR COLR VSS sky130_fd_pr__cap_mim_m3_1 w=38.45 l=38.45
+* 9.2 pF, close to 32 times the pixel's auto-zero load (COL and AZL), so the replica loop crosses over
+* near the pixel loop's frequency: at 3 pF it ran three times faster, into the weak reset's pole at ss_cold
+* the post-reset ratio of the replicas tracks the pixel's within 0.015 from 3.7 to 15 pF
+XCCOLR COLR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * replica sink
 * exactly one column sink copy for each replica, one by one
@@ -46,10 +87,33 @@ XM4R8 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122
 XM4R9 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM4R10 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM4R11 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R12 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R13 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R14 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R15 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R16 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R17 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R18 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R19 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R20 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R21 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R22 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R23 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R24 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R25 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R26 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R27 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R28 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R29 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R30 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R31 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4R32 COLR VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * extra finger
-* one more copy joins while CB2 is high, so VB2 sinks 11/12 of the replica current
+* three more copies join while CB2 is high, so VB2 sinks 32/35 of the replica current
 XM4X1 COLR VB SX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4X2 COLR VB SX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4X3 COLR VB SX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSX SX CB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica diode while CB2 is high

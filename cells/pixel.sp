@@ -1,5 +1,5 @@
 * Gm-cell pixel
-.subckt pixel FD COL AZ SEL_N RST_N RST VDD VSS
+.subckt pixel FD COL AZ SEL_N RST_N VDD
 * transconductor
 * 0.8/0.35: gm about 3 uS in the windows at tt, gate about the rest of FD
 * standard Vt, because an lvt M1 needs only 0.07 to 0.13 V of V_SG at ff_hot and leaves M1 and M2 in triode

@@ -19,9 +19,9 @@ TOTAL_OUT = "onoise_spectrum"
 M1 = "onoise.m.xpix.xm1.msky130_fd_pr__pfet_01v8"
 M2 = "onoise.m.xpix.xm2.msky130_fd_pr__pfet_01v8"
 CORE = "onoise.m.xcore."
-COMP = "onoise.m.xcomp."
+BIAS = ("onoise.m.xcomp.", "onoise.m.xrowbias.")
 
-CONTRIBUTORS = ("m1_thermal", "m1_flicker", "m2", "m4_thermal", "m4_flicker", "comp")
+CONTRIBUTORS = ("m1_thermal", "m1_flicker", "m2", "m4_thermal", "m4_flicker", "bias")
 
 # integration grid
 POINTS_PER_PERIOD = 64
@@ -133,8 +133,8 @@ def contributor_vectors(names):
         # with PARK, both selects and the PHI_CS switch open and G4 held, only M4 conducts into COL
         "m4_thermal": [name + ".id" for name in core],
         "m4_flicker": [name + ".1overf" for name in core],
-        # comp reaches COL only through VBP on M2's gate, because M4's gate is held
-        "comp": [name for name in devices if name.startswith(COMP)],
+        # the bias blocks reach COL through the select level on M2's gate and the replica selects' level
+        "bias": [name for name in devices if name.startswith(BIAS)],
     }
 
 

@@ -38,11 +38,12 @@ def run_probe(tmp_path, r_switch, gm, probe=True):
              f"G1 col 0 fd 0 {gm}",
              f"RA col 0 {R_COL}",
              f"CA col 0 {C_COL}",
-             f"CB fd 0 {C_FD}"]
+             f"CB fd 0 {C_FD}",
+             "RSW col azl 1"]
     if probe:
-        lines += ["VPROBE az col DC 0 AC 1", "IPROBE 0 col DC 0 AC 0", f"RB az fd {r_switch}"]
+        lines += ["VPROBE az azl DC 0 AC 1", "IPROBE 0 azl DC 0 AC 0", f"RB az fd {r_switch}"]
     else:
-        lines += [f"RB col fd {r_switch}"]
+        lines += [f"RB azl fd {r_switch}"]
     code, figures = run_with_control(tmp_path, "azloop_check", lines, "benches/azloop.sp")
     print(f"ngspice exit {code}, phase margin {figures.get('phase_margin_deg')}")
     return code, figures
@@ -79,3 +80,46 @@ def test_missing_probe_fails(tmp_path):
     code, figures = run_probe(tmp_path, 300e3, GM, probe=False)
     assert code != 0
     assert "phase_margin_deg" not in figures
+
+
+# replica loop, the deck's second block
+
+def run_replica_probe(tmp_path, r_switch, gm, probe=True):
+    """Run the replica block on a stand-in comp whose loop is the pixel stand-in's, opened at AZR."""
+    lines = ["* azloop replica probe check",
+             ".subckt stand_in COLR AZR",
+             f"GR COLR 0 FDR1 0 {gm}",
+             f"RA COLR 0 {R_COL}",
+             f"CA COLR 0 {C_COL}",
+             f"CB FDR1 0 {C_FD}",
+             f"RB AZR FDR1 {r_switch}",
+             ".ends stand_in",
+             "XCOMP colr azr stand_in",
+             "RAZR azr colr 1",
+             "VPROBE pa pb DC 0 AC 0", "IPROBE 0 pb DC 0 AC 0", "RP pa 0 1k", "RQ pb 0 1k"]
+    if probe:
+        lines += ["VPROBER azr colr DC 0 AC 0", "IPROBER 0 colr DC 0 AC 0"]
+    code, figures = run_with_control(tmp_path, "azloop_replica_check", lines, "benches/azloop.sp", index=1)
+    print(f"ngspice exit {code}, replica phase margin {figures.get('replica_phase_margin_deg')}")
+    return code, figures
+
+
+@pytest.mark.parametrize("r_switch", [300e3, 40e6])
+def test_replica_known_answer(tmp_path, r_switch):
+    crossover, margin = exact_margin(r_switch, GM)
+    code, figures = run_replica_probe(tmp_path, r_switch, GM)
+    assert code == 0
+    assert figures["replica_ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["replica_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_replica_positive_loop_fails(tmp_path):
+    code, figures = run_replica_probe(tmp_path, 300e3, -GM)
+    assert code != 0
+    assert "replica_phase_margin_deg" not in figures
+
+
+def test_replica_missing_probe_fails(tmp_path):
+    code, figures = run_replica_probe(tmp_path, 300e3, GM, probe=False)
+    assert code != 0
+    assert "replica_phase_margin_deg" not in figures

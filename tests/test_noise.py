@@ -119,7 +119,7 @@ def test_run_folder_gives_each_contributor(tmp_path):
     assert conversion_gain == pytest.approx(ELECTRON * GM * noise.T_INT / (C_FD * C_FIR))
     assert electrons["m1_thermal"] == pytest.approx(thermal_e, rel=0.01)
     assert electrons["m4_flicker"] == pytest.approx(flicker_e, rel=0.01)
-    assert electrons["m1_flicker"] == electrons["m2"] == electrons["comp"] == 0
+    assert electrons["m1_flicker"] == electrons["m2"] == electrons["bias"] == 0
     assert electrons["rest"] < 0.01 * thermal_e
     assert electrons["ktc"] == pytest.approx(ktc_e, rel=1e-9)
     assert electrons["read_noise"] == pytest.approx(math.sqrt(thermal_e ** 2 + flicker_e ** 2 + ktc_e ** 2),
@@ -132,7 +132,7 @@ def test_post_prints_figures_and_the_estimate_note(tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    for name in ("read_noise_e", "m1_thermal_e", "m4_thermal_e", "comp_e", "rest_e", "ktc_e"):
+    for name in ("read_noise_e", "m1_thermal_e", "m4_thermal_e", "bias_e", "rest_e", "ktc_e"):
         assert math.isfinite(float(figures[name]))
     assert any(".noise estimate" in line and "=" not in line for line in result.stdout.splitlines())
 

@@ -82,15 +82,49 @@ def test_park_waits_after_select(clocks):
             assert park_starts and park_starts[0] - stop >= rowclocks.SKEW_GAP_US - 0.006
 
 
+def reset_spans(waves, vdd=1.8):
+    """(start, stop) of each stretch where the pixel reset conducts at all, RST_N below VDD."""
+    times, volts = waves["rst_n"]
+    return spans_high((times, [vdd - volt for volt in volts]), threshold=1e-9)
+
+
 def test_park_and_cb2_off_while_reset_conducts(clocks):
     waves, _, _ = clocks
-    for start, stop in spans_high(waves["rst"], threshold=0.0):
+    for start, stop in reset_spans(waves):
         for name in ("park", "cb2"):
             for time in (start + 0.001, (start + stop) / 2, stop - 0.001):
                 assert level(waves[name], time) == 0, (name, time)
         # both park and cb2 wait 0.5 us after the reset has ramped off
         assert level(waves["park"], stop + 0.49) == 0
         assert level(waves["cb2"], stop + 0.49) == 0
+
+
+def test_auto_zero_line_joined_through_each_reset(clocks):
+    waves, rows, _ = clocks
+    joined = spans_high(waves["azsw"], threshold=0.9)
+    resets = reset_spans(waves)
+    print(f"line joined {joined}, reset {resets}")
+    assert len(joined) == len(resets) == rows
+    for (start, stop), (low, high) in zip(joined, resets):
+        # joined before the reset starts to close and until it has fully opened
+        assert start <= low - 0.05 and stop >= high + 0.1
+        # and only while COL is not integrating
+        for chain in ("sel_r", "sel_s"):
+            assert all(stop <= a or b <= start for a, b in spans_high(waves[chain]))
+
+
+def test_chain_reset_open_through_its_window(clocks):
+    waves, _, _ = clocks
+    for chain in ("r", "s"):
+        for start, stop in spans_high(waves[f"sel_{chain}"]):
+            # the reset has opened before the window and stays open to its end
+            for time in (start - 0.1, start, (start + stop) / 2, stop):
+                assert level(waves[f"rst_{chain}"], time) == 0, (chain, time)
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError, match="mode"):
+        rowclocks.row_clocks(1, "cds")
 
 
 def test_second_sample_inside_cb2(clocks):
@@ -146,7 +180,9 @@ def test_toggled_row_taken_at_each_row_start(rows, mode):
 def test_toggled_row_held_while_the_row_needs_it(rows, mode):
     waves = waveforms(rowclocks.row_clocks(rows, mode, toggle=True))
     selected = spans_high(waves["selrow"], threshold=0.9)
-    for name in ("rst", "sel_r", "sel_s", "iirsh_r", "iirsh_s"):
+    for low, high in reset_spans(waves):
+        assert any(start <= low and high <= stop for start, stop in selected), ("reset", low, high)
+    for name in ("sel_r", "sel_s", "iirsh_r", "iirsh_s"):
         for low, high in spans_high(waves[name]):
             assert any(start <= low and high <= stop for start, stop in selected), (name, low, high)
 

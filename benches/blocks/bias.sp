@@ -8,7 +8,7 @@ VDD vdd 0 {vdd}
 
 * clocks in the signal window
 Vselrow ck_selrow 0 {vdd}
-Vrst ck_rst 0 0
+Vazsw ck_azsw 0 0
 Vrst_n ck_rst_n 0 {vdd}
 Vpark ck_park 0 0
 Vphi_cs ck_phi_cs 0 0
