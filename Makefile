@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/readout.toml
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
-.PHONY: all readout clocks layout test check signoff clean
+.PHONY: all readout clocks layout plots crossed test check signoff clean
 
 all: readout
 
@@ -18,6 +19,17 @@ clocks:
 # column core GDS from the kit's device generators
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/colcore.tcl build/layout/colcore.gds < /dev/null
+
+# layout plot for the README, from the GDS that make layout writes
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+# crossed corners, outside CI: the short benches at the crossings of the process, supply and temperature ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_low,ss_cold_lowcap,ss_hot_lowcap,ff_hot_highcap,fs_cold,fs_hot,sf_cold,sf_hot
+crossed: layout
+	{ echo "Crossed-corner record, written by make crossed from signoff sim on benches/crossed.toml; misses are kept"; \
+	  signoff sim benches/crossed.toml azloop cg dark rowsel range startup --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossed; } 2>&1 | tee doc/crossed_corners.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,7 @@ The plan took V_SG of the lvt M1 as 0.84 V at ss_cold, which put FD below the pM
 A 0.42/20 um nfet_01v8 stops ngspice at ss and -40 C with "Fatal: Pclm is not positive" from the BSIM4 parameter check of its bin, and 0.42/19 um does the same. M4, its 35 copies in comp and the reference devices are 0.42/18 um, which passes the check at every corner.
 
 ## VBP left M1 in triode
-The first VBP generator used a 0.42/8 um lvt pMOS in triode under an M2 copy. It dropped only 0.02 to 0.11 V, so M1 ran at a V_SD below its saturation voltage. That cut the FD-to-COL transconductance from 2.24 to 1.46 uS at tt, and let the VBP branch's noise reach COL through M2's gate, for a read noise of 1.81 e-. A standard-V_t 0.42/6 um pMOS tracks M2 across corners and leaves M1 0.11 to 0.17 V. The read noise at tt fell to 1.32 e-.
+The first VBP generator used a 0.42/8 um lvt pMOS in triode under an M2 copy. It dropped only 0.02 to 0.11 V, so M1 ran at a V_SD below its saturation voltage. That cut the FD-to-COL transconductance from 2.24 to 1.46 uS at tt, and let the VBP branch's noise reach COL through M2's gate, for a read noise of 1.81 e-. A standard-V_t 0.42/6 um pMOS tracks M2 across corners. The startup bench now measures M1's V_SD in the reset window at 0.12 V (ss_cold), 0.14 V (tt), 0.15 V (ff_hot) and 0.17 V (ss_hot), on the schematic pixel with the extracted core. The read noise at tt fell to 1.32 e- at the time.
 
 ## VB1 missed its second-row sample after power-up
 At row 2, C_CS still held row 1's VB2, taken while VDD was ramping, and it kicked VB up by about 80 mV when PHI_CS closed. At one times IBIAS, VB recovered with a time constant of about 2.5 us and was still 2.4% off at the sample, so VB1 settled only at 90 us. Four copies of the bias branch left it 1.02% off. The VB1 driver is now eight copies of the VBP branch into eight sink-copy diodes, which leaves 0.24% at 46 us for 1.2 uA more supply current.
@@ -33,13 +33,13 @@ With little capacitance on COLR the replica auto-zero loop crossed unity near 37
 The minimum standard-V_t transmission gate is 4.5 Mohm near 0.83 V at ss_cold, so C_CS ended a 2 us sample 12 mV away from VB1 (10% in current). The gate is now a minimum lvt pair. While it holds, both gates sit 0.7 V or more beyond their sources, so the lvt devices do not leak.
 
 ## M4's thermal noise is twice the hand budget
-The kit's nfet_01v8 uses the holistic thermal noise model, which gives a channel noise of 4kT·γ·gm with γ near 2.1 at M4's bias rather than 2/3. M4 thermal noise referred to FD is about 0.6 e-, not 0.3 e-. The read noise still meets 1.5 e- at tt.
+The kit's nfet_01v8 uses the holistic thermal noise model, which gives a channel noise of 4kT·γ·gm with γ near 2.1 at M4's bias rather than 2/3. M4 thermal noise referred to FD was 0.51 e- in the first landing and is 0.63 e- now that the pixel runs at a lower post-reset current (noise bench at tt, extracted core), not the 0.3 e- of the hand budget. The read noise still meets 1.5 e- at tt.
 
 ## Chain switch sizes
 A 3 um MODE switch, off with its gate at 0 V, leaked up to 70 pA from the floating bottom plate of C_B into OUT at ff_hot. The switch is now 1 um (760 ohm with C_B, about 1.4 ns) and the OUT reset 0.42 um (10 kohm at ss_cold).
 
 ## The letter's FIR+IIR gain overstates these clocks
-The FIR+IIR transfer of the Han and Theuwissen letter (section II) weights the latest period fully, as if each share came at the start of its period. The row clocks end every period with a share while the integration runs on, so the model applies the factor alpha + (1 - alpha)·tail/T_IIR, with the tail taken from the clocks. Without it the iir error at tt would be about 2.0% instead of 0.74%.
+The FIR+IIR transfer of the Han and Theuwissen letter (section II) weights the latest period fully, as if each share came at the start of its period. The row clocks end every period with a share while the integration runs on, so the model applies the factor alpha + (1 - alpha)·tail/T_IIR, with the tail taken from the clocks. Without it the iir error at tt was about 2.0%, and with it 0.93% in the first landing (schematic core). The extracted core reads 1.5% at tt.
 
 ## Deck details
 A node named `temper` crashed ngspice with a malloc error, so the noise deck calls its temperature probe `tprobe`. Vectors do not carry across analysis plots in a `.control` block, so the noise deck passes values between analyses as control variables.
@@ -55,3 +55,30 @@ With charges up to 4000 e-, the CDS output fell again past saturation at tt (1.0
 
 ## The held reset-chain output rose while COL was saturated
 With AZL in place, ff at 1.62 V and 85 C still folded back: the held OUT_R rose from 0.59 to 1.35 V while the signal window drove COL to 1.55 V. The chain select's lvt pMOS, off with its gate at VDD, leaked from the saturated COL into the held output. A standard-V_t pMOS of the same size stops the leak (1000 e- 0.856 V, 3000 e- 1.001 V at that corner) but leaves a dead band at ss_cold, where neither half of the gate conducts near 0.9 V and COL sits 190 mV above OUT at 150 nA. Widening it to 6 um still left 174 mV. The select pMOS is now an lvt device 3/1.5 um, whose longer channel cuts the drain-induced leak: COL stays within 11 mV of OUT at ss_cold, and the output still rises by 8 mV from 1000 to 3000 e- at ff, 1.62 V, 85 C (schematic, range bench with the AZ line).
+
+## The select level sat on a 150 nA diode
+A 128-column row line (127 more M2 gates and wire, 0.83 pF as simulated) was pulled from VDD to VBP at each row start, and only the 150 nA of the VBP branch pulled it back. VBP was still at 1.30 V when PHI_CS sampled, and the VB1 driver, whose gates sat on VBP, gave 0.57 V instead of 0.78 V. The pixel auto-zeroed at 15 nA and the dark outputs fell to 0.04 to 0.07 V (rowsel bench, tt and ff_hot, schematic). The select level now comes from rowbias, a copy of the column's select-level branch at 32 times its current that serves the whole array, and VB1 comes from a private copy of that branch in comp on MREF's mirror. The row line settles to 1 mV within 0.46 to 0.52 us of the row start at every corner.
+
+## The replica loop ran ten times faster than the pixel's
+With 32 replicas on 1 pF of COLR and the nMOS reset helper, the two auto-zero loops kept different residues of the reset ramp: at ff_hot the pixel's current rose to 1.19 times its auto-zero value while the replicas' fell to 0.86 times. A slower reset ramp (2 and 4.5 us) barely changed that, because the residue comes from the end of the ramp. The nMOS helper has since gone, and with the pMOS reset alone the replicas track the pixel within 0.015 of ratio whatever COLR is (3.7 to 15 pF, dark bench). COLR is 9.2 pF so that the replica loop crosses over near the pixel loop's frequency: at 3 pF the replica loop crossed at 3.3 MHz and kept only 51 deg at ss_cold, against the weak reset's pole.
+
+## The replica FD follows the capacitor corner
+The replica FDs are 1 x 1 um MIMs, the smallest the rules allow, so at the cap-high corners they are 31% larger than the ideal 2.5 fF bench FD of the pixel. That leaves a ratio difference of about 0.1 at ss_cold with the nMOS helper in place; an ideal 2.5 fF replica FD, tried in a bench only, brought it to 0.0005. In silicon the replica FD should be the pixel's own FD device. The project row replica_tracking bounds the difference.
+
+## The held operating point of the dark bench failed in one sample
+The dark bench measures C_FIR,eff from COL at a held operating point. In one ss_cold mismatch sample that operating point did not converge, ngspice fell back to a state with the chain select off, and C_FIR,eff read 0.32 pF. The resets and CB2 now stay on in the held state, so every node has a DC path, and the bench fails when C_FIR,eff lies outside 0.5 to 5 pF.
+
+## The AZ line switch put a pole near crossover at ss_hot
+A minimum standard-V_t nMOS between AZL and COL had only about 0.05 V of overdrive at ss_hot, where AZL sits at 0.87 V and the gate at 1.62 V. Its resistance with the line's capacitance cut the auto-zero margin to 58.9 deg (azloop, ss_hot). An lvt nMOS 1 um wide gives 88 deg there, and its gate is 0.5 V below its source once the line is parked.
+
+## Layout script details
+Tcl divides integers as integers, so `$w / 2` was 0 for a 1 um device and rows of 1 and 2 um devices overlapped (licon.14, poly.5). Every halving divides by 2.0. The generator's lower gate contact is below the metal1 minimum area on its own (met1.6), so the script paints a 0.32 x 0.26 um metal1 patch on it. No via2 may sit under a MIM (capm.8) and unrelated metal3 must stay 1.34 um from one (capm.11), so top plates reach metal4 rails at the slice edges and come down through via stacks placed clear of every MIM.
+
+## COL coupled into the held gate G4
+The first floorplan ran G4's track beside COL with 7.8 fF of coupling, so the held gate followed the column ramp. The transistor CDS gain fell 6.6% below the model, and model_agreement failed on the extracted core. G4 now runs between VDD and VREF with trimmed tracks: COL to G4 is 0.27 fF and the model agrees within 2.1% at tt. The C_CS units beside the OUT_R rail also coupled 2 fF into G4 on one chain only, so the output via stacks now sit between C_CS and the chain units.
+
+## The chains couple through the floating C_B plates
+In FIR mode the bottom plates of C_B float and follow their own output, so any coupling between the two chains' C_B plates and tracks couples OUT_R to OUT_S. About 28 fF remains after the choice of C_A units was made to separate the two chains' C_B units everywhere but at the ends, which is about 2% of gain and a dark CDS offset of -1.1 mV at tt (dark bench, extracted core). Less would take more height, or a C_B bottom plate tied to a low-impedance node in FIR mode.
+
+## Magic extracts metal4 over a MIM top plate to its bottom plate
+Magic's sky130 rules order the MIM layers so that the metal4 over each top plate is extracted as 0.084 fF/um^2 to the bottom plate, about 11 fF per unit, which in silicon the top plate shields. It accounts for about 82 fF each of OUT to VSS and OUT to CBOT in the extracted core. The conversion gain is judged with it in, so the extracted figures are somewhat low.
