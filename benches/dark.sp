@@ -81,6 +81,13 @@ if i_pix_az < -100 or i_pix_post < -100 or i_rep_az < -100 or i_rep_post < -100 
   quit 1
 end
 
+* reject probes that found no device
+* a missing device's current reads as zero rather than failing its meas
+if abs(i_pix_az) < 1e-12 or abs(i_rep_az) < 1e-12
+  echo "error: a probed device carries no current"
+  quit 1
+end
+
 * report the held outputs and their CDS
 let dark_out_v = out_r_end
 print dark_out_v

@@ -54,6 +54,13 @@ if sel_dark < -100 or sel_sig < -100 or sel_held < -100 or sel_free < -100 or q_
   quit 1
 end
 
+* reject probes that found no device
+* a missing device's current reads as zero rather than failing its meas
+if abs(i_az_dark) < 1e-12 or abs(i_az_sig) < 1e-12 or abs(q_row) < 1e-18
+  echo "error: a probed device carries no current"
+  quit 1
+end
+
 * report the dark row and the gain
 let dark_out_v = dark_r
 print dark_out_v
