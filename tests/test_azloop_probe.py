@@ -49,39 +49,6 @@ def run_probe(tmp_path, r_switch, gm, probe=True):
     return code, figures
 
 
-@pytest.mark.parametrize("r_switch", [300e3, 40e6])
-def test_known_answer(tmp_path, r_switch):
-    crossover, margin = exact_margin(r_switch, GM)
-    code, figures = run_probe(tmp_path, r_switch, GM)
-    assert code == 0
-    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
-
-
-def test_low_margin_is_not_mistaken(tmp_path):
-    code, figures = run_probe(tmp_path, 40e6, GM)
-    assert code == 0
-    assert 45 < figures["phase_margin_deg"] < 60
-
-
-def test_positive_loop_fails(tmp_path):
-    code, figures = run_probe(tmp_path, 300e3, -GM)
-    assert code != 0
-    assert "phase_margin_deg" not in figures
-
-
-def test_weak_loop_fails(tmp_path):
-    code, figures = run_probe(tmp_path, 300e3, GM / 1e3)
-    assert code != 0
-    assert "phase_margin_deg" not in figures
-
-
-def test_missing_probe_fails(tmp_path):
-    code, figures = run_probe(tmp_path, 300e3, GM, probe=False)
-    assert code != 0
-    assert "phase_margin_deg" not in figures
-
-
 # replica loop, the deck's second block
 
 def run_replica_probe(tmp_path, r_switch, gm, probe=True):
@@ -104,22 +71,32 @@ def run_replica_probe(tmp_path, r_switch, gm, probe=True):
     return code, figures
 
 
+# both loops, each with the figures of its own block
+LOOPS = {"pixel": (run_probe, ""), "replica": (run_replica_probe, "replica_")}
+
+
+@pytest.mark.parametrize("loop", LOOPS)
 @pytest.mark.parametrize("r_switch", [300e3, 40e6])
-def test_replica_known_answer(tmp_path, r_switch):
+def test_known_answer(tmp_path, loop, r_switch):
+    run, prefix = LOOPS[loop]
     crossover, margin = exact_margin(r_switch, GM)
-    code, figures = run_replica_probe(tmp_path, r_switch, GM)
+    code, figures = run(tmp_path, r_switch, GM)
     assert code == 0
-    assert figures["replica_ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
-    assert figures["replica_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures[prefix + "ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures[prefix + "phase_margin_deg"] == pytest.approx(margin, abs=0.5)
 
 
-def test_replica_positive_loop_fails(tmp_path):
-    code, figures = run_replica_probe(tmp_path, 300e3, -GM)
+def test_low_margin_is_not_mistaken(tmp_path):
+    code, figures = run_probe(tmp_path, 40e6, GM)
+    assert code == 0
+    assert 45 < figures["phase_margin_deg"] < 60
+
+
+@pytest.mark.parametrize("loop", LOOPS)
+@pytest.mark.parametrize("case", ["positive", "weak", "no probe"])
+def test_broken_loop_fails(tmp_path, loop, case):
+    run, prefix = LOOPS[loop]
+    gm = {"positive": -GM, "weak": GM / 1e3, "no probe": GM}[case]
+    code, figures = run(tmp_path, 300e3, gm, probe=case != "no probe")
     assert code != 0
-    assert "replica_phase_margin_deg" not in figures
-
-
-def test_replica_missing_probe_fails(tmp_path):
-    code, figures = run_replica_probe(tmp_path, 300e3, GM, probe=False)
-    assert code != 0
-    assert "replica_phase_margin_deg" not in figures
+    assert prefix + "phase_margin_deg" not in figures

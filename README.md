@@ -7,64 +7,103 @@ The technique follows the Gm-cell pixel with an adjustable sinc-type filter (L. 
 ## Block diagram
 
 ```
-                 VDD                                          VDD
-                  |                                            |
-  FD ---------| M1 pfet_01v8_lvt                     comp: 32 replica pixels on COLR,
-  |               |  X                               32 + 3 sink copies, MREF on IBIAS,
-  +--[MRST p | MRSTN n]-- AZ                         VBP generator, VB1 driver
-  |                       |                           VB (VB1, or VB2 while CB2)   VBP
- C_FD 2.5 fF   SEL_N -| M2 pfet_01v8 (cascode)               |                   |
- (testbench)              |                                   |        row driver -> SEL_N
-                +---------+-- COL (127 deselected pixels, 160 fF wire)
-                |         |            |             |
-         PARK to VREF   chain R       chain S      csrc: PHI_CS switch, C_CS 1 pF,
-                        OUT_R         OUT_S        M4 nfet_01v8 sink to VSS
+                 VDD                                         VDD
+                  |                                           |
+  FD ---------| M1 pfet_01v8                         comp: 32 replica pixels on COLR (9.2 pF),
+  |               |  X                               AZR wired to COLR, 32 + 3 sink copies,
+  +--[MRST pfet_01v8_lvt]-- AZ                       MREF on IBIAS, VB1 driver, replica select level
+  |    RST_N                |                              |
+ C_FD 2.5 fF   SEL_N -| M2 pfet_01v8 (cascode)             VB (VB1, or VB2 while CB2)
+ (testbench)     |         |                   AZL ----------+
+                 |         +-- COL ------------|-- azsw: joins AZL to COL while AZSW is high,
+  rowbias --> row driver                       |   parks AZL at VREF otherwise
+  (select level VBP, one per array)            |
+                 +---------+-- COL (127 deselected pixels, 160 fF wire)
+                           |            |             |
+                    PARK to VREF     chain R        chain S      csrc: PHI_CS switch, C_CS 0.9 pF,
+                                     OUT_R          OUT_S        M4 nfet_01v8 0.42/18 sink to VSS
 ```
 
-A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` is the current sink, both chains and the park switch.
+A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` is the current sink, both chains and the park switch. It is drawn, and every figure below simulates its extracted netlist.
+
+The pixels' reset sources sit on a column line of their own, AZL, which meets COL only while the pixel auto-zeroes. A bright pixel drives COL to within 0.1 V of VDD, and a reset pMOS whose source sat on that COL would leak it back into FD. The select level VBP comes from rowbias, one block for the whole array, because a 128-column row line is pulled to it at every row start.
 
 ## Results
 
-Every figure below comes from `make check` (`signoff run signoff/readout.toml`) on the schematic netlists of every block, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The column core is not drawn yet, so no figure comes from an extracted layout. The worst value over the row's corners is given.
+Every figure below comes from `signoff run signoff/readout.toml` with the pixel, comp, azsw and rowbias as schematics and the column core extracted from its layout, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). signoff prints "on the schematic" for these rows, because the pixel is a schematic. The worst value over the row's corners is given.
 
-| Row | Limit | Value | Where | Netlist |
-|---|---|---|---|---|
-| read_noise | at most 1.5 e- rms | 1.17 e- rms | tt | schematic, .noise estimate weighted by the CDS sinc, kT/C added |
-| conversion_gain | at least 500 uV/e- | 787 uV/e- (787 to 1108) | ss_hot | schematic (column core not drawn yet) |
-| dark_output | 0.3 to 1.5 V | 0.67 to 1.14 V | 16 samples at each corner | schematic |
-| comp_settling | at most 100 us | 55 us | every corner | schematic |
-| iir_gain | at most 10 % | 0.93 % | tt | schematic against the model's closed form |
-| column_power | at most 14 uW | 12.2 uW | tt | schematic |
-| model_agreement | at most 5 % | 0.50 % | ff_hot | model against schematic |
-| readout_typical | at most 2 % | 0.41 % | tt | schematic |
-| readout | at most 5 % | 0.71 % | ff_hot | schematic |
-| autozero_stability | at least 60 deg | 87.5 deg | ss_cold | schematic |
-| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.17 e- rms, missed | tt | schematic |
-| photon_counting (stretch) | at least 3 peaks | not measured | | the model's histogram is not built |
+| Row | Limit | Value | Where |
+|---|---|---|---|
+| read_noise | at most 1.5 e- rms | 1.25 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added |
+| conversion_gain | at least 500 uV/e- | 543 uV/e- (543 to 729) | ss_hot |
+| dark_output | 0.3 to 1.5 V | 0.567 to 0.625 V | 16 samples at each corner |
+| comp_settling | at most 100 us | 55 us | every corner |
+| iir_gain | at most 10 % | 1.53 % | tt, transistors against the model's closed form |
+| column_power | at most 14 uW | 11.66 uW | tt, with 1/128 of the shared row blocks |
+| model_agreement | at most 5 % | 1.89 % | ff_hot |
+| readout_typical | at most 2 % | 0.47 % | tt |
+| readout | at most 5 % | 0.53 % | ss_cold |
+| autozero_stability | at least 60 deg | 78.8 deg | ss_cold |
+| replica_stability | at least 60 deg | 71.7 deg | ss_cold |
+| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.25 e- rms, missed | tt |
+| photon_counting (stretch) | at least 3 peaks | not measured | the model's histogram is not built |
 
-At tt the read noise splits into M1 flicker 0.87 e-, M4 thermal 0.51 e-, M1 thermal 0.44 e-, M4 flicker 0.33 e-, the bias branches 0.14 e-, the chain resets' kT/C 0.07 e- and M2 0.04 e- (noise bench, schematic). Items that are not met or not built stand in `signoff/pending`, which CI prints.
+The project adds rows of its own, judged in the same run.
+
+| Row | Limit | Value | Where |
+|---|---|---|---|
+| row_select_dark_output | 0.3 to 1.5 V | 0.574 to 0.619 V | rowsel, row let go and taken again at every row start |
+| row_select_conversion_gain | at least 500 uV/e- | 543 uV/e- | rowsel, ss_hot |
+| row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line |
+| replica_tracking | -0.1 to 0.2 | -0.016 to 0.004 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner |
+| range_monotonic | at least 0 mV | 49.5 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- |
+| range_monotonic_low_supply | at least 0 mV | 59.9 mV | range, ff_hot at 1.62 V |
+
+At tt the read noise splits into M1 flicker 0.90 e-, M4 thermal 0.62 e-, M1 thermal 0.47 e-, M4 flicker 0.35 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met or not built stand in `signoff/pending`, which CI prints.
+
+The comp_settling figure can only take the instants at which PHI_CS samples VB (VB1 at 2 + 44k us, VB2 at 11 + 44k us). The bench reports 55 us because the second row's VB2 sample is the first within 1% at every corner, so the true settling lies between 11 and 55 us.
+
+### Dark level and signal range
+
+The dark outputs sit 0.07 to 0.12 V above VREF, set by the extra sink copies (I_net = 3/35 of the pixel current, 10 to 15 nA) over the measured C_FIR,eff (1.69 to 2.00 pF). The dark CDS offset (OUT_S less OUT_R) is -0.9 to -1.4 mV at 27 and -40 C and -4.2 to -5.2 mV at 85 C, with a spread (standard deviation) of 0.05 to 0.18 mV over the 16 samples. At 85 C FD rises by 0.0145 mV/us between the windows through the reset pMOS's p+ drain, which is what the hot offset is. At 27 and -40 C FD moves by less than 0.0003 mV/us (dark bench).
+
+The range bench reads a dark row and rows of 10, 100, 300, 1000 and 3000 e-. The gain per electron grows with charge, because M1's transconductance rises as FD falls, and it is 2% above the 10 e- value at 91 e- (ss_cold), 101 e- (tt), 117 e- (ss_hot), 119 e- (ff_hot at 1.62 V) and 120 e- (ff_hot), interpolated between the rows. The CDS step at 1000 e- is 0.66 to 0.89 V and still grows to 3000 e-, where the signal chain has saturated near VDD. The dark level therefore sits about 0.3 V above the bottom of the 0.3 to 1.5 V window and leaves the signal 0.9 V or more.
+
+### Crossed corners
+
+`make crossed` runs azloop, cg, dark, rowsel, range and startup at ten crossings of the process, supply and temperature ranges and of passives against transistors (benches/crossed.toml), outside CI, and writes doc/crossed_corners.txt. Every row holds at every crossing except the two auto-zero margins at sf_cold (the kit's sf corner, pMOS threshold slow and nMOS fast, 1.62 V, -40 C). There FD auto-zeroes at 0.555 V, the reset pMOS has 0.555 V of gate drive, and its resistance with C_FD puts a pole below the crossover: 25.7 deg for the pixel loop and 19.4 deg for the replica loop. The loops still settle within the reset, and cg (796 uV/e-), dark (0.615 V) and range hold at that crossing. The case is listed in `signoff/pending`. The lowest conversion gain of any crossing is 555 uV/e- (ff, 1.98 V, 85 C, cap high).
+
+## Layout
+
+![column core](doc/colcore_layout.png)
+
+layout/colcore.tcl draws the column core in Magic from the kit's device generators, and `make layout` writes build/layout/colcore.gds. The slice is 19.31 um wide and 279.09 um tall (5389 um^2), for two columns read out at the top and the bottom of the array. The devices sit one to a row under the C_IIR, C_CS and lower chain MIMs. C_A and C_B of both chains are built from one 0.3 pF unit MIM (16 x 9.08 um), four for C_A and six for C_B, in the order D RB SB SB RA RB SA SA RB RA SB SB RA RB SA SA RB RA SB SB RB D with a dummy at each end. OUT_R and OUT_S run on mirrored metal4 rails (179.0 and 178.2 fF extracted), and G4 runs between VDD and VREF. C_CS is three units (0.9 pF). `signoff run signoff/colcore.toml` finds zero DRC errors in both decks, an LVS match and 855 fF of extracted wiring, and judges conversion_gain on the extracted core with the schematic pixel at every corner. The plot comes from `make plots` (doc/plot_layout.py).
 
 ## Ports
 
 | Cell (file) | Ports |
 |---|---|
-| `pixel` (cells/pixel.sp) | FD COL AZ SEL_N RST_N RST VDD VSS |
-| `comp` (cells/comp.sp) | VB VBP IBIAS RST_N RST CB2 VDD VSS |
-| `csrc` (cells/csrc.sp) | COL VB PHI_CS VDD VSS |
+| `pixel` (cells/pixel.sp) | FD COL AZ SEL_N RST_N VDD |
+| `comp` (cells/comp.sp) | VB IBIAS RST_N CB2 COLR AZR VDD VSS |
+| `rowbias` (cells/rowbias.sp) | VBP IBIAS VDD VSS |
+| `azsw` (cells/azsw.sp) | AZL COL AZSW VREF VDD VSS |
+| `csrc` (cells/csrc.sp) | COL VB PHI_CS G4 VDD VSS |
 | `chain` (cells/chain.sp) | COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS |
 | `colcore` (cells/colcore.sp) | COL VB PHI_CS PARK SEL_R RST_R IIRSH_R IIRRST_R OUT_R SEL_S RST_S IIRSH_S IIRRST_S OUT_S MODE VREF VDD VSS |
 
-AZ is the column side of the pixel's reset. It must be wired to COL in the array (and is wired to COLR inside comp). It is a port of its own so that the auto-zero loop can be opened for the stability bench.
+AZ is the pixel's reset source. It is wired to AZL in the array, and AZR to COLR beside comp, so that azloop can open either loop there. The pixel has no RST or VSS pin any more, comp has lost VBP and RST, and csrc brings out M4's held gate G4, which is a labelled net of the drawn core. rowbias serves the whole array and takes a bias current of its own (150 nA). azsw is one per column.
 
 ## Operation
 
-You supply IBIAS (150 nA into the pin), VREF (0.5 V) and the clocks. Every row runs the following sequence, with RST and RST_N ramping over 0.5 us and every other clock switching in 5 ns.
+You supply IBIAS to each column and to rowbias (150 nA into each pin), VREF (0.5 V) and the clocks. Every row runs the following sequence, with RST_N ramping over 0.5 us and every other clock switching in 5 ns.
 
 | Time (us) | Action |
 |---|---|
-| 0 | SEL_N to VBP, PARK on, PHI_CS on (M4's gate to VB1), chain resets on |
+| 0 | row selected (SEL_N to VBP), PARK on, PHI_CS on (M4's gate to VB1), chain resets on |
 | 2.0 | PHI_CS off, auto-zero current held on C_CS |
-| 2.5 to 8.0 | PARK off, reset on: the pixel and the replicas auto-zero; the reset ramps off from 7.5 |
+| 2.4 | AZSW on: AZL joins COL |
+| 2.5 to 8.0 | PARK off, reset on: the pixel and the replicas auto-zero; RST_N ramps back up from 7.5 |
+| 8.2 | AZSW off: AZL parks at VREF |
 | 8.5 | PARK on, CB2 on (VB to VB2) |
 | 9.0 to 11.0 | PHI_CS on, then off: the window current is held; CB2 off at 11.2 |
 | 11.3 | reset-chain reset off |
@@ -74,10 +113,13 @@ You supply IBIAS (150 nA into the pin), VREF (0.5 V) and the clocks. Every row r
 | 27.3 | signal-chain reset off |
 | 27.5 to 41.5 | PARK off, signal-chain select on: signal window |
 | 41.6 | PARK on, outputs held until the next row; the row period is 44 us |
+| 41.7 | the row may be let go (SEL_N to VDD) |
 
 Timing requirements:
 - PARK must turn on at least 0.1 us after a chain select turns off. A select that is still on when PARK closes discharges the held output to VREF.
 - PARK and CB2 must stay off until 0.5 us after the reset has finished ramping off.
+- AZSW must be on before RST_N starts to fall and stay on until RST_N is back at VDD, and must be off while either chain select is on.
+- The next row must be selected at its t0, 2.5 us before its reset starts. rowbias settles a row line of up to 2 pF to within 1 mV in 1.4 us at every corner (0.45 to 0.52 us for the 0.83 to 0.85 pF line of the rowsel bench), and a row may be let go only once PARK holds COL.
 - In FIR+IIR mode, MODE is high, each window lasts M x T_IIR (T_IIR = 400 ns, M = 10), and each chain receives its own non-overlapping IIR_RST and IIR_SH clocks during its own window only.
 
 `benches/rowclocks.py` writes this timing as ngspice clock sources into `benches/clocks/` (generated files, committed with their generator).
@@ -86,19 +128,20 @@ Timing requirements:
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-    make          # a typical readout (dark, 10 e- and 40 e- rows at tt), with its figures
-    make check    # what CI runs: regenerate the clocks, run the tests, then signoff run on signoff/readout.toml
+    make          # the column core layout, then a typical readout (dark, 10 e- and 40 e- rows at tt), with its figures
+    make check    # what CI runs: the clocks, the layout, the tests, then signoff run on signoff/colcore.toml and signoff/readout.toml
 
-`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`.
+`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`. `make crossed` runs the crossed corners and `make plots` redraws the layout plot, neither of them in CI.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
-| benches/ | one ngspice deck a bench, the top `column.sp`, block decks and the row clocks |
+| layout/ | the Magic script that draws the column core |
+| benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, block decks, the row clocks and the crossed-corner configuration |
 | model/ | the Python model: closed-form gain, noise integral, block benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest for the model and every measurement, and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the crossed-corner record and the layout plot with its script |
 
 ## Run time
 
