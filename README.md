@@ -30,34 +30,34 @@ The pixels' reset sources sit on a column line of their own, AZL, which meets CO
 
 ## Results
 
-Every figure below comes from `signoff run signoff/readout.toml` with the pixel, comp, azsw and rowbias as schematics and the column core extracted from its layout, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). signoff prints "on the schematic" for these rows, because the pixel is a schematic. The worst value over the row's corners is given.
+Every figure below comes from `signoff run signoff/readout.toml` in `make check` with the pixel, comp, azsw and rowbias as schematics and the column core extracted from its layout, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). signoff prints "on the schematic" for these rows, because the pixel is a schematic. The worst value over the row's corners is given.
 
-| Row | Limit | Value | Where |
-|---|---|---|---|
-| read_noise | at most 1.5 e- rms | 1.25 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added |
-| conversion_gain | at least 500 uV/e- | 543 uV/e- (543 to 729) | ss_hot |
-| dark_output | 0.3 to 1.5 V | 0.567 to 0.625 V | 16 samples at each corner |
-| comp_settling | at most 100 us | 55 us | every corner |
-| iir_gain | at most 10 % | 1.53 % | tt, transistors against the model's closed form |
-| column_power | at most 14 uW | 11.66 uW | tt, with 1/128 of the shared row blocks |
-| model_agreement | at most 5 % | 1.89 % | ff_hot |
-| readout_typical | at most 2 % | 0.47 % | tt |
-| readout | at most 5 % | 0.53 % | ss_cold |
-| autozero_stability | at least 60 deg | 78.8 deg | ss_cold |
-| replica_stability | at least 60 deg | 71.7 deg | ss_cold |
-| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.25 e- rms, missed | tt |
-| photon_counting (stretch) | at least 3 peaks | not measured | the model's histogram is not built |
+| Row | Limit | Value | Where | Netlist |
+|---|---|---|---|---|
+| read_noise | at most 1.5 e- rms | 1.25 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
+| conversion_gain | at least 500 uV/e- | 543 uV/e- (543 to 729) | ss_hot | schematic pixel, extracted core |
+| dark_output | 0.3 to 1.5 V | 0.567 to 0.625 V | 16 samples at each corner | schematic pixel, extracted core |
+| comp_settling | at most 100 us | 55 us | every corner | schematic pixel, extracted core |
+| iir_gain | at most 10 % | 1.53 % | tt, transistors against the model's closed form | model against extracted core |
+| column_power | at most 14 uW | 11.66 uW | tt, with 1/128 of the shared row blocks | schematic pixel, extracted core |
+| model_agreement | at most 5 % | 1.89 % | ff_hot | model against extracted core |
+| readout_typical | at most 2 % | 0.47 % | tt | schematic pixel, extracted core |
+| readout | at most 5 % | 0.53 % | ss_cold | schematic pixel, extracted core |
+| autozero_stability | at least 60 deg | 78.8 deg | ss_cold | schematic pixel, extracted core |
+| replica_stability | at least 60 deg | 71.7 deg | ss_cold | schematic pixel, extracted core |
+| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.25 e- rms, missed | tt | schematic pixel, extracted core |
+| photon_counting (stretch) | at least 3 peaks | not measured | the model's histogram is not built | model (not built) |
 
 The project adds rows of its own, judged in the same run.
 
-| Row | Limit | Value | Where |
-|---|---|---|---|
-| row_select_dark_output | 0.3 to 1.5 V | 0.574 to 0.619 V | rowsel, row let go and taken again at every row start |
-| row_select_conversion_gain | at least 500 uV/e- | 543 uV/e- | rowsel, ss_hot |
-| row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line |
-| replica_tracking | -0.1 to 0.2 | -0.016 to 0.004 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner |
-| range_monotonic | at least 0 mV | 49.5 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- |
-| range_monotonic_low_supply | at least 0 mV | 59.9 mV | range, ff_hot at 1.62 V |
+| Row | Limit | Value | Where | Netlist |
+|---|---|---|---|---|
+| row_select_dark_output | 0.3 to 1.5 V | 0.574 to 0.619 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
+| row_select_conversion_gain | at least 500 uV/e- | 543 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
+| row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line | schematic pixel, extracted core |
+| replica_tracking | -0.1 to 0.2 | -0.016 to 0.004 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
+| range_monotonic | at least 0 mV | 49.5 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
+| range_monotonic_low_supply | at least 0 mV | 59.9 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
 
 At tt the read noise splits into M1 flicker 0.90 e-, M4 thermal 0.62 e-, M1 thermal 0.47 e-, M4 flicker 0.35 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met or not built stand in `signoff/pending`, which CI prints.
 
@@ -145,4 +145,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (19.7 s for the two rows of cg, 37.9 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The signoff run holds about 150 row-equivalents over its corners, samples and planted fault. `make check` took 275 s of wall time in a clean clone on 8 cores (`.ci/run`, which also installs the Python packages first).
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (20.2 s for the two rows of cg, 32.7 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The two signoff runs hold about 170 row-equivalents over their corners, samples and planted faults, most of them the dark row's 64 samples and the range bench's six rows at five corners. `make check` took 275 s of wall time in a clean clone on 8 cores, and `.ci/run`, which also installs the Python packages first, 4 min 37 s. `make crossed` took about 10 minutes on 8 cores.
