@@ -1,17 +1,11 @@
 """Dark-row measures of the dark bench."""
 import pytest
 
-from deckrun import run_with_control
+from deckrun import PFET_STAND_IN, pwl, run_with_control
 
 REPLICAS = 32
 C_FIR = 1.5e-12
-# level-1 pMOS: I = KP/2 (V_SG - 0.5)^2 with KP = 100u, so 1.0 V gives 12.5 uA, 0.95 V 10.125 uA and 0.9 V 8 uA
-MODEL = ".model pm pmos level=1 vto=-0.5 kp=100u"
 CLOCKS = ("selrow", "azsw", "rst_n", "park", "phi_cs", "cb2", "sel_r", "rst_r", "sel_s", "rst_s", "iirrst_r", "iirrst_s")
-
-
-def pwl(name, node, points):
-    return f"{name} {node} 0 PWL(" + " ".join(f"{time:.4f}u {value:.6f}" for time, value in points) + ")"
 
 
 def gate(name, node, post_vsg):
@@ -21,8 +15,7 @@ def gate(name, node, post_vsg):
 
 def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS):
     """Run the bench's measures on stand-in waveforms; return the exit code and printed figures."""
-    lines = ["* dark measure check", MODEL,
-             ".subckt transistor D G S", "Msky130_fd_pr__pfet_01v8 D G S S pm w=1u l=1u", ".ends transistor",
+    lines = ["* dark measure check", *PFET_STAND_IN,
              ".subckt one D G S", "XM1 D G S transistor", ".ends one",
              ".subckt select D G S", "XM2 D G S transistor", ".ends select",
              ".subckt replicas G S"]

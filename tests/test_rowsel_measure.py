@@ -1,17 +1,11 @@
 """Row-select measures of the rowsel bench."""
 import pytest
 
-from deckrun import run_with_control
+from deckrun import PFET_STAND_IN, pwl, run_with_control
 
 LEVEL = 0.6
 VDD = 1.8
 ELECTRONS = 50
-# level-1 pMOS: I = KP/2 (V_SG - 0.5)^2, so 1.0 V gives 12.5 uA and 0.9 V gives 8 uA
-KP = 100e-6
-
-
-def pwl(name, node, points):
-    return f"{name} {node} 0 PWL(" + " ".join(f"{time:.4f}u {value:.6f}" for time, value in points) + ")"
 
 
 def select_line(first_settle, second_settle):
@@ -36,10 +30,7 @@ def run_bench(tmp_path, first_settle=1.25, second_settle=0.7, cds_step=0.03, wit
     lines = ["* rowsel measure check",
              f".param nelec={ELECTRONS}",
              ".csparam nelec={nelec}",
-             f".model pm pmos level=1 vto=-0.5 kp={KP}",
-             ".subckt transistor D G S",
-             "Msky130_fd_pr__pfet_01v8 D G S S pm w=1u l=1u",
-             ".ends transistor",
+             *PFET_STAND_IN,
              ".subckt cell D G S",
              "XM1 D G S transistor",
              ".ends cell",
