@@ -145,4 +145,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (20.2 s for the two rows of cg, 32.7 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The two signoff runs hold about 170 row-equivalents over their corners, samples and planted faults, most of them the dark row's 64 samples and the range bench's six rows at five corners. `make check` took 275 s of wall time in a clean clone on 8 cores, and `.ci/run`, which also installs the Python packages first, 4 min 37 s. `make crossed` takes a few minutes on 8 cores.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (20.2 s for the two rows of cg, 32.7 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The two signoff runs hold about 170 row-equivalents over their corners, samples and planted faults, most of them the dark row's 64 samples and the range bench's six rows at five corners. `make check` took 275 and 310 s of wall time in two runs in a clean clone on 8 cores, and `.ci/run`, which also installs the Python packages first, 4 min 37 s and 5 min 12 s. `make crossed` takes a few minutes on 8 cores.
