@@ -14,7 +14,7 @@ readout: layout
 
 # regenerate the row clocks into build/; signoff's rebuilt check compares them with the committed ones
 clocks:
-	$(PYTHON) benches/rowclocks.py build/clocks
+	$(PYTHON) -m benches.rowclocks build/clocks
 
 # column core GDS from the kit's device generators
 layout:

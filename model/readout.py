@@ -1,7 +1,7 @@
 """Closed-form readout gain."""
 import math
 
-ELECTRON_CHARGE = 1.602176634e-19
+from model.constants import ELECTRON_CHARGE
 
 
 def _positive(name, value):

@@ -4,8 +4,8 @@ from string import Template
 
 import pytest
 
-from model import blocks
-from model.blocks import (BenchError, cds_step, clock_spans, error_pct, iir_timing, read_figures, run_ngspice,
+from benches import blockbench as blocks
+from benches.blockbench import (BenchError, cds_step, clock_spans, error_pct, iir_timing, read_figures, run_ngspice,
                           spice_number)
 
 CLOCKS = Path(__file__).resolve().parents[1] / "benches" / "clocks"

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import rowclocks  # noqa: E402
+from benches import rowclocks
 
 
 def waveforms(lines, vdd=1.8):

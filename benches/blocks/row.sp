@@ -4,7 +4,8 @@
 .include ${root}/cells/comp.sp
 .include ${root}/benches/column.sp
 .include ${clocks}
-.param nelec=${electrons} qe=1.602177e-19
+.include ${root}/benches/clocks/timing.sp
+.param nelec=${electrons}
 
 VDD vdd 0 {vdd}
 

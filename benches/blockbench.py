@@ -7,16 +7,16 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from benches.timing import CHARGE_EDGE_US, CHARGE_LEAD_US, CHARGE_LENGTH_US, READ_DELAY_US
+
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "blocks"
 CLOCKS = ROOT / "benches" / "clocks"
 
-# the charge pulse ends this long before the signal window opens, and lasts CHARGE_LENGTH
-CHARGE_LEAD = 0.5e-6
-CHARGE_LENGTH = 1e-6
-CHARGE_EDGE = 50e-9
-# outputs are read this long after the signal window closes, before the next row resets the chains
-READ_DELAY = 2e-6
+CHARGE_LEAD = CHARGE_LEAD_US * 1e-6
+CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
+CHARGE_EDGE = CHARGE_EDGE_US * 1e-6
+READ_DELAY = READ_DELAY_US * 1e-6
 AC_FREQUENCY = 10e3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

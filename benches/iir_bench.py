@@ -1,7 +1,7 @@
 """FIR+IIR gain of the transistors against the closed form."""
 import sys
 
-from model.blocks import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
+from benches.blockbench import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
                           error_pct, iir_timing, run_blocks, run_rows)
 from model.readout import conversion_gain, iir_gain, share_ratio
 

@@ -1,7 +1,7 @@
 """Model CDS gain against the transistors."""
 import sys
 
-from model.blocks import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
+from benches.blockbench import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
                           error_pct, run_blocks, run_rows)
 from model.readout import conversion_gain, fir_gain
 

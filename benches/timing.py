@@ -1,0 +1,44 @@
+"""Row timing of the readout"""
+
+ROW_US = 44.0
+EDGE_US = 0.005
+RESET_EDGE_US = 0.5
+SKEW_GAP_US = 0.1
+T_IIR_US = 0.4
+IIR_PERIODS = 10
+
+# FIR row, in us from the row start
+FIR = {
+    "t_cs1": (0.0, 2.0),
+    "t_reset": (2.5, 7.5),
+    "t_azsw": (2.4, 8.2),
+    "t_cb2": (8.5, 11.2),
+    "t_cs2": (9.0, 11.0),
+    "window_r": (11.5, 25.5),
+    "transfer": (25.5, 27.5),
+    "window_s": (27.5, 41.5),
+}
+
+# FIR windows
+T_INT_US = FIR["window_r"][1] - FIR["window_r"][0]
+T_SEP_US = FIR["window_s"][0] - FIR["window_r"][0]
+
+# bench charge pulse: it ends this long before the signal window opens
+CHARGE_LEAD_US = 0.5
+CHARGE_LENGTH_US = 1.0
+CHARGE_EDGE_US = 0.05
+
+# outputs are read this long after the signal window closes, before the next row resets the chains
+READ_DELAY_US = 2.0
+
+
+def windows(mode):
+    """Reset-chain and signal-chain windows; FIR+IIR mode runs IIR_PERIODS periods of T_IIR."""
+    if mode not in ("fir", "iir"):
+        raise ValueError(f"unknown mode {mode!r}: fir or iir")
+    if mode == "fir":
+        return FIR["window_r"], FIR["window_s"]
+    length = IIR_PERIODS * T_IIR_US
+    start_r = FIR["window_r"][0]
+    start_s = FIR["window_s"][0]
+    return (start_r, start_r + length), (start_s, start_s + length)

@@ -1,0 +1,3 @@
+"""Physical constants"""
+ELECTRON_CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
