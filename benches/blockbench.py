@@ -18,6 +18,9 @@ CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
 CHARGE_EDGE = CHARGE_EDGE_US * 1e-6
 READ_DELAY = READ_DELAY_US * 1e-6
 AC_FREQUENCY = 10e3
+# FD sweep below the mid-window bias, about 2600 e- at 4 fF
+SWEEP_SPAN = 0.1
+SWEEP_STEP = 0.5e-3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -186,6 +189,37 @@ def run_ngspice(deck):
     return output
 
 
+def netlist_cells(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+
+
+def copy_deck(corner, deck, name):
+    """A bench deck made runnable here: the corner's header and netlist, its own includes made absolute.
+
+    A cell file that the netlist already defines is left out, as signoff does for the deck.
+    """
+    deck = Path(deck)
+    defined = netlist_cells(corner.netlist)
+    lines = deck.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck} has no title line")
+    text = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.I)
+        if match:
+            path = (deck.parent / match.group(1)).resolve()
+            if not path.is_file():
+                raise BenchError(f"{deck}: no file {path}")
+            if path.parent.name == "cells" and path.stem.lower() in defined:
+                continue
+            line = f".include {path}"
+        text.append(line)
+    path = corner.workdir / f"{name}.sp"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
 def run_rows(corner, name, clocks, electrons, charge_window, probes):
     """One transient over every row of a clocks file, with charge before the given signal window.
 
@@ -212,6 +246,31 @@ class Blocks:
     c_fir: float
     c_iir: float
     i_col: float
+    fd_levels: list
+    currents: list
+
+
+def read_transfer(path):
+    """FD levels and COL currents of the FD sweep, as wrdata writes them; rising FD levels."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    levels, currents = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            level, current = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}:{number}: cannot read {line!r}") from None
+        if len(words) != 2 or not (math.isfinite(level) and math.isfinite(current)):
+            raise BenchError(f"{path}:{number}: cannot read {line!r}")
+        levels.append(level)
+        currents.append(current)
+    if len(levels) < 3 or any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise BenchError(f"{path}: needs three or more rising FD levels")
+    return levels, currents
 
 
 def run_blocks(corner, name, bias, mode_high):
@@ -220,10 +279,12 @@ def run_blocks(corner, name, bias, mode_high):
         "bias.sp", corner.workdir / f"{name}.sp",
         header=corner.header, netlist=corner.netlist, root=ROOT,
         mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
-        fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}")
+        fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}",
+        fd_low=f"{bias['fd'] - SWEEP_SPAN:.6f}", fd_step=f"{SWEEP_STEP:.6g}", transfer=f"{name}_transfer.txt")
     figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared"))
     for figure in ("gm", "c_fd", "c_fir", "c_shared"):
         if figures[figure] <= 0:
             raise BenchError(f"{figure} is {figures[figure]:.4g}, not positive")
+    levels, currents = read_transfer(corner.workdir / f"{name}_transfer.txt")
     return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
-                  figures["c_shared"] - figures["c_fir"], figures["i_col"])
+                  figures["c_shared"] - figures["c_fir"], figures["i_col"], levels, currents)

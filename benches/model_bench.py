@@ -1,11 +1,24 @@
-"""Model CDS gain against the transistors."""
+"""Model figures against the transistors"""
+import json
 import sys
 
-from benches.blockbench import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
-                          error_pct, run_blocks, run_rows)
+from benches.blockbench import (CLOCKS, READ_DELAY, ROOT, BenchError, cds_step, clock_spans, copy_deck,
+                                corner_from_env, error_pct, iir_timing, run_blocks, run_ngspice, run_rows)
+from benches.noise_post import NoiseDataError, read_noise
+from benches.timing import T_SEP_US
+from model.histogram import noise_for_peaks, peak_count
 from model.readout import conversion_gain, fir_gain
+from model.records import linear_range
 
 ELECTRONS = 50
+
+# histogram: a mean signal of a few electrons, and the peaks the stretch row asks for
+PCH_MEAN_ELECTRONS = 3.0
+PCH_PEAKS_WANTED = 3
+
+NOTE = ("model figures are the model's estimates, from block benches at this corner: model_read_noise_e from its fit "
+        "of the noise deck's FD-referred density, pch_peaks from its histogram at that noise, "
+        "model_linear_range_e from the FD sweep of the bias bench")
 
 
 def main():
@@ -31,6 +44,23 @@ def main():
     blocks = run_blocks(corner, "model_blocks", bias, mode_high=False)
     t_int = signal[1][1] - signal[1][0]
     model = conversion_gain(fir_gain(blocks.gm, t_int, blocks.c_fir), blocks.c_fd)
+    linear = linear_range(blocks.fd_levels, blocks.currents, bias["fd"], blocks.c_fd)
+
+    # measure C_FIR and C_IIR of FIR+IIR mode
+    iir_text = (CLOCKS / "iir1.sp").read_text()
+    iir_window = clock_spans(iir_text, "Vsel_s")[0]
+    timing = iir_timing(iir_text, iir_window)
+    iir_blocks = run_blocks(corner, "model_iir_blocks", bias, mode_high=True)
+
+    # fit the noise deck's density at this corner and read its histogram
+    run_ngspice(copy_deck(corner, ROOT / "benches" / "noise.sp", "model_noise"))
+    try:
+        electrons, noise_bias, _, fit = read_noise(corner.workdir, t_int)
+    except NoiseDataError as error:
+        raise BenchError(f"noise deck: {error}") from None
+    model_noise = electrons["model_read_noise"]
+    peaks = peak_count(PCH_MEAN_ELECTRONS, model_noise)
+    noise_for_three = noise_for_peaks(PCH_MEAN_ELECTRONS, PCH_PEAKS_WANTED)
 
     print(f"cds_gain_error_pct = {error_pct(transistor, model):.3f}")
     print(f"model_cg_uv_per_e = {model * 1e6:.2f}")
@@ -41,6 +71,25 @@ def main():
     print(f"t_int_us = {t_int * 1e6:.4f}")
     print(f"fd_bias_v = {bias['fd']:.4f}")
     print(f"col_bias_v = {bias['col']:.4f}")
+    print(f"model_linear_range_e = {linear:.0f}")
+    print(f"model_read_noise_e = {model_noise:.4f}")
+    print(f"transistor_read_noise_e = {electrons['read_noise']:.4f}")
+    print(f"pch_mean_e = {PCH_MEAN_ELECTRONS:.1f}")
+    print(f"pch_peaks = {peaks}")
+    print(f"pch_noise_for_three_peaks_e = {noise_for_three:.3f}")
+    print(NOTE)
+
+    # keep the model's parameters for the datasheet's curves
+    parameters = {
+        "corner": corner.name, "gm_s": blocks.gm, "c_fd_f": blocks.c_fd, "c_fir_f": blocks.c_fir,
+        "i_net_a": blocks.i_col, "fd_bias_v": bias["fd"], "fd_levels_v": blocks.fd_levels,
+        "currents_a": blocks.currents, "iir_c_fir_f": iir_blocks.c_fir, "iir_c_iir_f": iir_blocks.c_iir,
+        "t_iir_s": timing.t_iir, "iir_tail_s": timing.tail, "t_int_s": t_int, "t_gap_s": T_SEP_US * 1e-6 - t_int,
+        "noise_fit": list(fit[:3]), "temp_c": noise_bias["temp_c"], "model_read_noise_e": model_noise,
+        "transistor_read_noise_e": electrons["read_noise"], "model_cg_v_per_e": model,
+        "transistor_cg_v_per_e": transistor, "model_linear_range_e": linear,
+    }
+    (corner.workdir / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -197,11 +197,57 @@ def test_error_without_a_model_value_fails(transistor, model):
 def test_templates_fill_every_field(template):
     fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "electrons", "charge_start", "charge_rise",
                                      "charge_stop", "charge_fall", "charge_length", "stop", "measures", "mode",
-                                     "frequency", "fd", "g4", "col")}
+                                     "frequency", "fd", "g4", "col", "fd_low", "fd_step", "transfer")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):
         Template((blocks.TEMPLATES / template).read_text()).substitute({})
+
+
+def test_transfer_file_known_answer(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text(" 8.50e-01  2.10e-07\n 8.55e-01  2.00e-07\n 8.60e-01  1.90e-07\n")
+    levels, currents = blocks.read_transfer(path)
+    assert levels == pytest.approx([0.85, 0.855, 0.86])
+    assert currents == pytest.approx([210e-9, 200e-9, 190e-9])
+
+
+@pytest.mark.parametrize("text", ["", "0.85 1e-7\n0.86 1e-7\n", "0.85 1e-7\n0.86\n0.87 1e-7\n",
+                                  "0.85 1e-7\n0.86 x\n0.87 1e-7\n", "0.87 1e-7\n0.86 1e-7\n0.85 1e-7\n",
+                                  "0.85 1e-7 3\n0.86 1e-7 3\n0.87 1e-7 3\n"])
+def test_garbled_transfer_file_fails(tmp_path, text):
+    path = tmp_path / "transfer.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        blocks.read_transfer(path)
+    with pytest.raises(BenchError):
+        blocks.read_transfer(tmp_path / "none.txt")
+
+
+def test_copied_deck_takes_the_corner_and_drops_listed_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt colcore A B\nR1 A B 1\n.ends\n.SUBCKT pixel A\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    corner = blocks.Corner("tt", header, netlist, tmp_path)
+    deck = blocks.copy_deck(corner, blocks.ROOT / "benches" / "noise.sp", "copy")
+    lines = deck.read_text().splitlines()
+    includes = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    print("\n".join(includes))
+    assert lines[0].startswith("*")
+    assert includes[:2] == [str(header), str(netlist)]
+    assert str(blocks.ROOT / "cells" / "comp.sp") in includes
+    assert not any(path.endswith("colcore.sp") for path in includes)
+    assert all(path.startswith("/") for path in includes)
+
+
+def test_copied_deck_with_a_missing_include_fails(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("* bench\n.include nowhere.sp\n.end\n")
+    corner = blocks.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path)
+    (tmp_path / "n").write_text("")
+    with pytest.raises(BenchError):
+        blocks.copy_deck(corner, source, "copy")
 
 
 def test_corner_outside_signoff_fails(monkeypatch):

@@ -35,6 +35,10 @@ op
 let i_col = i(vcol)
 echo "i_col = $$&i_col"
 
+* sweep FD down from its bias, as charge moves it
+dc vfd ${fd_low} ${fd} ${fd_step}
+wrdata ${transfer} i(vcol)
+
 * pixel transconductance and FD capacitance, FD driven
 ac lin 1 ${frequency} ${frequency}
 let gm = -real(i(vcol))

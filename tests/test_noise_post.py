@@ -1,4 +1,4 @@
-"""Read-noise integral of the noise bench."""
+"""Noise bench post-processing."""
 import math
 import subprocess
 import sys
@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise
-from model.noise import BOLTZMANN, ELECTRON, NoiseDataError, cds_variance, cds_weight
+from benches import noise_post as noise
+from benches.noise_post import NoiseDataError
+from model.constants import BOLTZMANN, ELECTRON_CHARGE as ELECTRON
+from model.noise import cds_variance
 
 ROOT = Path(__file__).resolve().parents[1]
 KELVIN = 300.15
@@ -64,45 +66,27 @@ def bench_columns(m1_thermal, m4_flicker):
     }
 
 
+ROWBIAS_DEVICE = "onoise.m.xrowbias.xmb.msky130_fd_pr__pfet_01v8"
+
+
+def with_bias_branches(columns, comp_thermal, rowbias_flicker):
+    """Add noisy compensation and row-bias devices, each with its total and its generators."""
+    columns = dict(columns)
+    columns[COMP_DEVICE] = comp_thermal
+    columns[COMP_DEVICE + ".id"] = comp_thermal
+    columns[COMP_DEVICE + ".1overf"] = np.zeros_like(FREQ)
+    columns[ROWBIAS_DEVICE] = rowbias_flicker
+    columns[ROWBIAS_DEVICE + ".id"] = np.zeros_like(FREQ)
+    columns[ROWBIAS_DEVICE + ".1overf"] = rowbias_flicker
+    onoise = np.sqrt(columns["onoise_spectrum"] ** 2 + comp_thermal ** 2 + rowbias_flicker ** 2)
+    columns["onoise_spectrum"] = onoise
+    columns["inoise_spectrum"] = onoise / GM
+    return columns
+
+
 def run_post(folder):
-    return subprocess.run([sys.executable, "-m", "model.noise", str(folder)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.noise_post", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
-
-
-# weight
-
-def test_weight_is_both_windows_and_the_cds_difference():
-    f = 1 / (2 * noise.T_SEP)
-    x = math.pi * f * noise.T_INT
-    print(f"|W|^2 at {f:.0f} Hz: {cds_weight(np.array([f]))[0]:.4f}")
-    assert cds_weight(np.array([f]))[0] == pytest.approx(4 * (math.sin(x) / x) ** 2, rel=1e-9)
-    assert cds_weight(np.array([0.0]))[0] == 0
-
-
-# integral
-
-@pytest.mark.parametrize("t_sep", [14e-6, 16e-6, 28e-6])
-def test_white_density_gives_4kt_gamma_over_gm_t_int(t_sep):
-    expected = 4 * BOLTZMANN * KELVIN * GAMMA / (GM * noise.T_INT)
-    variance = cds_variance(FREQ, thermal_density(), noise.T_INT, t_sep)
-    print(f"T_sep {t_sep * 1e6:.0f} us: {variance:.4e} V^2 against {expected:.4e} V^2")
-    assert variance == pytest.approx(expected, rel=0.01)
-
-
-def test_flicker_density_of_adjacent_windows_gives_4_ln2():
-    corner = 1e-10
-    variance = cds_variance(FREQ, corner / FREQ, noise.T_INT, noise.T_INT)
-    print(f"1/f, adjacent windows: {variance / corner:.4f} K against 4 ln 2 = {4 * math.log(2):.4f} K")
-    assert variance == pytest.approx(4 * math.log(2) * corner, rel=0.01)
-
-
-def test_flicker_grows_with_window_separation():
-    corner = 1e-10
-    near = cds_variance(FREQ, corner / FREQ, noise.T_INT, 16e-6)
-    far = cds_variance(FREQ, corner / FREQ, noise.T_INT, 64e-6)
-    print(f"1/f: {near / corner:.3f} K at 16 us, {far / corner:.3f} K at 64 us")
-    assert math.isfinite(far)
-    assert near < far < 2 * near
 
 
 # run folder
@@ -110,10 +94,10 @@ def test_flicker_grows_with_window_separation():
 def test_run_folder_gives_each_contributor(tmp_path):
     m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
     m4_flicker = np.sqrt(1e-10 * GM ** 2 / FREQ)
-    electrons, _, conversion_gain = noise.read_noise(write_run(tmp_path, bench_columns(m1_thermal, m4_flicker)))
+    electrons, _, conversion_gain, _ = noise.read_noise(write_run(tmp_path, bench_columns(m1_thermal, m4_flicker)))
 
     thermal_e = math.sqrt(4 * BOLTZMANN * KELVIN * GAMMA / (GM * noise.T_INT)) * C_FD / ELECTRON
-    flicker_e = math.sqrt(cds_variance(FREQ, 1e-10 / FREQ)) * C_FD / ELECTRON
+    flicker_e = math.sqrt(cds_variance(FREQ, 1e-10 / FREQ, noise.T_INT, noise.T_SEP)) * C_FD / ELECTRON
     ktc_e = math.sqrt(2 * BOLTZMANN * KELVIN / C_FIR) / (ELECTRON * GM * noise.T_INT / (C_FD * C_FIR))
     print({name: round(value, 4) for name, value in electrons.items()})
     assert conversion_gain == pytest.approx(ELECTRON * GM * noise.T_INT / (C_FD * C_FIR))
@@ -126,13 +110,41 @@ def test_run_folder_gives_each_contributor(tmp_path):
                                                     rel=0.01)
 
 
+def test_bias_branches_count_once(tmp_path):
+    m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
+    comp_thermal = 0.5 * m1_thermal
+    rowbias_flicker = np.sqrt(2e-11 * GM ** 2 / FREQ)
+    columns = with_bias_branches(bench_columns(m1_thermal, np.zeros_like(FREQ)), comp_thermal, rowbias_flicker)
+    electrons, _, _, _ = noise.read_noise(write_run(tmp_path, columns))
+
+    thermal_e = math.sqrt(4 * BOLTZMANN * KELVIN * GAMMA / (GM * noise.T_INT)) * C_FD / ELECTRON
+    flicker_e = math.sqrt(cds_variance(FREQ, 2e-11 / FREQ, noise.T_INT, noise.T_SEP)) * C_FD / ELECTRON
+    bias_e = math.hypot(0.5 * thermal_e, flicker_e)
+    print({name: round(value, 4) for name, value in electrons.items()}, f"expected bias {bias_e:.4f}")
+    assert electrons["bias"] == pytest.approx(bias_e, rel=0.01)
+    assert electrons["m1_thermal"] == pytest.approx(thermal_e, rel=0.01)
+    assert electrons["m4_thermal"] == electrons["m4_flicker"] == 0
+    assert electrons["rest"] < 0.01 * bias_e
+
+
+def test_model_fit_follows_the_total(tmp_path):
+    m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
+    m4_flicker = np.sqrt(1e-10 * GM ** 2 / FREQ)
+    electrons, _, _, fit = noise.read_noise(write_run(tmp_path, bench_columns(m1_thermal, m4_flicker)))
+    print(f"fit {fit}, model {electrons['model_read_noise']:.4f} e-, bench {electrons['read_noise']:.4f} e-")
+    assert fit[0] == pytest.approx(4 * BOLTZMANN * KELVIN * GAMMA / GM, rel=1e-3)
+    assert fit[1] == pytest.approx(1e-10, rel=1e-3)
+    assert fit[2] == pytest.approx(1.0, abs=1e-3)
+    assert electrons["model_read_noise"] == pytest.approx(electrons["read_noise"], rel=0.01)
+
+
 def test_post_prints_figures_and_the_estimate_note(tmp_path):
     m1_thermal = np.sqrt(4 * BOLTZMANN * KELVIN * GAMMA * GM) * np.ones_like(FREQ)
     result = run_post(write_run(tmp_path, bench_columns(m1_thermal, np.zeros_like(FREQ))))
     print(result.stdout)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    for name in ("read_noise_e", "m1_thermal_e", "m4_thermal_e", "bias_e", "rest_e", "ktc_e"):
+    for name in ("read_noise_e", "model_read_noise_e", "m1_thermal_e", "m4_thermal_e", "bias_e", "rest_e", "ktc_e"):
         assert math.isfinite(float(figures[name]))
     assert any(".noise estimate" in line and "=" not in line for line in result.stdout.splitlines())
 
