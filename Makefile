@@ -16,9 +16,12 @@ readout: layout
 clocks:
 	$(PYTHON) -m benches.rowclocks build/clocks
 
-# column core GDS from the kit's device generators
+# column core GDS from the kit's device generators, and its LEF abstract read back from that GDS
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/colcore.tcl build/layout/colcore.gds < /dev/null
+	rm -f build/layout/colcore.lef
+	$(MAGIC) layout/colcore.tcl build/layout/colcore.gds < /dev/null
+	$(MAGIC) layout/colcore_lef.tcl build/layout/colcore.gds build/layout/colcore.lef < /dev/null
 
 # layout plot for the README, from the GDS that make layout writes
 plots: layout

@@ -79,6 +79,19 @@ The range bench reads a dark row and rows of 10, 100, 300, 1000 and 3000 e-. The
 
 layout/colcore.tcl draws the column core in Magic from the kit's device generators, and `make layout` writes build/layout/colcore.gds. The slice is 19.31 um wide and 279.09 um tall (5389 um^2), for two columns read out at the top and the bottom of the array. The devices sit one to a row under the C_IIR, C_CS and lower chain MIMs. C_A and C_B of both chains are built from one 0.3 pF unit MIM (16 x 9.08 um), four for C_A and six for C_B, in the order D RB SB SB RA RB SA SA RB RA SB SB RA RB SA SA RB RA SB SB RB D with a dummy at each end. OUT_R and OUT_S run on mirrored metal4 rails (179.0 and 178.2 fF extracted), and G4 runs between VDD and VREF. C_CS is three units (0.9 pF). `signoff run signoff/colcore.toml` finds zero DRC errors in both decks, an LVS match and 855 fF of extracted wiring, and judges conversion_gain on the extracted core with the schematic pixel at every corner. The plot comes from `make plots` (doc/plot_layout.py).
 
+### Abstract view
+
+`make layout` then reads the GDS back into Magic with layout/colcore_lef.tcl and writes build/layout/colcore.lef, the view you place the core with. It is a CLASS BLOCK macro of 19.31 by 279.09 um. Each port is a metal2 pin at the foot of its track on the bottom edge, and obstructions cover every other shape from the wells to metal4, so you reach the core only from below on metal2. The script stops without a LEF if the labelled ports and its table of directions differ. signoff's lef check judges the LEF against the GDS.
+
+| Pins | Direction | Use |
+|---|---|---|
+| COL | inout | analog |
+| VB VREF | input | analog |
+| OUT_R OUT_S | output | analog |
+| PHI_CS PARK SEL_R RST_R IIRSH_R IIRRST_R SEL_S RST_S IIRSH_S IIRRST_S MODE | input | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
 ## Ports
 
 | Cell (file) | Ports |
