@@ -280,7 +280,7 @@ def run_blocks(corner, name, bias, mode_high):
         header=corner.header, netlist=corner.netlist, root=ROOT,
         mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
         fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}",
-        fd_low=f"{bias['fd'] - SWEEP_SPAN:.6f}", fd_step=f"{SWEEP_STEP:.6g}", transfer=f"{name}_transfer.txt")
+        fd_low=f"{bias['fd'] - SWEEP_SPAN:.6f}", fd_high=f"{bias['fd'] + 4 * SWEEP_STEP:.6f}", fd_step=f"{SWEEP_STEP:.6g}", transfer=f"{name}_transfer.txt")
     figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared"))
     for figure in ("gm", "c_fd", "c_fir", "c_shared"):
         if figures[figure] <= 0:

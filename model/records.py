@@ -41,8 +41,10 @@ def signal_current(fd_levels, currents, fd_bias, electrons, c_fd):
         raise ValueError("FD levels must rise")
     swing = np.asarray(electrons, dtype=float) * ELECTRON_CHARGE / c_fd
     low = fd_bias - np.max(swing)
-    if low < fd_levels[0] - 1e-9 or fd_bias > fd_levels[-1] + 1e-9:
-        raise ValueError(f"the charge moves FD to {low:.4f} V, outside the sweep from {fd_levels[0]:.4f} V")
+    if fd_bias > fd_levels[-1] or fd_bias < fd_levels[0]:
+        raise ValueError(f"the FD bias {fd_bias:.4f} V lies outside the sweep")
+    if low < fd_levels[0] - 1e-9:
+        raise ValueError(f"the charge moves FD to {low:.4f} V, below the sweep from {fd_levels[0]:.4f} V")
     return np.interp(fd_bias - swing, fd_levels, currents) - np.interp(fd_bias, fd_levels, currents)
 
 

@@ -197,7 +197,7 @@ def test_error_without_a_model_value_fails(transistor, model):
 def test_templates_fill_every_field(template):
     fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "electrons", "charge_start", "charge_rise",
                                      "charge_stop", "charge_fall", "charge_length", "stop", "measures", "mode",
-                                     "frequency", "fd", "g4", "col", "fd_low", "fd_step", "transfer")}
+                                     "frequency", "fd", "g4", "col", "fd_low", "fd_high", "fd_step", "transfer")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):

@@ -35,8 +35,8 @@ op
 let i_col = i(vcol)
 echo "i_col = $$&i_col"
 
-* sweep FD down from its bias, as charge moves it
-dc vfd ${fd_low} ${fd} ${fd_step}
+* sweep FD from below its bias to just above it, as charge moves it
+dc vfd ${fd_low} ${fd_high} ${fd_step}
 wrdata ${transfer} i(vcol)
 
 * pixel transconductance and FD capacitance, FD driven
