@@ -23,9 +23,10 @@ layout:
 	$(MAGIC) layout/colcore.tcl build/layout/colcore.gds < /dev/null
 	$(MAGIC) layout/colcore_lef.tcl build/layout/colcore.gds build/layout/colcore.lef < /dev/null
 
-# layout plot for the README, from the GDS that make layout writes
+# datasheet plots: the layout from the GDS, the curves from the last make signoff run and the model
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # crossed corners, outside CI: the short benches at the crossings of the process, supply and temperature ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_low,ss_cold_lowcap,ss_hot_lowcap,ff_hot_highcap,fs_cold,fs_hot,sf_cold,sf_hot

@@ -32,7 +32,8 @@ def main():
     # run a dark row, then a charged row, as the conversion-gain deck does
     middle = (signal[0][0] + signal[0][1]) / 2
     reads = [window[1] + READ_DELAY for window in signal]
-    probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle)}
+    probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle),
+              "vref": ("vref", middle)}
     for row, time in enumerate(reads, 1):
         probes[f"out_r{row}"] = ("out_r", time)
         probes[f"out_s{row}"] = ("out_s", time)
@@ -81,7 +82,7 @@ def main():
 
     # keep the model's parameters for the datasheet's curves
     parameters = {
-        "corner": corner.name, "gm_s": blocks.gm, "c_fd_f": blocks.c_fd, "c_fir_f": blocks.c_fir,
+        "corner": corner.name, "vref_v": rows["vref"], "gm_s": blocks.gm, "c_fd_f": blocks.c_fd, "c_fir_f": blocks.c_fir,
         "i_net_a": blocks.i_col, "fd_bias_v": bias["fd"], "fd_levels_v": blocks.fd_levels,
         "currents_a": blocks.currents, "iir_c_fir_f": iir_blocks.c_fir, "iir_c_iir_f": iir_blocks.c_iir,
         "t_iir_s": timing.t_iir, "iir_tail_s": timing.tail, "t_int_s": t_int, "t_gap_s": T_SEP_US * 1e-6 - t_int,

@@ -12,6 +12,9 @@ from model.readout import conversion_gain, fir_gain, iir_gain
 LINEARITY_LIMIT = 0.02
 REFERENCE_ELECTRONS = 10
 
+# top of the output window, V
+OUTPUT_TOP = 1.5
+
 
 def fir_cg(gm, t_int, c_fd, c_fir):
     """FIR-mode conversion gain in V/e-."""
@@ -66,6 +69,21 @@ def linear_range(fd_levels, currents, fd_bias, c_fd, top=5000):
     if not len(outside):
         raise ValueError(f"the step stays linear to {electrons[-1]:.0f} e-, the end of the sweep")
     return float(electrons[outside[0] - 1])
+
+
+def dark_level(vref, i_net, gain_per_amp):
+    """Dark output in V: VREF plus the net window current through the chain's gain in V/A."""
+    return vref + i_net * gain_per_amp
+
+
+def fir_gain_per_amp(t_int, c_fir):
+    """FIR chain output per window current in V/A."""
+    return fir_gain(1.0, t_int, c_fir)
+
+
+def iir_gain_per_amp(t_int, c_fir, c_iir, t_iir, tail):
+    """FIR+IIR chain output per window current in V/A."""
+    return iir_gain(1.0, t_iir, c_fir, c_iir, iir_periods(t_int, t_iir), tail)
 
 
 def full_well(cg, dark_level, output_top, linear_electrons):

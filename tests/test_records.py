@@ -112,3 +112,11 @@ def test_iir_noise_is_finite_and_falls_with_t_int():
     print(f"FIR+IIR noise at 2 and 4 us: {values}")
     assert all(math.isfinite(value) and value > 0 for value in values)
     assert values[1] < values[0]
+
+
+def test_dark_level_per_mode():
+    fir = records.dark_level(0.5, 12e-9, records.fir_gain_per_amp(14e-6, 1.6e-12))
+    assert fir == pytest.approx(0.5 + 12e-9 * 14e-6 / 1.6e-12)
+    iir = records.dark_level(0.5, 12e-9, records.iir_gain_per_amp(4e-6, 3e-12, 100e-15, 0.4e-6, 0.03e-6))
+    print(f"dark level FIR {fir:.4f} V, FIR+IIR {iir:.4f} V")
+    assert 0.5 < iir < 0.5 + 12e-9 * 4e-6 / 3e-12

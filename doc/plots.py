@@ -1,0 +1,229 @@
+"""Datasheet curves"""
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import histogram, records  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "signoff" / "readout"
+OUT = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# model sweeps
+FIR_T_INT_US = np.arange(2.0, 28.01, 0.5)
+IIR_PERIODS = np.arange(1, 21)
+FIGURE_SIZE = (5.2, 3.4)
+
+
+class RunError(Exception):
+    pass
+
+
+# run records
+
+def printed_figures(path):
+    """Every 'name = number' line of a bench log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing (run make signoff first)")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def row_values(run, row):
+    """{where: [values]} of one row in the run's values.csv."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing (run make signoff first)")
+    found = {}
+    with path.open() as table:
+        for entry in csv.DictReader(table):
+            if entry["row"] == row:
+                found.setdefault(entry["where"], []).append(float(entry["value"]))
+    if not found:
+        raise RunError(f"{path} holds no value of {row}")
+    return found
+
+
+def model_parameters(run, corner):
+    path = Path(run) / "spec" / "model" / corner / "model.json"
+    if not path.is_file():
+        raise RunError(f"{path} is missing (run make signoff first)")
+    return json.loads(path.read_text())
+
+
+def range_charges(deck=ROOT / "benches" / "range.sp"):
+    """Charges of the range bench's rows, from its own 'compose charge values' line."""
+    match = re.search(r"^compose charge values ([\d ]+)$", deck.read_text(), re.M)
+    if not match:
+        raise RunError(f"{deck} has no 'compose charge values' line")
+    return [int(word) for word in match.group(1).split()]
+
+
+# model records
+
+def model_curves(parameters):
+    """CG, full well, dynamic range and noise against T_int in both modes, all from the model."""
+    p = parameters
+    kelvin = p["temp_c"] + 273.15
+    fit = p["noise_fit"]
+    fir, iir = {}, {}
+    for t_us in FIR_T_INT_US:
+        t = t_us * 1e-6
+        cg = records.fir_cg(p["gm_s"], t, p["c_fd_f"], p["c_fir_f"])
+        dark = records.dark_level(p["vref_v"], p["i_net_a"], records.fir_gain_per_amp(t, p["c_fir_f"]))
+        noise = records.fir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], p["c_fir_f"], kelvin)
+        fir[t_us] = (cg, records.full_well(cg, dark, records.OUTPUT_TOP, p["model_linear_range_e"]), noise)
+    for periods in IIR_PERIODS:
+        t = periods * p["t_iir_s"]
+        args = (p["iir_c_fir_f"], p["iir_c_iir_f"], p["t_iir_s"], p["iir_tail_s"])
+        cg = records.iir_cg(p["gm_s"], t, p["c_fd_f"], *args)
+        dark = records.dark_level(p["vref_v"], p["i_net_a"], records.iir_gain_per_amp(t, *args))
+        noise = records.iir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], *args, kelvin)
+        iir[t * 1e6] = (cg, records.full_well(cg, dark, records.OUTPUT_TOP, p["model_linear_range_e"]), noise)
+    return fir, iir
+
+
+# plots
+
+def save(figure, name):
+    figure.tight_layout()
+    path = OUT / name
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def plot_cds(run):
+    charges = range_charges()
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        figures = printed_figures(Path(run) / "spec" / "range" / corner / "run.log")
+        dark = figures["cds_0"]
+        steps = [figures[f"cds_{row}"] - dark for row in range(1, len(charges))]
+        axes.loglog(charges[1:], steps, "o-", label=corner)
+    axes.set_xlabel("charge on FD (e-)")
+    axes.set_ylabel("CDS output above dark (V)")
+    axes.set_title("CDS output, FIR 14 us (schematic pixel, extracted core)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "cds_vs_charge.png")
+
+
+def plot_gain(run):
+    figure, (gain, well) = plt.subplots(1, 2, figsize=(FIGURE_SIZE[0] * 1.6, FIGURE_SIZE[1]))
+    for corner in CORNERS:
+        fir, iir = model_curves(model_parameters(run, corner))
+        line, = gain.plot(list(fir), [value[0] * 1e6 for value in fir.values()], label=f"FIR {corner}")
+        gain.plot(list(iir), [value[0] * 1e6 for value in iir.values()], "--", color=line.get_color(),
+                  label=f"FIR+IIR {corner}")
+        well.plot(list(fir), [records.dynamic_range_db(value[1], value[2]) for value in fir.values()],
+                  color=line.get_color(), label=f"FIR {corner}")
+        well.plot(list(iir), [records.dynamic_range_db(value[1], value[2]) for value in iir.values()], "--",
+                  color=line.get_color())
+
+    # add the transistors' figures at 14 us and at the FIR+IIR window
+    for where, values in row_values(run, "conversion_gain").items():
+        gain.plot(14, values[0], "k^", markersize=5)
+    iir_bench = printed_figures(Path(run) / "spec" / "iir" / "tt" / "command.log")
+    gain.plot(iir_bench["periods"] * iir_bench["t_iir_ns"] / 1e3, iir_bench["transistor_cg_uv_per_e"], "ks",
+              markersize=5)
+    gain.set_xlabel("T_int (us)")
+    gain.set_ylabel("CG (uV/e-)")
+    gain.set_title("CG: model lines, transistor marks", fontsize=9)
+    gain.grid(True, alpha=0.3)
+    gain.legend(fontsize=6, ncol=2)
+    well.set_xlabel("T_int (us)")
+    well.set_ylabel("dynamic range (dB)")
+    well.set_title("dynamic range, model", fontsize=9)
+    well.grid(True, alpha=0.3)
+    save(figure, "cg_vs_t_int.png")
+
+
+def plot_noise(run):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        fir, iir = model_curves(model_parameters(run, corner))
+        line, = axes.plot(list(fir), [value[2] for value in fir.values()], label=f"FIR {corner}")
+        axes.plot(list(iir), [value[2] for value in iir.values()], "--", color=line.get_color())
+    for where, values in row_values(run, "read_noise").items():
+        axes.plot(14, values[0], "k^", markersize=6, label=f"transistors, {where}")
+    axes.set_xlabel("T_int (us)")
+    axes.set_ylabel("read noise (e- rms)")
+    axes.set_ylim(bottom=0)
+    axes.set_title("read noise: model (FIR solid, FIR+IIR dashed)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "noise_vs_t_int.png")
+
+
+def plot_histogram(run):
+    parameters = model_parameters(run, "tt")
+    noise = parameters["model_read_noise_e"]
+    threshold = histogram.noise_for_peaks(3.0, 3)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for sigma, style in ((noise, "-"), (threshold, "--")):
+        levels, density = histogram.histogram(3.0, sigma)
+        peaks = histogram.resolved_peaks(levels, density)
+        axes.plot(levels, density, style, label=f"{sigma:.3f} e- rms: {len(peaks)} resolved peaks")
+    axes.set_xlim(-2, 10)
+    axes.set_xlabel("output / CG (e-)")
+    axes.set_ylabel("probability density (1/e-)")
+    axes.set_title("photon-counting histogram at a 3 e- mean, model", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "histogram.png")
+
+
+def plot_dark(run):
+    samples = row_values(run, "dark_output")
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for index, corner in enumerate(CORNERS):
+        values = [value for where, found in samples.items() if where.split()[0] == corner for value in found]
+        if not values:
+            raise RunError(f"no dark_output samples at {corner}")
+        offsets = np.linspace(-0.2, 0.2, len(values))
+        axes.plot(index + offsets, values, "o", markersize=3, alpha=0.7)
+
+        # mark the model's mean and 3 sigma, where the model bench gave them
+        parameters = model_parameters(run, corner)
+        if "model_dark_out_v" in parameters:
+            mean, sigma = parameters["model_dark_out_v"], parameters["model_dark_sigma_v"]
+            axes.errorbar(index + 0.3, mean, yerr=3 * sigma, fmt="ks", markersize=4, capsize=3)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("dark output (V)")
+    axes.set_title("dark output, 16 samples x 2 chains; model mean and 3 sigma", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    save(figure, "dark_spread.png")
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else RUN
+    try:
+        for plot in (plot_cds, plot_gain, plot_noise, plot_histogram, plot_dark):
+            plot(run)
+    except (RunError, KeyError, ValueError) as error:
+        print(f"plots: {error!r}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
