@@ -18,9 +18,9 @@ CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
 CHARGE_EDGE = CHARGE_EDGE_US * 1e-6
 READ_DELAY = READ_DELAY_US * 1e-6
 AC_FREQUENCY = 10e3
-# FD sweep below the mid-window bias, about 2600 e- at 4 fF
-SWEEP_SPAN = 0.1
-SWEEP_STEP = 0.5e-3
+# FD sweep below the mid-window bias, about 10000 e- at 4 fF
+SWEEP_SPAN = 0.4
+SWEEP_STEP = 1e-3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 # model sweeps
 FIR_T_INT_US = np.arange(2.0, 28.01, 0.5)
-IIR_PERIODS = np.arange(1, 21)
+IIR_PERIODS = np.arange(2, 71, 2)
 FIGURE_SIZE = (5.2, 3.4)
 
 
@@ -80,25 +80,34 @@ def range_charges(deck=ROOT / "benches" / "range.sp"):
 # model records
 
 def model_curves(parameters):
-    """CG, full well, dynamic range and noise against T_int in both modes, all from the model."""
+    """{T_int in us: (CG, full well, read noise)} of both modes, all from the model.
+
+    The full well is None where it lies past the end of the FD sweep.
+    """
     p = parameters
     kelvin = p["temp_c"] + 273.15
     fit = p["noise_fit"]
-    fir, iir = {}, {}
-    for t_us in FIR_T_INT_US:
-        t = t_us * 1e-6
-        cg = records.fir_cg(p["gm_s"], t, p["c_fd_f"], p["c_fir_f"])
-        dark = records.dark_level(p["vref_v"], p["i_net_a"], records.fir_gain_per_amp(t, p["c_fir_f"]))
-        noise = records.fir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], p["c_fir_f"], kelvin)
-        fir[t_us] = (cg, records.full_well(cg, dark, records.OUTPUT_TOP, p["model_linear_range_e"]), noise)
-    for periods in IIR_PERIODS:
-        t = periods * p["t_iir_s"]
-        args = (p["iir_c_fir_f"], p["iir_c_iir_f"], p["t_iir_s"], p["iir_tail_s"])
-        cg = records.iir_cg(p["gm_s"], t, p["c_fd_f"], *args)
-        dark = records.dark_level(p["vref_v"], p["i_net_a"], records.iir_gain_per_amp(t, *args))
-        noise = records.iir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], *args, kelvin)
-        iir[t * 1e6] = (cg, records.full_well(cg, dark, records.OUTPUT_TOP, p["model_linear_range_e"]), noise)
-    return fir, iir
+    transfer = (p["fd_levels_v"], p["currents_a"], p["fd_bias_v"], p["c_fd_f"])
+    iir_chain = (p["iir_c_fir_f"], p["iir_c_iir_f"], p["t_iir_s"], p["iir_tail_s"])
+    modes = {"fir": {}, "iir": {}}
+    windows = [("fir", t_us * 1e-6) for t_us in FIR_T_INT_US] + [("iir", n * p["t_iir_s"]) for n in IIR_PERIODS]
+    for mode, t in windows:
+        if mode == "fir":
+            cg = records.fir_cg(p["gm_s"], t, p["c_fd_f"], p["c_fir_f"])
+            per_amp = records.fir_gain_per_amp(t, p["c_fir_f"])
+            noise = records.fir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], p["c_fir_f"], kelvin)
+        else:
+            cg = records.iir_cg(p["gm_s"], t, p["c_fd_f"], *iir_chain)
+            per_amp = records.iir_gain_per_amp(t, *iir_chain)
+            noise = records.iir_noise(fit, p["gm_s"], t, p["t_gap_s"], p["c_fd_f"], *iir_chain, kelvin)
+        try:
+            well = records.full_well(*transfer, per_amp, records.dark_level(p["vref_v"], p["i_net_a"], per_amp))
+        except ValueError as error:
+            if "end of the FD sweep" not in str(error):
+                raise
+            well = None
+        modes[mode][t * 1e6] = (cg, well, noise)
+    return modes["fir"], modes["iir"]
 
 
 # plots
@@ -128,32 +137,34 @@ def plot_cds(run):
 
 
 def plot_gain(run):
-    figure, (gain, well) = plt.subplots(1, 2, figsize=(FIGURE_SIZE[0] * 1.6, FIGURE_SIZE[1]))
+    figure, (gain, well, dynamic) = plt.subplots(1, 3, figsize=(FIGURE_SIZE[0] * 2.1, FIGURE_SIZE[1]))
     for corner in CORNERS:
         fir, iir = model_curves(model_parameters(run, corner))
-        line, = gain.plot(list(fir), [value[0] * 1e6 for value in fir.values()], label=f"FIR {corner}")
-        gain.plot(list(iir), [value[0] * 1e6 for value in iir.values()], "--", color=line.get_color(),
-                  label=f"FIR+IIR {corner}")
-        well.plot(list(fir), [records.dynamic_range_db(value[1], value[2]) for value in fir.values()],
-                  color=line.get_color(), label=f"FIR {corner}")
-        well.plot(list(iir), [records.dynamic_range_db(value[1], value[2]) for value in iir.values()], "--",
-                  color=line.get_color())
+        for column, axes, scale in ((0, gain, 1e6), (1, well, 1), (2, dynamic, None)):
+            line = None
+            for curve, style in ((fir, "-"), (iir, "--")):
+                points = {t: value for t, value in curve.items() if value[1] is not None or column == 0}
+                values = [value[column] * scale if scale else records.dynamic_range_db(value[1], value[2])
+                          for value in points.values()]
+                drawn, = axes.plot(list(points), values, style, color=line.get_color() if line else None,
+                                   label=f"{'FIR' if curve is fir else 'FIR+IIR'} {corner}")
+                line = line or drawn
 
     # add the transistors' figures at 14 us and at the FIR+IIR window
-    for where, values in row_values(run, "conversion_gain").items():
+    for values in row_values(run, "conversion_gain").values():
         gain.plot(14, values[0], "k^", markersize=5)
     iir_bench = printed_figures(Path(run) / "spec" / "iir" / "tt" / "command.log")
     gain.plot(iir_bench["periods"] * iir_bench["t_iir_ns"] / 1e3, iir_bench["transistor_cg_uv_per_e"], "ks",
               markersize=5)
-    gain.set_xlabel("T_int (us)")
-    gain.set_ylabel("CG (uV/e-)")
-    gain.set_title("CG: model lines, transistor marks", fontsize=9)
-    gain.grid(True, alpha=0.3)
+    for axes, label, title in ((gain, "CG (uV/e-)", "CG: model lines, transistor marks"),
+                               (well, "full well (e-)", "full well, model"),
+                               (dynamic, "dynamic range (dB)", "dynamic range, model")):
+        axes.set_xlabel("T_int (us)")
+        axes.set_ylabel(label)
+        axes.set_title(title, fontsize=9)
+        axes.grid(True, alpha=0.3)
+    well.set_yscale("log")
     gain.legend(fontsize=6, ncol=2)
-    well.set_xlabel("T_int (us)")
-    well.set_ylabel("dynamic range (dB)")
-    well.set_title("dynamic range, model", fontsize=9)
-    well.grid(True, alpha=0.3)
     save(figure, "cg_vs_t_int.png")
 
 

@@ -86,14 +86,26 @@ def iir_gain_per_amp(t_int, c_fir, c_iir, t_iir, tail):
     return iir_gain(1.0, t_iir, c_fir, c_iir, iir_periods(t_int, t_iir), tail)
 
 
-def full_well(cg, dark_level, output_top, linear_electrons):
-    """Full-well capacity in e-: the linear range, or the room above the dark level, whichever ends first."""
-    if not cg > 0:
-        raise ValueError(f"the conversion gain must be positive, got {cg!r}")
-    room = (output_top - dark_level) / cg
-    if room <= 0:
-        raise ValueError(f"the dark level {dark_level:.3f} V leaves no room below {output_top:.3f} V")
-    return min(room, linear_electrons)
+def full_well(fd_levels, currents, fd_bias, c_fd, gain_per_amp, dark, top=OUTPUT_TOP):
+    """Charge in e- at which the signal chain's output reaches the top of the output window.
+
+    The output is the dark level plus the window current change through the chain's gain
+    in V/A. The FD sweep must reach that charge.
+    """
+    if not gain_per_amp > 0:
+        raise ValueError(f"the chain gain must be positive, got {gain_per_amp!r}")
+    if dark >= top:
+        raise ValueError(f"the dark level {dark:.3f} V leaves no room below {top:.3f} V")
+    most = (fd_bias - fd_levels[0]) * c_fd / ELECTRON_CHARGE
+    output = lambda electrons: dark + gain_per_amp * signal_current(fd_levels, currents, fd_bias, [electrons],
+                                                                     c_fd)[0]
+    if output(most) < top:
+        raise ValueError(f"the output is still below {top:.3f} V at {most:.0f} e-, the end of the FD sweep")
+    low, high = 0.0, most
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if output(middle) < top else (low, middle)
+    return low
 
 
 def dynamic_range_db(full_well_electrons, read_noise):

@@ -64,12 +64,23 @@ def test_short_sweep_fails():
         records.signal_current(levels[::-1], currents, FD_BIAS, [10.0], C_FD)
 
 
-def test_full_well_takes_whichever_ends_first():
-    cg = 500e-6
-    assert records.full_well(cg, 0.6, 1.5, 120) == pytest.approx(120)
-    assert records.full_well(cg, 0.6, 1.5, 5000) == pytest.approx(0.9 / cg)
+def test_full_well_where_the_output_meets_the_top():
+    levels, currents = exponential_sweep()
+    gain = 14e-6 / 1.6e-12
+    found = records.full_well(levels, currents, FD_BIAS, C_FD, gain, 0.6, 1.5)
+    swing = SLOPE * math.log1p(0.9 / (gain * 150e-9))
+    expected = swing * C_FD / ELECTRON_CHARGE
+    print(f"full well {found:.1f} e-, exponential {expected:.1f} e-")
+    assert found == pytest.approx(expected, rel=1e-3)
+    assert records.full_well(levels, currents, FD_BIAS, C_FD, gain / 2, 0.6, 1.5) > found
+
+
+def test_full_well_beyond_the_sweep_or_without_room_fails():
+    levels, currents = exponential_sweep()
+    with pytest.raises(ValueError, match="end of the FD sweep"):
+        records.full_well(levels, currents, FD_BIAS, C_FD, 1e3, 0.6, 1.5)
     with pytest.raises(ValueError):
-        records.full_well(cg, 1.6, 1.5, 120)
+        records.full_well(levels, currents, FD_BIAS, C_FD, 14e-6 / 1.6e-12, 1.6, 1.5)
 
 
 def test_dynamic_range():
