@@ -31,6 +31,9 @@ CHARGE_EDGE_US = 0.05
 # outputs are read this long after the signal window closes, before the next row resets the chains
 READ_DELAY_US = 2.0
 
+# a probe that must see a level before an edge samples this long ahead of it
+PROBE_LEAD_US = 0.1
+
 
 def windows(mode):
     """Reset-chain and signal-chain windows; FIR+IIR mode runs IIR_PERIODS periods of T_IIR."""
@@ -42,3 +45,8 @@ def windows(mode):
     start_r = FIR["window_r"][0]
     start_s = FIR["window_s"][0]
     return (start_r, start_r + length), (start_s, start_s + length)
+
+
+def release(mode):
+    """Time from the row start at which a toggled row is let go, once park has held COL for a skew gap."""
+    return windows(mode)[1][1] + 2 * SKEW_GAP_US

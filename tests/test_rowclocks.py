@@ -205,3 +205,55 @@ def test_garbled_clock_line_fails():
         waveforms(["Vpark ck_park 0 PWL(0u 0 1u)"])
     with pytest.raises(ValueError):
         waveforms(["Rpark ck_park park 1k"])
+
+
+# row times for the decks
+
+def timing_values():
+    """{name: seconds} of the generated .param lines, and the names made control-section vectors."""
+    lines = rowclocks.timing_params()
+    values = {}
+    for line in lines:
+        match = re.fullmatch(r"\.param (\w+)=([-+.\deE]+)(u?)", line)
+        if match:
+            values[match[1]] = float(match[2]) * (1e-6 if match[3] else 1)
+    vectors = {match[1] for match in (re.fullmatch(r"\.csparam (\w+)=\{(\w+)\}", line) for line in lines) if match}
+    return values, vectors
+
+
+def test_every_row_time_reaches_the_control_section():
+    values, vectors = timing_values()
+    print(f"{len(values)} parameters, {len(vectors)} vectors")
+    assert len(values) == len([line for line in rowclocks.timing_params() if line.startswith(".param")])
+    assert vectors == set(values)
+
+
+def test_row_times_sit_where_the_clocks_put_them():
+    values, _ = timing_values()
+    waves = waveforms(rowclocks.row_clocks(1, "fir"))
+    us = {name: value * 1e6 for name, value in values.items()}
+
+    # auto-zero sample while the reset is fully on
+    assert level(waves["rst_n"], us["t_az"]) == 0
+    assert level(waves["rst_n"], us["t_az"] + us["t_lead"] + 0.01) > 0
+
+    # PHI_CS opens at each held sample
+    for name in ("t_cs1", "t_cs2"):
+        assert level(waves["phi_cs"], us[name]) == pytest.approx(1.8)
+        assert level(waves["phi_cs"], us[name] + 0.01) == 0
+
+    # outputs read after the signal window, before the next row resets the chains
+    assert level(waves["sel_s"], us["t_read"]) == 0
+    assert level(waves["park"], us["t_read"]) == pytest.approx(1.8)
+    assert us["t_win_s"] + us["t_int"] < us["t_read"] < us["t_row"]
+
+    # charge lands between the windows
+    assert us["t_win_r"] + us["t_int"] < us["t_charge"]
+    assert us["t_charge"] + us["t_charge_len"] + us["t_charge_edge"] < us["t_win_s"]
+
+
+def test_release_is_where_the_toggled_row_lets_go():
+    values, _ = timing_values()
+    selected = spans_high(waveforms(rowclocks.row_clocks(2, "fir", toggle=True))["selrow"], threshold=0.9)
+    print(f"row let go at {[stop for _, stop in selected]} us")
+    assert selected[0][1] == pytest.approx(values["t_release"] * 1e6, abs=0.01)
