@@ -32,7 +32,7 @@ def exact_margin(r_switch, gm):
     return low, 180 + math.degrees(cmath.phase(exact_loop(low, r_switch, gm)))
 
 
-def run_probe(tmp_path, r_switch, gm, probe=True):
+def run_probe(folder, r_switch, gm, probe=True):
     """Run the bench's probe on a transconductor, a column load and a switch into FD."""
     lines = ["* azloop probe check",
              f"G1 col 0 fd 0 {gm}",
@@ -44,14 +44,14 @@ def run_probe(tmp_path, r_switch, gm, probe=True):
         lines += ["VPROBE az azl DC 0 AC 1", "IPROBE 0 azl DC 0 AC 0", f"RB az fd {r_switch}"]
     else:
         lines += [f"RB azl fd {r_switch}"]
-    code, figures = run_with_control(tmp_path, "azloop_check", lines, "benches/azloop.sp")
+    code, figures = run_with_control(folder, "azloop_check", lines, "benches/azloop.sp")
     print(f"ngspice exit {code}, phase margin {figures.get('phase_margin_deg')}")
     return code, figures
 
 
 # replica loop, the deck's second block
 
-def run_replica_probe(tmp_path, r_switch, gm, probe=True):
+def run_replica_probe(folder, r_switch, gm, probe=True):
     """Run the replica block on a stand-in comp whose loop is the pixel stand-in's, opened at AZR."""
     lines = ["* azloop replica probe check",
              ".subckt stand_in COLR AZR",
@@ -66,7 +66,7 @@ def run_replica_probe(tmp_path, r_switch, gm, probe=True):
              "VPROBE pa pb DC 0 AC 0", "IPROBE 0 pb DC 0 AC 0", "RP pa 0 1k", "RQ pb 0 1k"]
     if probe:
         lines += ["VPROBER azr colr DC 0 AC 0", "IPROBER 0 colr DC 0 AC 0"]
-    code, figures = run_with_control(tmp_path, "azloop_replica_check", lines, "benches/azloop.sp", index=1)
+    code, figures = run_with_control(folder, "azloop_replica_check", lines, "benches/azloop.sp", index=1)
     print(f"ngspice exit {code}, replica phase margin {figures.get('replica_phase_margin_deg')}")
     return code, figures
 
@@ -77,26 +77,26 @@ LOOPS = {"pixel": (run_probe, ""), "replica": (run_replica_probe, "replica_")}
 
 @pytest.mark.parametrize("loop", LOOPS)
 @pytest.mark.parametrize("r_switch", [300e3, 40e6])
-def test_known_answer(tmp_path, loop, r_switch):
+def test_known_answer(folder, loop, r_switch):
     run, prefix = LOOPS[loop]
     crossover, margin = exact_margin(r_switch, GM)
-    code, figures = run(tmp_path, r_switch, GM)
+    code, figures = run(folder, r_switch, GM)
     assert code == 0
     assert figures[prefix + "ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
     assert figures[prefix + "phase_margin_deg"] == pytest.approx(margin, abs=0.5)
 
 
-def test_low_margin_is_not_mistaken(tmp_path):
-    code, figures = run_probe(tmp_path, 40e6, GM)
+def test_low_margin_is_not_mistaken(folder):
+    code, figures = run_probe(folder, 40e6, GM)
     assert code == 0
     assert 45 < figures["phase_margin_deg"] < 60
 
 
 @pytest.mark.parametrize("loop", LOOPS)
 @pytest.mark.parametrize("case", ["positive", "weak", "no probe"])
-def test_broken_loop_fails(tmp_path, loop, case):
+def test_broken_loop_fails(folder, loop, case):
     run, prefix = LOOPS[loop]
     gm = {"positive": -GM, "weak": GM / 1e3, "no probe": GM}[case]
-    code, figures = run(tmp_path, 300e3, gm, probe=case != "no probe")
+    code, figures = run(folder, 300e3, gm, probe=case != "no probe")
     assert code != 0
     assert prefix + "phase_margin_deg" not in figures

@@ -13,7 +13,7 @@ def gate(name, node, post_vsg):
     return pwl(name, node, [(0.0, 0.8), (8.5, 0.8), (8.6, 1.8 - post_vsg), (43.5, 1.8 - post_vsg)])
 
 
-def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS):
+def run_bench(folder, c_fir=C_FIR, replicas=REPLICAS):
     """Run the bench's measures on stand-in waveforms; return the exit code and printed figures."""
     lines = ["* dark measure check", *PFET_STAND_IN,
              ".subckt one D G S", "XM1 D G S transistor", ".ends one",
@@ -43,13 +43,13 @@ def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS):
               "VG4HOLD g4_hold 0 dc 0", "RG4HOLD g4_hold xcore.g4 1e30",
               "VCOLHOLD col_hold 0 dc 0", "RCOLHOLD col_hold col 1e30"]
     lines += [f"V{clock} ck_{clock} 0 0\nR{clock} ck_{clock} 0 1k" for clock in CLOCKS]
-    code, figures = run_with_control(tmp_path, "dark_check", lines, "benches/dark.sp")
+    code, figures = run_with_control(folder, "dark_check", lines, "benches/dark.sp")
     print(f"ngspice exit {code}, figures {figures}")
     return code, figures
 
 
-def test_known_answer(tmp_path):
-    code, figures = run_bench(tmp_path)
+def test_known_answer(folder):
+    code, figures = run_bench(folder)
     assert code == 0
     assert figures["dark_cds_mv"] == pytest.approx(14.0, rel=1e-4)
     assert figures["i_pixel_az_na"] == pytest.approx(12500.0, rel=1e-3)
@@ -64,20 +64,20 @@ def test_known_answer(tmp_path):
     assert figures["i_net_s_na"] == pytest.approx(6000 * C_FIR * 1e9, rel=1e-3)
 
 
-def test_net_current_scales_with_the_measured_capacitance(tmp_path):
-    code, figures = run_bench(tmp_path, c_fir=3e-12)
+def test_net_current_scales_with_the_measured_capacitance(folder):
+    code, figures = run_bench(folder, c_fir=3e-12)
     assert code == 0
     assert figures["c_fir_eff_pf"] == pytest.approx(3.0, rel=1e-3)
     assert figures["i_net_r_na"] == pytest.approx(5000 * 3e-12 * 1e9, rel=1e-3)
 
 
-def test_capacitance_outside_the_chain_fails(tmp_path):
-    code, figures = run_bench(tmp_path, c_fir=0.1e-12)
+def test_capacitance_outside_the_chain_fails(folder):
+    code, figures = run_bench(folder, c_fir=0.1e-12)
     assert code != 0
     assert "i_net_r_na" not in figures
 
 
-def test_missing_replicas_fail(tmp_path):
-    code, figures = run_bench(tmp_path, replicas=0)
+def test_missing_replicas_fail(folder):
+    code, figures = run_bench(folder, replicas=0)
     assert code != 0
     assert "ratio_difference" not in figures

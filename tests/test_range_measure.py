@@ -24,10 +24,10 @@ def output_sources(cds, with_out_s=True):
     return lines
 
 
-def run_bench(tmp_path, cds, with_out_s=True):
+def run_bench(folder, cds, with_out_s=True):
     """Run the bench's measure on stand-in outputs; return the exit code and printed figures."""
     lines = ["* range measure check"] + output_sources(cds, with_out_s)
-    code, figures = run_with_control(tmp_path, "range_check", lines, "benches/range.sp")
+    code, figures = run_with_control(folder, "range_check", lines, "benches/range.sp")
     print(f"ngspice exit {code}, min_rise_mv {figures.get('min_rise_mv')}, linear_range_e {figures.get('linear_range_e')}")
     return code, figures
 
@@ -37,9 +37,9 @@ def expansive(gain, bend):
     return [gain * charge * (1 + bend * (charge - 10)) if charge else 0.0 for charge in CHARGES]
 
 
-def test_known_answer(tmp_path):
+def test_known_answer(folder):
     # 1e-4 per electron crosses 2% at 210 e-, between the 100 and 300 e- rows
-    code, figures = run_bench(tmp_path, expansive(700e-6, 1e-4))
+    code, figures = run_bench(folder, expansive(700e-6, 1e-4))
     assert code == 0
     assert figures["gain_10_uv_per_e"] == pytest.approx(700.0, rel=1e-4)
     assert figures["gain_dev_pct_3"] == pytest.approx(2.9, rel=1e-3)
@@ -53,42 +53,42 @@ def test_known_answer(tmp_path):
     assert figures["min_rise_mv"] == pytest.approx((steps[2] - steps[1]) * 1e3, rel=1e-4)
 
 
-def test_compressive_gain_crosses_too(tmp_path):
-    code, figures = run_bench(tmp_path, expansive(700e-6, -1e-4))
+def test_compressive_gain_crosses_too(folder):
+    code, figures = run_bench(folder, expansive(700e-6, -1e-4))
     assert code == 0
     assert figures["linear_range_e"] == pytest.approx(210.0, rel=1e-3)
 
 
-def test_linear_gain_keeps_the_whole_range(tmp_path):
-    code, figures = run_bench(tmp_path, expansive(700e-6, 0.0))
+def test_linear_gain_keeps_the_whole_range(folder):
+    code, figures = run_bench(folder, expansive(700e-6, 0.0))
     assert code == 0
     assert figures["linear_range_e"] == pytest.approx(3000.0)
 
 
 @pytest.mark.parametrize("falling_row", [4, 5])
-def test_fold_back_is_negative_in_either_row(tmp_path, falling_row):
+def test_fold_back_is_negative_in_either_row(folder, falling_row):
     cds = [0.0, 0.007, 0.07, 0.21, 0.70, 0.90]
     cds[falling_row] = cds[falling_row - 1] - 0.05
-    code, figures = run_bench(tmp_path, cds)
+    code, figures = run_bench(folder, cds)
     assert code == 0
     assert figures["min_rise_mv"] == pytest.approx(-50.0, rel=1e-3)
 
 
-def test_flat_saturation_is_zero_rise(tmp_path):
+def test_flat_saturation_is_zero_rise(folder):
     cds = [0.0, 0.007, 0.07, 0.21, 0.90, 0.90]
-    code, figures = run_bench(tmp_path, cds)
+    code, figures = run_bench(folder, cds)
     assert code == 0
     assert figures["min_rise_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_negative_signal_fails(tmp_path):
+def test_negative_signal_fails(folder):
     cds = [0.0, -0.007, -0.07, -0.21, -0.70, -0.90]
-    code, figures = run_bench(tmp_path, cds)
+    code, figures = run_bench(folder, cds)
     assert code != 0
     assert "min_rise_mv" not in figures
 
 
-def test_missing_output_fails(tmp_path):
-    code, figures = run_bench(tmp_path, expansive(700e-6, 1e-4), with_out_s=False)
+def test_missing_output_fails(folder):
+    code, figures = run_bench(folder, expansive(700e-6, 1e-4), with_out_s=False)
     assert code != 0
     assert "min_rise_mv" not in figures

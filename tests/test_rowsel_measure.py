@@ -25,7 +25,7 @@ def output(name, node, dark, signal):
     return pwl(name, node, [(0.0, 0.5), (43.0, dark), (44.0, dark), (44.1, 0.5), (87.0, signal), (87.9, signal)])
 
 
-def run_bench(tmp_path, first_settle=1.25, second_settle=0.7, cds_step=0.03, with_driver=True, with_pixel=True):
+def run_bench(folder, first_settle=1.25, second_settle=0.7, cds_step=0.03, with_driver=True, with_pixel=True):
     """Run the bench's measures on stand-in waveforms; return the exit code and printed figures."""
     lines = ["* rowsel measure check",
              f".param nelec={ELECTRONS}",
@@ -47,13 +47,13 @@ def run_bench(tmp_path, first_settle=1.25, second_settle=0.7, cds_step=0.03, wit
         # the driver gives the free line 12.5 uA for exactly 1 us
         lines += [pwl("VGD", "gd", [(0.0, 1.8), (42.0, 1.8), (42.001, 0.8), (43.0, 0.8), (43.001, 1.8), (87.9, 1.8)]),
                   "XDRVP 0 gd vdd transistor"]
-    code, figures = run_with_control(tmp_path, "rowsel_check", lines, "benches/rowsel.sp")
+    code, figures = run_with_control(folder, "rowsel_check", lines, "benches/rowsel.sp")
     print(f"ngspice exit {code}, figures {figures}")
     return code, figures
 
 
-def test_known_answer(tmp_path):
-    code, figures = run_bench(tmp_path)
+def test_known_answer(folder):
+    code, figures = run_bench(folder)
     assert code == 0
     assert figures["cg_uv_per_e"] == pytest.approx(0.03 / ELECTRONS * 1e6, rel=1e-4)
     assert figures["i_az_dark_na"] == pytest.approx(12500.0, rel=1e-3)
@@ -65,25 +65,25 @@ def test_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("first, second, slower", [(1.25, 0.7, 1.25), (0.7, 1.6, 1.6)])
-def test_slower_row_start_wins_in_both_orders(tmp_path, first, second, slower):
-    code, figures = run_bench(tmp_path, first_settle=first, second_settle=second)
+def test_slower_row_start_wins_in_both_orders(folder, first, second, slower):
+    code, figures = run_bench(folder, first_settle=first, second_settle=second)
     assert code == 0
     assert figures["sel_settle_us"] == pytest.approx(slower, abs=0.03)
 
 
-def test_falling_signal_gives_negative_gain(tmp_path):
-    code, figures = run_bench(tmp_path, cds_step=-0.03)
+def test_falling_signal_gives_negative_gain(folder):
+    code, figures = run_bench(folder, cds_step=-0.03)
     assert code == 0
     assert figures["cg_uv_per_e"] == pytest.approx(-600.0, rel=1e-4)
 
 
-def test_missing_driver_fails(tmp_path):
-    code, figures = run_bench(tmp_path, with_driver=False)
+def test_missing_driver_fails(folder):
+    code, figures = run_bench(folder, with_driver=False)
     assert code != 0
     assert "row_line_pf" not in figures
 
 
-def test_missing_pixel_fails(tmp_path):
-    code, figures = run_bench(tmp_path, with_pixel=False)
+def test_missing_pixel_fails(folder):
+    code, figures = run_bench(folder, with_pixel=False)
     assert code != 0
     assert "cg_uv_per_e" not in figures

@@ -19,7 +19,7 @@ def sample_source(first, second):
     return "VVB vb 0 PWL(" + " ".join(f"{time:.3f}u {value:.6f}" for time, value in points) + ")"
 
 
-def run_bench(tmp_path, first, second, with_vb=True):
+def run_bench(folder, first, second, with_vb=True):
     """Run the bench's measure on stand-in waveforms; return the exit code and printed figures."""
     lines = ["* startup measure check",
              "VDD vdd 0 1.8",
@@ -39,7 +39,7 @@ def run_bench(tmp_path, first, second, with_vb=True):
              ".ends core",
              "XCORE vb core" if with_vb else "XCORE vbx core"]
     lines.append(sample_source(first, second) if with_vb else "VVB vbx 0 0.8")
-    code, figures = run_with_control(tmp_path, "startup_check", lines, "benches/startup.sp")
+    code, figures = run_with_control(folder, "startup_check", lines, "benches/startup.sp")
     print(f"ngspice exit {code}, settle_us {figures.get('settle_us')}")
     return code, figures
 
@@ -51,9 +51,9 @@ def settled(first_late=0, second_late=0, offset=0.0125):
     return first, second
 
 
-def test_known_answer(tmp_path):
+def test_known_answer(folder):
     first, second = settled(first_late=2, second_late=1)
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(90.0)
     assert figures["vbp_v"] == pytest.approx(0.6, rel=1e-6)
@@ -63,49 +63,49 @@ def test_known_answer(tmp_path):
     assert figures["vb1_return_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_one_percent_bound(tmp_path):
+def test_one_percent_bound(folder):
     first, second = settled(first_late=2, second_late=1, offset=0.0094)
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(55.0)
 
 
 @pytest.mark.parametrize("first_late, second_late, expected", [(1, 3, 143.0), (3, 1, 134.0)])
-def test_later_kind_wins_in_both_orders(tmp_path, first_late, second_late, expected):
+def test_later_kind_wins_in_both_orders(folder, first_late, second_late, expected):
     first, second = settled(first_late, second_late)
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(expected)
 
 
-def test_late_excursion_counts(tmp_path):
+def test_late_excursion_counts(folder):
     first, second = settled(first_late=1, second_late=1)
     first[3] = FINAL * 0.985
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(178.0)
 
 
 @pytest.mark.parametrize("kind", ["first", "second"])
-def test_drifting_last_rows_fail(tmp_path, kind):
+def test_drifting_last_rows_fail(folder, kind):
     first, second = settled(first_late=1, second_late=1)
     samples = first if kind == "first" else second
     samples[4] = FINAL * 1.002
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code != 0
     assert "settle_us" not in figures
 
 
-def test_small_drift_passes(tmp_path):
+def test_small_drift_passes(folder):
     first, second = settled(first_late=1, second_late=1)
     first[4] = FINAL * 1.0005
-    code, figures = run_bench(tmp_path, first, second)
+    code, figures = run_bench(folder, first, second)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(55.0)
 
 
-def test_missing_vb_fails(tmp_path):
+def test_missing_vb_fails(folder):
     first, second = settled()
-    code, figures = run_bench(tmp_path, first, second, with_vb=False)
+    code, figures = run_bench(folder, first, second, with_vb=False)
     assert code != 0
     assert "settle_us" not in figures
