@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from benches.timing import CHARGE_EDGE_US, CHARGE_LEAD_US, CHARGE_LENGTH_US, READ_DELAY_US
+from benches.timing import CHARGE_LEAD_US, CHARGE_LENGTH_US, PROBE_LEAD_US, READ_DELAY_US
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "blocks"
@@ -15,8 +15,8 @@ CLOCKS = ROOT / "benches" / "clocks"
 
 CHARGE_LEAD = CHARGE_LEAD_US * 1e-6
 CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
-CHARGE_EDGE = CHARGE_EDGE_US * 1e-6
 READ_DELAY = READ_DELAY_US * 1e-6
+PROBE_LEAD = PROBE_LEAD_US * 1e-6
 AC_FREQUENCY = 10e3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -191,17 +191,14 @@ def run_rows(corner, name, clocks, electrons, charge_window, probes):
 
     probes maps a figure name to (node, time in s); the run stops just after the last one.
     """
-    charge_stop = charge_window[0] - CHARGE_LEAD
-    charge_start = charge_stop - CHARGE_LENGTH
+    charge_start = charge_window[0] - CHARGE_LEAD - CHARGE_LENGTH
     measures = "\n".join(f".meas tran {figure} find v({node}) at={time:.6g}"
                          for figure, (node, time) in probes.items())
     deck = write_deck(
         "row.sp", corner.workdir / f"{name}.sp",
         header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks,
-        electrons=electrons, charge_length=f"{CHARGE_LENGTH:.6g}",
-        charge_start=f"{charge_start:.6g}", charge_rise=f"{charge_start + CHARGE_EDGE:.6g}",
-        charge_stop=f"{charge_stop:.6g}", charge_fall=f"{charge_stop + CHARGE_EDGE:.6g}",
-        stop=f"{max(time for _, time in probes.values()) + 0.1e-6:.6g}", measures=measures)
+        electrons=electrons, charge_start=f"{charge_start:.6g}",
+        stop=f"{max(time for _, time in probes.values()) + PROBE_LEAD:.6g}", measures=measures)
     return read_figures(run_ngspice(deck), probes)
 
 

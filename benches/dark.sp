@@ -3,6 +3,7 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir1.sp
+.include clocks/timing.sp
 
 VDD vdd 0 {vdd}
 
@@ -26,7 +27,7 @@ while k le replicas
   save @m.xcomp.xr{$&k}.xm1.msky130_fd_pr__pfet_01v8[id]
   let k = k + 1
 end
-tran 20n 43.5u
+tran 20n $&t_read
 
 * sum the replica pixels' currents
 let k = 1
@@ -53,21 +54,32 @@ let i_pix_post = -1e3
 let i_rep_az = -1e3
 let i_rep_post = -1e3
 let leak = -1e3
-meas tran out_r_end find v(out_r) at=43.4u
-meas tran out_s_end find v(out_s) at=43.4u
-meas tran out_r_a find v(out_r) at=16.5u
-meas tran out_r_b find v(out_r) at=20.5u
-meas tran out_s_a find v(out_s) at=32.5u
-meas tran out_s_b find v(out_s) at=36.5u
-meas tran fd_reset_mid_v find v(fd) at=18.5u
-meas tran fd_signal_mid_v find v(fd) at=34.5u
-meas tran g4_bias_v find v(xcore.g4) at=18.5u
-meas tran col_bias_v find v(col) at=18.5u
-meas tran i_pix_az find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=7.4u
-meas tran i_pix_post find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=18.5u
-meas tran i_rep_az find i_rep at=7.4u
-meas tran i_rep_post find i_rep at=10.9u
-meas tran leak find @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id] at=18.5u
+let held = t_read - t_lead
+meas tran out_r_end find v(out_r) at=$&held
+meas tran out_s_end find v(out_s) at=$&held
+
+* take each window's slope over the middle 4 us
+let span = 4u
+let instant = t_mid_r - span/2
+meas tran out_r_a find v(out_r) at=$&instant
+let instant = t_mid_r + span/2
+meas tran out_r_b find v(out_r) at=$&instant
+let instant = t_mid_s - span/2
+meas tran out_s_a find v(out_s) at=$&instant
+let instant = t_mid_s + span/2
+meas tran out_s_b find v(out_s) at=$&instant
+
+* sample the biases and currents
+meas tran fd_reset_mid_v find v(fd) at=$&t_mid_r
+meas tran fd_signal_mid_v find v(fd) at=$&t_mid_s
+meas tran g4_bias_v find v(xcore.g4) at=$&t_mid_r
+meas tran col_bias_v find v(col) at=$&t_mid_r
+meas tran i_pix_az find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=$&t_az
+meas tran i_pix_post find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=$&t_mid_r
+meas tran i_rep_az find i_rep at=$&t_az
+let instant = t_cs2 - t_lead
+meas tran i_rep_post find i_rep at=$&instant
+meas tran leak find @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id] at=$&t_mid_r
 if out_r_end < -100 or out_s_end < -100 or out_r_a < -100 or out_r_b < -100 or out_s_a < -100 or out_s_b < -100
   echo "error: an output sample is missing"
   quit 1
@@ -108,8 +120,8 @@ let ratio_difference = pixel_ratio - replica_ratio
 print i_pixel_az_na i_pixel_post_na i_replica_az_na i_replica_post_na
 print pixel_ratio replica_ratio ratio_difference
 
-* measure FD's droop between the window midpoints, 18.5 and 34.5 us, positive as FD falls
-let fd_droop_mv_per_us = (fd_reset_mid_v - fd_signal_mid_v)/16*1e3
+* measure FD's droop between the window midpoints, positive as FD falls
+let fd_droop_mv_per_us = (fd_reset_mid_v - fd_signal_mid_v)/(t_mid_s - t_mid_r)*1e-3
 print fd_reset_mid_v fd_signal_mid_v fd_droop_mv_per_us
 
 * report the deselected pixels' leakage into COL
@@ -121,8 +133,8 @@ print leak_col_na
 set fd_bias = $&fd_reset_mid_v
 set g4_bias = $&g4_bias_v
 set col_bias = $&col_bias_v
-let slope_r = (out_r_b - out_r_a)/4u
-let slope_s = (out_s_b - out_s_a)/4u
+let slope_r = (out_r_b - out_r_a)/span
+let slope_s = (out_s_b - out_s_a)/span
 set slope_r = $&slope_r
 set slope_s = $&slope_s
 set supply = $&@vdd[dc]

@@ -3,6 +3,7 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir1.sp
+.include clocks/timing.sp
 
 * use the sparse solver, because KLU gives wrong .noise results
 .option sparse
@@ -29,13 +30,14 @@ RTEMP tprobe 0 1meg noisy=0
 .control
 * find the bias at mid-window of the reset window
 save fd col xcore.g4
-tran 20n 18.6u
+let stop = t_mid_r + t_lead
+tran 20n $&stop
 let fd_bias_v = 1e99
 let g4_bias_v = 1e99
 let col_bias_v = 1e99
-meas tran fd_bias_v find v(fd) at=18.5u
-meas tran g4_bias_v find v(xcore.g4) at=18.5u
-meas tran col_bias_v find v(col) at=18.5u
+meas tran fd_bias_v find v(fd) at=$&t_mid_r
+meas tran g4_bias_v find v(xcore.g4) at=$&t_mid_r
+meas tran col_bias_v find v(col) at=$&t_mid_r
 if fd_bias_v > 1e98 | g4_bias_v > 1e98 | col_bias_v > 1e98
   echo "Error: no bias point from the transient"
   quit 1

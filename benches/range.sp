@@ -3,28 +3,32 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir6.sp
-.param qe=1.602177e-19
+.include clocks/timing.sp
 
 VDD vdd 0 {vdd}
 
 * charge transfer into FD: a dark row, then 10, 100, 300, 1000 and 3000 e-
 * 3000 e- lies well past saturation at every corner, where a leaking switch on COL once folded the output back
+.param i_e={qe/t_charge_len}
+.param t_tx1={t_row+t_charge} t_tx2={2*t_row+t_charge} t_tx3={3*t_row+t_charge} t_tx4={4*t_row+t_charge}
++ t_tx5={5*t_row+t_charge}
 ITX fd 0 PWL(0 0
-+ 70.0u 0 70.05u {10*qe/1u} 71.0u {10*qe/1u} 71.05u 0
-+ 114.0u 0 114.05u {100*qe/1u} 115.0u {100*qe/1u} 115.05u 0
-+ 158.0u 0 158.05u {300*qe/1u} 159.0u {300*qe/1u} 159.05u 0
-+ 202.0u 0 202.05u {1000*qe/1u} 203.0u {1000*qe/1u} 203.05u 0
-+ 246.0u 0 246.05u {3000*qe/1u} 247.0u {3000*qe/1u} 247.05u 0)
++ {t_tx1} 0 {t_tx1+t_charge_edge} {10*i_e} {t_tx1+t_charge_len} {10*i_e} {t_tx1+t_charge_len+t_charge_edge} 0
++ {t_tx2} 0 {t_tx2+t_charge_edge} {100*i_e} {t_tx2+t_charge_len} {100*i_e} {t_tx2+t_charge_len+t_charge_edge} 0
++ {t_tx3} 0 {t_tx3+t_charge_edge} {300*i_e} {t_tx3+t_charge_len} {300*i_e} {t_tx3+t_charge_len+t_charge_edge} 0
++ {t_tx4} 0 {t_tx4+t_charge_edge} {1000*i_e} {t_tx4+t_charge_len} {1000*i_e} {t_tx4+t_charge_len+t_charge_edge} 0
++ {t_tx5} 0 {t_tx5+t_charge_edge} {3000*i_e} {t_tx5+t_charge_len} {3000*i_e} {t_tx5+t_charge_len+t_charge_edge} 0)
 
 .control
 save v(out_r) v(out_s)
-tran 20n 263.6u
+let stop = 5*t_row + t_read + t_lead
+tran 20n $&stop
 
 * read the held CDS output of every row
 compose charge values 0 10 100 300 1000 3000
 let cds = v(out_s) - v(out_r)
 foreach row 0 1 2 3 4 5
-  let instant = 43.5e-6 + 44e-6*$row
+  let instant = t_read + t_row*$row
   let cds_$row = -1e3
   meas tran cds_$row find cds at=$&instant
   if cds_$row < -100
@@ -35,9 +39,10 @@ end
 let dark_r_v = -1e3
 let dark_s_v = -1e3
 let top_s_v = -1e3
-meas tran dark_r_v find v(out_r) at=43.5u
-meas tran dark_s_v find v(out_s) at=43.5u
-meas tran top_s_v find v(out_s) at=263.5u
+meas tran dark_r_v find v(out_r) at=$&t_read
+meas tran dark_s_v find v(out_s) at=$&t_read
+let instant = t_read + 5*t_row
+meas tran top_s_v find v(out_s) at=$&instant
 if dark_r_v < -100 or dark_s_v < -100 or top_s_v < -100
   echo "error: an output level is missing"
   quit 1

@@ -3,21 +3,24 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir3.sp
-.param qe=1.602177e-19 n2=10 n3=40
+.include clocks/timing.sp
+.param n2=10 n3=40
 
 VDD vdd 0 {vdd}
 
 * charge transfer into FD: dark, 10 e- and 40 e- rows
-ITX fd 0 PWL(0 0 70.0u 0 70.05u {n2*qe/1u} 71.0u {n2*qe/1u} 71.05u 0
-+ 114.0u 0 114.05u {n3*qe/1u} 115.0u {n3*qe/1u} 115.05u 0)
+.param t_tx2={t_row+t_charge} i_tx2={n2*qe/t_charge_len}
+.param t_tx3={2*t_row+t_charge} i_tx3={n3*qe/t_charge_len}
+ITX fd 0 PWL(0 0 {t_tx2} 0 {t_tx2+t_charge_edge} {i_tx2} {t_tx2+t_charge_len} {i_tx2} {t_tx2+t_charge_len+t_charge_edge} 0
++ {t_tx3} 0 {t_tx3+t_charge_edge} {i_tx3} {t_tx3+t_charge_len} {i_tx3} {t_tx3+t_charge_len+t_charge_edge} 0)
 
 .save v(out_r) v(out_s)
-.tran 20n 131.6u
+.tran 20n {2*t_row+t_read+t_lead}
 
 * CDS of each row, outputs held
-.meas tran cds_dark find par('v(out_s)-v(out_r)') at=43.5u
-.meas tran cds_10 find par('v(out_s)-v(out_r)') at=87.5u
-.meas tran cds_40 find par('v(out_s)-v(out_r)') at=131.5u
+.meas tran cds_dark find par('v(out_s)-v(out_r)') at={t_read}
+.meas tran cds_10 find par('v(out_s)-v(out_r)') at={t_row+t_read}
+.meas tran cds_40 find par('v(out_s)-v(out_r)') at={2*t_row+t_read}
 .meas tran step_10_mv param='(cds_10-cds_dark)*1e3'
 .meas tran step_40_mv param='(cds_40-cds_dark)*1e3'
 .meas tran linearity_pct param='abs(step_40_mv/(4*step_10_mv)-1)*100'

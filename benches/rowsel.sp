@@ -3,17 +3,20 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir2row.sp
-.param nelec=50 qe=1.602177e-19
+.include clocks/timing.sp
+.param nelec=50
 .csparam nelec={nelec}
 
 VDD vdd 0 {vdd}
 
 * charge transfer into FD in the second row
-ITX fd 0 PWL(0 0 70.0u 0 70.05u {nelec*qe/1u} 71.0u {nelec*qe/1u} 71.05u 0)
+.param t_tx={t_row+t_charge} i_tx={nelec*qe/t_charge_len}
+ITX fd 0 PWL(0 0 {t_tx} 0 {t_tx+t_charge_edge} {i_tx} {t_tx+t_charge_len} {i_tx} {t_tx+t_charge_len+t_charge_edge} 0)
 
 .control
 save v(out_r) v(out_s) v(sel_n) @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdrvp.msky130_fd_pr__pfet_01v8[id]
-tran 20n 87.9u
+let stop = 2*t_row - t_lead
+tran 20n $&stop
 
 * sample both rows
 * a failed meas leaves the -1e3 placed before it
@@ -29,18 +32,25 @@ let sel_sig = -1e3
 let sel_free = -1e3
 let sel_held = -1e3
 let q_row = -1e3
-meas tran dark_r find v(out_r) at=43.4u
-meas tran dark_s find v(out_s) at=43.4u
-meas tran sig_r find v(out_r) at=87.4u
-meas tran sig_s find v(out_s) at=87.4u
-meas tran i_az_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=7.4u
-meas tran i_az_sig find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=51.4u
-meas tran i_post_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=18.5u
-meas tran sel_dark find v(sel_n) at=7.4u
-meas tran sel_sig find v(sel_n) at=51.4u
-meas tran sel_held find v(sel_n) at=41.6u
-meas tran sel_free find v(sel_n) at=43.9u
-meas tran q_row integ @m.xdrvp.msky130_fd_pr__pfet_01v8[id] from=41.7u to=43.9u
+let held = t_read - t_lead
+meas tran dark_r find v(out_r) at=$&held
+meas tran dark_s find v(out_s) at=$&held
+let held = t_row + t_read - t_lead
+meas tran sig_r find v(out_r) at=$&held
+meas tran sig_s find v(out_s) at=$&held
+let az_sig = t_row + t_az
+meas tran i_az_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=$&t_az
+meas tran i_az_sig find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=$&az_sig
+meas tran i_post_dark find @m.xpix.xm1.msky130_fd_pr__pfet_01v8[id] at=$&t_mid_r
+meas tran sel_dark find v(sel_n) at=$&t_az
+meas tran sel_sig find v(sel_n) at=$&az_sig
+
+* sample the row line just before the row is let go and just before the next row start
+let before_release = t_release - t_lead
+let before_next = t_row - t_lead
+meas tran sel_held find v(sel_n) at=$&before_release
+meas tran sel_free find v(sel_n) at=$&before_next
+meas tran q_row integ @m.xdrvp.msky130_fd_pr__pfet_01v8[id] from=$&t_release to=$&before_next
 if dark_r < -100 or dark_s < -100 or sig_r < -100 or sig_s < -100
   echo "error: an output sample is missing"
   quit 1
@@ -75,11 +85,11 @@ let post_over_az = i_post_dark/i_az_dark
 print cg_uv_per_e i_az_dark_na i_az_charged_na post_over_az
 
 * time the select level at each row start
-* the last sample more than 1 mV off the level held at 7.4 us, counted from the row start
-let off_dark = (time lt 7.4u)*(abs(v(sel_n) - sel_dark) gt 1m)
-let off_sig = (time gt 44u)*(time lt 51.4u)*(abs(v(sel_n) - sel_sig) gt 1m)
+* the last sample more than 1 mV off the level held at the auto-zero sample, counted from the row start
+let off_dark = (time lt t_az)*(abs(v(sel_n) - sel_dark) gt 1m)
+let off_sig = (time gt t_row)*(time lt az_sig)*(abs(v(sel_n) - sel_sig) gt 1m)
 let settle_dark_us = vecmax(time*off_dark)*1e6
-let settle_sig_us = (vecmax(time*off_sig) - 44u)*1e6
+let settle_sig_us = (vecmax(time*off_sig) - t_row)*1e6
 let sel_settle_us = settle_dark_us
 if settle_sig_us > sel_settle_us
   let sel_settle_us = settle_sig_us

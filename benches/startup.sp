@@ -3,6 +3,7 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir6.sp
+.include clocks/timing.sp
 
 * ramp the supply
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -14,15 +15,16 @@ IRAMPROW ck_ibias_row vdd_row PWL(0 {ibias_a} 10u 0)
 
 .control
 save v(vb) v(vbp) v(vdd) v(xpix.x) v(col) v(xcore.g4)
-tran 20n 231.1u uic
+let stop = 5*t_row + t_cs2 + t_lead
+tran 20n $&stop uic
 
 * sample VB where PHI_CS opens
 * VB1 at the end of the first PHI_CS pulse, VB2 at the end of the second
 foreach row 0 1 2 3 4 5
-  let instant = 2e-6 + 44e-6*$row
+  let instant = t_cs1 + t_row*$row
   let vb1_$row = -1e3
   meas tran vb1_$row find v(vb) at=$&instant
-  let instant = 11e-6 + 44e-6*$row
+  let instant = t_cs2 + t_row*$row
   let vb2_$row = -1e3
   meas tran vb2_$row find v(vb) at=$&instant
 end
@@ -55,14 +57,14 @@ if drift2 > 1e-3
 end
 
 * find the first sample after which all stay within 1%
-let settle1 = 2
-let settle2 = 11
+let settle1 = t_cs1*1e6
+let settle2 = t_cs2*1e6
 foreach row 0 1 2 3 4
   if abs(vb1_$row - vb1_5) > 0.01*vb1_5
-    let settle1 = 46 + 44*$row
+    let settle1 = (t_cs1 + t_row*($row + 1))*1e6
   end
   if abs(vb2_$row - vb2_5) > 0.01*vb2_5
-    let settle2 = 55 + 44*$row
+    let settle2 = (t_cs2 + t_row*($row + 1))*1e6
   end
 end
 let settle_us = settle1
@@ -80,10 +82,14 @@ let vb_open = -1e3
 let vb_closed = -1e3
 let gate_first = -1e3
 let gate_second = -1e3
-meas tran vb_open find v(vb) at=219.9u
-meas tran vb_closed find v(vb) at=222u
-meas tran gate_first find v(xcore.g4) at=222u
-meas tran gate_second find v(xcore.g4) at=231u
+let last_row = 5*t_row
+let instant = last_row - t_lead
+meas tran vb_open find v(vb) at=$&instant
+let instant = last_row + t_cs1
+meas tran vb_closed find v(vb) at=$&instant
+meas tran gate_first find v(xcore.g4) at=$&instant
+let instant = last_row + t_cs2
+meas tran gate_second find v(xcore.g4) at=$&instant
 if vb_open < -100 or vb_closed < -100 or gate_first < -100 or gate_second < -100
   echo "error: a return or tracking sample is missing"
   quit 1
@@ -96,9 +102,10 @@ print vb1_return_pct cs1_track_mv cs2_track_mv
 * measure the selected pixel's bias in the reset window
 let vbp_v = -1e3
 let m1_vsd_v = -1e3
-meas tran vbp_v find v(vbp) at=194.5u
+let instant = 4*t_row + t_mid_r
+meas tran vbp_v find v(vbp) at=$&instant
 let m1_vsd = v(vdd) - v(xpix.x)
-meas tran m1_vsd_v find m1_vsd at=194.5u
+meas tran m1_vsd_v find m1_vsd at=$&instant
 if vbp_v < -100
   echo "error: VBP sample is missing"
   quit 1

@@ -195,9 +195,8 @@ def test_error_without_a_model_value_fails(transistor, model):
 
 @pytest.mark.parametrize("template", ["row.sp", "bias.sp"])
 def test_templates_fill_every_field(template):
-    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "electrons", "charge_start", "charge_rise",
-                                     "charge_stop", "charge_fall", "charge_length", "stop", "measures", "mode",
-                                     "frequency", "fd", "g4", "col")}
+    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "electrons", "charge_start", "stop",
+                                     "measures", "mode", "frequency", "fd", "g4", "col")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):
