@@ -61,15 +61,28 @@ def measure_lines(deck, elements=()):
     text = (ROOT / deck).read_text()
     text = re.sub(r"^\.control\n.*?^\.endc\n", "", text, flags=re.S | re.M)
     wanted = {name.lower() for name in elements}
-    lines = timing_lines(deck)
+    lines, found = timing_lines(deck), set()
     for statement in statements(text):
-        words = statement[0].split()
-        if words and (words[0].lower() in MEASURE_KEYWORDS or words[0].lower() in wanted):
+        first = statement[0].split()[0].lower() if statement[0].split() else ""
+        if first in MEASURE_KEYWORDS or first in wanted:
             lines += statement
-    found = {statement[0].split()[0].lower() for statement in statements("\n".join(lines)) if statement[0].split()}
+            found.add(first)
     missing = sorted(wanted - found)
     assert not missing, f"{deck} has no element {', '.join(missing)}"
-    assert any(line.lower().startswith(".meas") for line in lines), f"{deck} has no .meas line"
+    assert found & {".meas", ".measure"}, f"{deck} has no .meas line"
+    return lines
+
+
+def netlist_lines(deck):
+    """The deck's own netlist statements outside .control, verbatim, without its title, includes and .end."""
+    text = (ROOT / deck).read_text()
+    text = re.sub(r"^\.control\n.*?^\.endc\n", "", text, flags=re.S | re.M)
+    lines = []
+    for statement in statements(text)[1:]:
+        words = statement[0].split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".include", ".end"):
+            continue
+        lines += statement
     return lines
 
 
@@ -81,10 +94,10 @@ def control_block(deck, index=0):
 
 
 def read_figures(text):
-    """Every 'name = number' line of ngspice's output; a later value of a name replaces an earlier one."""
+    """Every 'name = number' line of ngspice's output, with a measure's from= or at= after it; a later value wins."""
     figures = {}
     for line in text.splitlines():
-        found = re.match(r"^(\w+)\s*=\s*(\S+)", line)
+        found = re.match(r"^(\w+)\s*=\s*(\S+)(\s+\w+=\s*\S+)*\s*$", line)
         if found:
             try:
                 figures[found.group(1)] = float(found.group(2))
@@ -118,8 +131,16 @@ def run_with_measures(folder, name, circuit, deck, elements=(), extra=()):
     deck's, so a .param there overrides the deck's value.
     """
     lines = ["* " + Path(deck).stem + " measures on a stand-in", *SUPPLY, *measure_lines(deck, elements), *extra,
-             *circuit, ".control", "set num_threads=1", "run", ".endc", ".end"]
+             *circuit, ".end"]
+
+    # run in plain batch mode as signoff does, since a .control run loses the par() probes that .save leaves out
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     code, output = run_deck(folder, name, lines)
     failed = sorted(set(re.findall(r"^(\w+)\s*=\s*failed\s*$", output, re.M)) |
                     set(re.findall(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!?\s*$", output, re.M | re.I)))
     return code, read_figures(output), failed
+
+
+def refused(code, figures, failed, name):
+    """True when a measure gave no figure: ngspice failed, or reported the measure failed and printed no number."""
+    return name not in figures and (code != 0 or name in failed)
