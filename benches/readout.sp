@@ -23,6 +23,6 @@ ITX fd 0 PWL(0 0 {t_tx2} 0 {t_tx2+t_charge_edge} {i_tx2} {t_tx2+t_charge_len} {i
 .meas tran cds_40 find par('v(out_s)-v(out_r)') at={2*t_row+t_read}
 .meas tran step_10_mv param='(cds_10-cds_dark)*1e3'
 .meas tran step_40_mv param='(cds_40-cds_dark)*1e3'
-.meas tran linearity_pct param='abs(step_40_mv/(4*step_10_mv)-1)*100'
+.meas tran linearity_pct param='abs((step_40_mv/n3)/(step_10_mv/n2)-1)*100'
 .meas tran cg_10_uv_per_e param='step_10_mv/n2*1e3'
 .end
