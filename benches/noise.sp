@@ -91,6 +91,13 @@ alter vfdhold ac = 1
 ac lin 1 1k 1k
 let c_fd_eff = -imag(i(vfdhold)) / (2 * pi * real(frequency))
 let gm = abs(i(vcolhold))
+
+* reject holds that reach no pixel
+* a hold off its net drives or senses nothing, and gm reads zero
+if gm < 1n | c_fd_eff < 0.1f
+  echo "Error: gm of $&gm S and C_FD,eff of $&c_fd_eff F, the holds reach no pixel"
+  quit 1
+end
 set c_fd_eff = $&c_fd_eff
 set gm = $&gm
 
@@ -109,6 +116,10 @@ alter vsel_r dc = $supply
 alter vrst_r dc = 0
 ac lin 1 1k 1k
 let c_fir_eff = -imag(i(vcolhold)) / (2 * pi * real(frequency))
+if c_fir_eff < 0.5p | c_fir_eff > 5p
+  echo "Error: C_FIR,eff of $&c_fir_eff F is not the chain's"
+  quit 1
+end
 
 * write the bias figures in SI units
 let fd_bias_v = $fd_bias
