@@ -12,6 +12,7 @@ from benches.timing import CHARGE_LEAD_US, CHARGE_LENGTH_US, PROBE_LEAD_US, READ
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "blocks"
 CLOCKS = ROOT / "benches" / "clocks"
+TIMING = CLOCKS / "timing.sp"
 
 CHARGE_LEAD = CHARGE_LEAD_US * 1e-6
 CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
@@ -196,7 +197,7 @@ def run_rows(corner, name, clocks, electrons, charge_window, probes):
                          for figure, (node, time) in probes.items())
     deck = write_deck(
         "row.sp", corner.workdir / f"{name}.sp",
-        header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks,
+        header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks, timing=TIMING,
         electrons=electrons, charge_start=f"{charge_start:.6g}",
         stop=f"{max(time for _, time in probes.values()) + PROBE_LEAD:.6g}", measures=measures)
     return read_figures(run_ngspice(deck), probes)
@@ -222,5 +223,11 @@ def run_blocks(corner, name, bias, mode_high):
     for figure in ("gm", "c_fd", "c_fir", "c_shared"):
         if figures[figure] <= 0:
             raise BenchError(f"{figure} is {figures[figure]:.4g}, not positive")
+
+    # reject a share that reaches no capacitor
+    # C_IIR is 3 to 8 percent of C_FIR, so less than a thousandth of it means the share joined nothing
+    if figures["c_shared"] - figures["c_fir"] <= 1e-3 * figures["c_fir"]:
+        raise BenchError(f"C_IIR,eff is {figures['c_shared'] - figures['c_fir']:.4g} F against a C_FIR,eff of "
+                         f"{figures['c_fir']:.4g} F: the share reaches no capacitor")
     return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
                   figures["c_shared"] - figures["c_fir"], figures["i_col"])

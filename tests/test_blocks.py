@@ -41,7 +41,7 @@ def pwl(source, points):
     ("27.5050u", 27.505e-6), ("2.5f", 2.5e-15), ("1meg", 1e6), ("1.2e-12", 1.2e-12), ("-3m", -3e-3), ("10k", 1e4),
 ])
 def test_spice_number_known_answers(token, value):
-    assert spice_number(token) == pytest.approx(value, rel=1e-12)
+    assert spice_number(token) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("token", ["", "u", "abc", "1..2", "{vdd}"])
@@ -195,8 +195,8 @@ def test_error_without_a_model_value_fails(transistor, model):
 
 @pytest.mark.parametrize("template", ["row.sp", "bias.sp"])
 def test_templates_fill_every_field(template):
-    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "electrons", "charge_start", "stop",
-                                     "measures", "mode", "frequency", "fd", "g4", "col")}
+    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "timing", "electrons", "charge_start",
+                                     "stop", "measures", "mode", "frequency", "fd", "g4", "col")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):

@@ -4,7 +4,7 @@
 .include ${root}/cells/comp.sp
 .include ${root}/benches/column.sp
 .include ${clocks}
-.include ${root}/benches/clocks/timing.sp
+.include ${timing}
 .param nelec=${electrons}
 
 VDD vdd 0 {vdd}
