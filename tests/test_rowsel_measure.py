@@ -9,14 +9,14 @@ ELECTRONS = 50
 
 
 def select_line(first_settle, second_settle):
-    """SEL_N taken to LEVEL at each row start and let go from 42 to 44 us; 1 mV is crossed at each settle time."""
+    """SEL_N taken to LEVEL at each row start and let go from 41.7 to 44 us, as the row clocks do; 1 mV is crossed at each settle time."""
     points = [(0.0, VDD)]
     for start, settle in ((0.0, first_settle), (44.0, second_settle)):
         points += [(start + 0.01, VDD) if start else (0.01, VDD), (start + 0.1, LEVEL + 0.05),
                    (start + settle - 0.002, LEVEL + 0.0011), (start + settle, LEVEL + 0.0009),
                    (start + settle + 0.5, LEVEL)]
         if not start:
-            points += [(42.0, LEVEL), (42.01, VDD), (43.99, VDD)]
+            points += [(41.7, LEVEL), (41.71, VDD), (43.99, VDD)]
     points.append((87.9, LEVEL))
     return pwl("VSEL", "sel_n", points)
 
@@ -45,7 +45,7 @@ def run_bench(folder, first_settle=1.25, second_settle=0.7, cds_step=0.03, with_
         lines.append("XPIX 0 g1 vdd cell")
     if with_driver:
         # the driver gives the free line 12.5 uA for exactly 1 us
-        lines += [pwl("VGD", "gd", [(0.0, 1.8), (42.0, 1.8), (42.001, 0.8), (43.0, 0.8), (43.001, 1.8), (87.9, 1.8)]),
+        lines += [pwl("VGD", "gd", [(0.0, 1.8), (41.71, 1.8), (41.711, 0.8), (42.71, 0.8), (42.711, 1.8), (87.9, 1.8)]),
                   "XDRVP 0 gd vdd transistor"]
     code, figures = run_with_control(folder, "rowsel_check", lines, "benches/rowsel.sp")
     print(f"ngspice exit {code}, figures {figures}")
