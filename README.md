@@ -122,7 +122,7 @@ Timing requirements:
 - The next row must be selected at its t0, 2.5 us before its reset starts. rowbias settles a row line of up to 2 pF to within 1 mV in 1.4 us at every corner (0.45 to 0.52 us for the 0.83 to 0.85 pF line of the rowsel bench), and a row may be let go only once PARK holds COL.
 - In FIR+IIR mode, MODE is high, each window lasts M x T_IIR (T_IIR = 400 ns, M = 10), and each chain receives its own non-overlapping IIR_RST and IIR_SH clocks during its own window only.
 
-`benches/rowclocks.py` writes this timing as ngspice clock sources into `benches/clocks/` (generated files, committed with their generator).
+`benches/rowclocks.py` writes this timing as ngspice clock sources into `benches/clocks/` (generated files, committed with their generator). It also writes `benches/clocks/timing.sp`, the row times that the decks sample at and the electron charge, as `.param` lines and, through `.csparam`, as vectors that the decks' control sections can read. To move a row time, you edit `benches/timing.py` and run `python3 -m benches.rowclocks`, and every deck follows.
 
 ## Using the project
 
@@ -137,10 +137,10 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | the Magic script that draws the column core |
-| benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, block decks, the row clocks and the crossed-corner configuration |
-| model/ | the Python model: closed-form gain, noise integral, block benches |
+| benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, the block benches with their templates, the row clocks and times, and the crossed-corner configuration |
+| model/ | the Python model: closed-form gain and noise integral |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | pytest for the model and every measurement, and the planted faults |
+| tests/ | pytest for the model and every measurement, with the stand-in inputs in `tests/cases/`, and the planted faults |
 | doc/ | design review table, design notes, the crossed-corner record and the layout plot with its script |
 
 ## Run time
