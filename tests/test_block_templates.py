@@ -74,7 +74,7 @@ def signal_windows(name):
 
 
 def test_rows_known_answer(corner):
-    # a dark row, then 50 e- in the second, read as the model bench reads them
+    # read a dark row, then 50 e- in the second, as the model bench does
     windows = signal_windows("fir2.sp")
     probes = {}
     for row, window in enumerate(windows, 1):

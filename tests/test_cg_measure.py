@@ -26,7 +26,7 @@ def run_bench(folder, gain=10.0, with_pixel=True, with_out_s=True, extra=()):
     lines = [*PFET_STAND_IN, ".subckt one D G S", "XM1 D G S transistor", ".ends one",
              "VDD vdd 0 1.8",
 
-             # FD rests at 1 V on 2.5 fF; the bench's charge source pulls its electrons off it
+             # rest FD at 1 V on 2.5 fF, from which the bench's charge source pulls its electrons
              f"CFD fd 0 {C_FD}", "RFD fd fd_rest 1e14", "VFDREST fd_rest 0 1.0"]
     lines += outputs(gain) if with_out_s else outputs(gain)[:1]
     if with_pixel:

@@ -35,15 +35,15 @@ def stand_in(with_core=True, i_net=I_NET):
     """Pixel as a transconductance on C_FD, two chains on switches, park holding COL through the transient."""
     lines = ["* noise bench stand-in", ".param vdd=1.8"]
     lines += [f"{name} ck_{name[1:]} 0 {level}" for name, level in CLOCKS.items()]
-    lines += [# FD climbs through the reset window and passes FD_MID at its middle
+    lines += [# ramp FD through the reset window, past FD_MID at its middle
               f"VFD fd_src 0 PWL(0 0.95 11.5u 0.95 25.5u 0.99 30u 0.99)", "RFD fd_src fd 1meg", f"CFD fd 0 {C_FD}",
               f"VFDREF fd_ref 0 {FD_MID}", f"GPIX col 0 fd fd_ref {GM}",
 
-              # COL with its wire, net current and a noisy resistor, parked at COL in the transient
+              # load COL with its wire, net current and a noisy resistor, parked in the transient
               f"CWIRE col 0 {C_WIRE}", f"INET 0 col {i_net}", f"RNOISE col col_src {R_NOISE}",
               f"VCOLSRC col_src 0 {COL}", switch("PARK", "col", "col_src", "ck_park"),
 
-              # chains: select from COL, reset to VREF
+              # switch each chain from COL and reset it to VREF
               "VVREF vref 0 0.5",
               switch("SELR", "col", "chain_r", "ck_sel_r"), f"CR chain_r 0 {C_CHAIN_R}",
               switch("RSTR", "chain_r", "vref", "ck_rst_r"),

@@ -16,7 +16,7 @@ VREF_A = 1e-6
 def load(name, node, currents):
     """A current source drawing one current in the first row and another in the second."""
     first, second = currents
-    return (f"{name} {node} 0 PWL(0 {first} 43.99u {first} 44.01u {second} 88u {second})")
+    return f"{name} {node} 0 PWL(0 {first} 43.99u {first} 44.01u {second} 88u {second})"
 
 
 def run_bench(folder, vref_sources=True, with_row_supply=True, with_vref=True, extra=()):
@@ -56,8 +56,7 @@ def test_known_answer_with_vref_current_either_way(folder, vref_sources):
         assert figures[name] == pytest.approx(value, rel=1e-4, abs=0), name
 
 
-def test_vref_counts_the_same_both_ways(folder):
-    # a VREF that takes 1 uA at 0.5 V costs the column as much as one that gives it
+def test_vref_taking_current_still_adds_its_power(folder):
     code, figures, failed = run_bench(folder, vref_sources=False)
     assert code == 0
     assert figures["p_vref"] == pytest.approx(-VREF * VREF_A, rel=1e-4, abs=0)

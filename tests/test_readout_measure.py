@@ -52,7 +52,8 @@ def test_known_answer(folder):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_off_step_reads_its_deviation_either_way(folder, sign):
-    # the 40 e- step moves by 20% of itself, up or down; a ratio taken the wrong way up would read 16.7 or 25%
+    # move the 40 e- step by 20% of itself, up or down
+    # a ratio taken the wrong way up would read 16.7 or 25%
     code, figures, failed = run_bench(folder, offset_40_mv=sign * 0.2 * 40 * STEP_MV)
     assert code == 0 and not failed
     assert figures["step_40_mv"] == pytest.approx((1 + sign * 0.2) * 40 * STEP_MV, rel=3e-3)
@@ -61,7 +62,7 @@ def test_off_step_reads_its_deviation_either_way(folder, sign):
 
 
 def test_linearity_follows_the_electron_counts(folder):
-    # 20 e- in the last row is still linear; the gain compares steps per electron
+    # put 20 e- in the last row, which is still linear when steps are compared per electron
     code, figures, failed = run_bench(folder, extra=[".param n3=20"])
     assert code == 0 and not failed
     assert figures["step_40_mv"] == pytest.approx(20 * STEP_MV, rel=3e-3)
