@@ -1,5 +1,5 @@
 * Column stand-in with known transconductances and capacitances
-* the netlist file sets every parameter; a switch is 1 ohm while its clock is high and 1 Tohm while it is low
+* the netlist file sets every parameter, and each switch is 1 ohm while its clock is high and 1 Tohm while it is low
 
 * pixel: C_FD on FD, gm into COL about the rest level
 CFD fd 0 {c_fd}
