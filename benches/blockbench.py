@@ -7,16 +7,17 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from benches.timing import CHARGE_EDGE_US, CHARGE_LEAD_US, CHARGE_LENGTH_US, READ_DELAY_US
+from benches.timing import CHARGE_LEAD_US, CHARGE_LENGTH_US, PROBE_LEAD_US, READ_DELAY_US
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "blocks"
 CLOCKS = ROOT / "benches" / "clocks"
+TIMING = CLOCKS / "timing.sp"
 
 CHARGE_LEAD = CHARGE_LEAD_US * 1e-6
 CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
-CHARGE_EDGE = CHARGE_EDGE_US * 1e-6
 READ_DELAY = READ_DELAY_US * 1e-6
+PROBE_LEAD = PROBE_LEAD_US * 1e-6
 AC_FREQUENCY = 10e3
 # FD sweep below the mid-window bias, about 10000 e- at 4 fF
 SWEEP_SPAN = 0.4
@@ -225,17 +226,14 @@ def run_rows(corner, name, clocks, electrons, charge_window, probes):
 
     probes maps a figure name to (node, time in s); the run stops just after the last one.
     """
-    charge_stop = charge_window[0] - CHARGE_LEAD
-    charge_start = charge_stop - CHARGE_LENGTH
+    charge_start = charge_window[0] - CHARGE_LEAD - CHARGE_LENGTH
     measures = "\n".join(f".meas tran {figure} find v({node}) at={time:.6g}"
                          for figure, (node, time) in probes.items())
     deck = write_deck(
         "row.sp", corner.workdir / f"{name}.sp",
-        header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks,
-        electrons=electrons, charge_length=f"{CHARGE_LENGTH:.6g}",
-        charge_start=f"{charge_start:.6g}", charge_rise=f"{charge_start + CHARGE_EDGE:.6g}",
-        charge_stop=f"{charge_stop:.6g}", charge_fall=f"{charge_stop + CHARGE_EDGE:.6g}",
-        stop=f"{max(time for _, time in probes.values()) + 0.1e-6:.6g}", measures=measures)
+        header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks, timing=TIMING,
+        electrons=electrons, charge_start=f"{charge_start:.6g}",
+        stop=f"{max(time for _, time in probes.values()) + PROBE_LEAD:.6g}", measures=measures)
     return read_figures(run_ngspice(deck), probes)
 
 
@@ -285,6 +283,12 @@ def run_blocks(corner, name, bias, mode_high):
     for figure in ("gm", "c_fd", "c_fir", "c_shared"):
         if figures[figure] <= 0:
             raise BenchError(f"{figure} is {figures[figure]:.4g}, not positive")
+
+    # reject a share that reaches no capacitor
+    # C_IIR is 3 to 8 percent of C_FIR, so less than a thousandth of it means the share joined nothing
+    if figures["c_shared"] - figures["c_fir"] <= 1e-3 * figures["c_fir"]:
+        raise BenchError(f"C_IIR,eff is {figures['c_shared'] - figures['c_fir']:.4g} F against a C_FIR,eff of "
+                         f"{figures['c_fir']:.4g} F: the share reaches no capacitor")
     levels, currents = read_transfer(corner.workdir / f"{name}_transfer.txt")
     return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
                   figures["c_shared"] - figures["c_fir"], figures["i_col"], levels, currents)

@@ -3,6 +3,7 @@
 .include ../cells/colcore.sp
 .include column.sp
 .include clocks/fir1.sp
+.include clocks/timing.sp
 
 * use the sparse solver, because KLU gives wrong .noise results
 .option sparse
@@ -29,13 +30,14 @@ RTEMP tprobe 0 1meg noisy=0
 .control
 * find the bias at mid-window of the reset window
 save fd col xcore.g4
-tran 20n 18.6u
+let stop = t_mid_r + t_lead
+tran 20n $&stop
 let fd_bias_v = 1e99
 let g4_bias_v = 1e99
 let col_bias_v = 1e99
-meas tran fd_bias_v find v(fd) at=18.5u
-meas tran g4_bias_v find v(xcore.g4) at=18.5u
-meas tran col_bias_v find v(col) at=18.5u
+meas tran fd_bias_v find v(fd) at=$&t_mid_r
+meas tran g4_bias_v find v(xcore.g4) at=$&t_mid_r
+meas tran col_bias_v find v(col) at=$&t_mid_r
 if fd_bias_v > 1e98 | g4_bias_v > 1e98 | col_bias_v > 1e98
   echo "Error: no bias point from the transient"
   quit 1
@@ -89,11 +91,18 @@ alter vfdhold ac = 1
 ac lin 1 1k 1k
 let c_fd_eff = -imag(i(vfdhold)) / (2 * pi * real(frequency))
 let gm = abs(i(vcolhold))
+
+* reject holds that reach no pixel
+* a hold off its net drives or senses nothing, and gm reads zero
+if gm < 1n | c_fd_eff < 0.1f
+  echo "Error: gm of $&gm S and C_FD,eff of $&c_fd_eff F, the holds reach no pixel"
+  quit 1
+end
 set c_fd_eff = $&c_fd_eff
 set gm = $&gm
 
 * refer the COL current noise to FD
-* one point a summary keeps every device's generators, which model/noise.py groups
+* one point a summary keeps every device's generators, which benches/noise_post.py groups
 noise v(sense) vfdhold dec 20 1 1g 1
 setplot noise1
 set wr_singlescale
@@ -107,6 +116,10 @@ alter vsel_r dc = $supply
 alter vrst_r dc = 0
 ac lin 1 1k 1k
 let c_fir_eff = -imag(i(vcolhold)) / (2 * pi * real(frequency))
+if c_fir_eff < 0.5p | c_fir_eff > 5p
+  echo "Error: C_FIR,eff of $&c_fir_eff F is not the chain's"
+  quit 1
+end
 
 * write the bias figures in SI units
 let fd_bias_v = $fd_bias
