@@ -57,3 +57,23 @@ def test_deck_without_charges_fails(tmp_path):
     deck.write_text("* range\n.end\n")
     with pytest.raises(plots.RunError):
         plots.range_charges(deck)
+
+
+def range_figures(steps, dark=0.6):
+    figures = {"dark_s_v": dark, "cds_0": -0.001}
+    figures.update({f"cds_{row}": -0.001 + step for row, step in enumerate(steps, start=1)})
+    return figures
+
+
+def test_transistor_full_well_interpolates_on_a_log_scale():
+    charges = [0, 10, 100, 1000, 3000]
+    # the output passes 1.5 V halfway between 1000 and 3000 e-
+    found = plots.transistor_full_well(charges, range_figures([0.007, 0.07, 0.7, 1.1]))
+    print(f"full well {found:.1f} e-")
+    assert found == pytest.approx(1000 * 3 ** 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[0.007, 0.07, 0.7, 0.8], [1.0, 1.1, 1.2, 1.3]])
+def test_transistor_full_well_out_of_the_rows_fails(steps):
+    with pytest.raises(plots.RunError):
+        plots.transistor_full_well([0, 10, 100, 1000, 3000], range_figures(steps))
