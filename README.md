@@ -4,29 +4,7 @@ bison-readout is the pixel and column readout of a low-light inspection imager o
 
 The technique follows the Gm-cell pixel with an adjustable sinc-type filter (L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Temporal Noise CMOS Image Sensor With Adjustable Sinc-Type Filter to Achieve Photon-Counting Capability," IEEE Solid-State Circuits Letters, 2021, section II).
 
-## Block diagram
-
-```
-                 VDD                                         VDD
-                  |                                           |
-  FD ---------| M1 pfet_01v8                         comp: 32 replica pixels on COLR (9.2 pF),
-  |               |  X                               AZR wired to COLR, 32 + 3 sink copies,
-  +--[MRST pfet_01v8_lvt]-- AZ                       MREF on IBIAS, VB1 driver, replica select level
-  |    RST_N                |                              |
- C_FD 2.5 fF   SEL_N -| M2 pfet_01v8 (cascode)             VB (VB1, or VB2 while CB2)
- (testbench)     |         |                   AZL ----------+
-                 |         +-- COL ------------|-- azsw: joins AZL to COL while AZSW is high,
-  rowbias --> row driver                       |   parks AZL at VREF otherwise
-  (select level VBP, one per array)            |
-                 +---------+-- COL (127 deselected pixels, 160 fF wire)
-                           |            |             |
-                    PARK to VREF     chain R        chain S      csrc: PHI_CS switch, C_CS 0.9 pF,
-                                     OUT_R          OUT_S        M4 nfet_01v8 0.42/18 sink to VSS
-```
-
-A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` is the current sink, both chains and the park switch. It is drawn, and every figure below simulates its extracted netlist.
-
-The pixels' reset sources sit on a column line of their own, AZL, which meets COL only while the pixel auto-zeroes. A bright pixel drives COL to within 0.1 V of VDD, and a reset pMOS whose source sat on that COL would leak it back into FD. The select level VBP comes from rowbias, one block for the whole array, because a 128-column row line is pulled to it at every row start.
+You design an imager from [doc/datasheet.md](doc/datasheet.md): the block diagram, pins and ports, bias and supply, the row timing and its requirements, the operating modes, every figure and its curves, what changed from the 180 nm original, and the limits of use.
 
 ## Results
 
@@ -83,59 +61,7 @@ layout/colcore.tcl draws the column core in Magic from the kit's device generato
 
 `make layout` then reads the GDS back into Magic with layout/colcore_lef.tcl and writes build/layout/colcore.lef, the view you place the core with. It is a CLASS BLOCK macro of 19.31 by 279.09 um. Each port is a metal2 pin at the foot of its track on the bottom edge, and obstructions cover every other shape from the wells to metal4, so you reach the core only from below on metal2. The script stops without a LEF if the labelled ports and its table of directions differ. signoff's lef check judges the LEF against the GDS.
 
-| Pins | Direction | Use |
-|---|---|---|
-| COL | inout | analog |
-| VB VREF | input | analog |
-| OUT_R OUT_S | output | analog |
-| PHI_CS PARK SEL_R RST_R IIRSH_R IIRRST_R SEL_S RST_S IIRSH_S IIRRST_S MODE | input | signal |
-| VDD | inout | power |
-| VSS | inout | ground |
-
-## Ports
-
-| Cell (file) | Ports |
-|---|---|
-| `pixel` (cells/pixel.sp) | FD COL AZ SEL_N RST_N VDD |
-| `comp` (cells/comp.sp) | VB IBIAS RST_N CB2 COLR AZR VDD VSS |
-| `rowbias` (cells/rowbias.sp) | VBP IBIAS VDD VSS |
-| `azsw` (cells/azsw.sp) | AZL COL AZSW VREF VDD VSS |
-| `csrc` (cells/csrc.sp) | COL VB PHI_CS G4 VDD VSS |
-| `chain` (cells/chain.sp) | COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS |
-| `colcore` (cells/colcore.sp) | COL VB PHI_CS PARK SEL_R RST_R IIRSH_R IIRRST_R OUT_R SEL_S RST_S IIRSH_S IIRRST_S OUT_S MODE VREF VDD VSS |
-
-AZ is the pixel's reset source. It is wired to AZL in the array, and AZR to COLR beside comp, so that azloop can open either loop there. The pixel has no RST or VSS pin any more, comp has lost VBP and RST, and csrc brings out M4's held gate G4, which is a labelled net of the drawn core. rowbias serves the whole array and takes a bias current of its own (150 nA). azsw is one per column.
-
-## Operation
-
-You supply IBIAS to each column and to rowbias (150 nA into each pin), VREF (0.5 V) and the clocks. Every row runs the following sequence, with RST_N ramping over 0.5 us and every other clock switching in 5 ns.
-
-| Time (us) | Action |
-|---|---|
-| 0 | row selected (SEL_N to VBP), PARK on, PHI_CS on (M4's gate to VB1), chain resets on |
-| 2.0 | PHI_CS off, auto-zero current held on C_CS |
-| 2.4 | AZSW on: AZL joins COL |
-| 2.5 to 8.0 | PARK off, reset on: the pixel and the replicas auto-zero; RST_N ramps back up from 7.5 |
-| 8.2 | AZSW off: AZL parks at VREF |
-| 8.5 | PARK on, CB2 on (VB to VB2) |
-| 9.0 to 11.0 | PHI_CS on, then off: the window current is held; CB2 off at 11.2 |
-| 11.3 | reset-chain reset off |
-| 11.5 to 25.5 | PARK off, reset-chain select on: reset window, T_int = 14 us |
-| 25.6 | PARK on |
-| 25.5 to 27.5 | charge transfer into FD |
-| 27.3 | signal-chain reset off |
-| 27.5 to 41.5 | PARK off, signal-chain select on: signal window |
-| 41.6 | PARK on, outputs held until the next row; the row period is 44 us |
-| 41.7 | the row may be let go (SEL_N to VDD) |
-
-Timing requirements:
-- PARK must turn on at least 0.1 us after a chain select turns off. A select that is still on when PARK closes discharges the held output to VREF.
-- PARK and CB2 must stay off until 0.5 us after the reset has finished ramping off.
-- AZSW must be on before RST_N starts to fall and stay on until RST_N is back at VDD, and must be off while either chain select is on.
-- The next row must be selected at its t0, 2.5 us before its reset starts. rowbias settles a row line of up to 2 pF to within 1 mV in 1.4 us at every corner (0.45 to 0.52 us for the 0.83 to 0.85 pF line of the rowsel bench), and a row may be let go only once PARK holds COL.
-- In FIR+IIR mode, MODE is high, each window lasts M x T_IIR (T_IIR = 400 ns, M = 10), and each chain receives its own non-overlapping IIR_RST and IIR_SH clocks during its own window only.
-
-`benches/rowclocks.py` writes this timing as ngspice clock sources into `benches/clocks/` (generated files, committed with their generator). It also writes `benches/clocks/timing.sp`, the row times that the decks sample at and the electron charge, as `.param` lines and, through `.csparam`, as vectors that the decks' control sections can read. To move a row time, you edit `benches/timing.py` and run `python3 -m benches.rowclocks`, and every deck follows.
+The pins, their directions and uses are listed in the datasheet.
 
 ## Using the project
 
@@ -144,17 +70,17 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
     make          # the column core layout, then a typical readout (dark, 10 e- and 40 e- rows at tt), with its figures
     make check    # what CI runs: the clocks, the layout, the tests, then signoff run on signoff/colcore.toml and signoff/readout.toml
 
-`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`. `make crossed` runs the crossed corners and `make plots` redraws the layout plot, neither of them in CI.
+`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`. `make crossed` runs the crossed corners, and `make plots` redraws the layout plot and the datasheet's curves from the last `make signoff` run, neither of them in CI.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | the Magic script that draws the column core |
 | benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, the block benches with their templates, the row clocks and times, and the crossed-corner configuration |
-| model/ | the Python model: closed-form gain and noise integral |
+| model/ | the Python model: closed-form gain, the noise fit and integral, mismatch, the photon-counting histogram, and records against T_int |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest for the model and every measurement, with the stand-in inputs in `tests/cases/`, and the planted faults |
-| doc/ | design review table, design notes, the crossed-corner record and the layout plot with its script |
+| doc/ | the datasheet with its plots and their scripts, the design review table, design notes and the crossed-corner record |
 
 ## Run time
 
