@@ -1,11 +1,22 @@
 """Mismatch model and its block benches."""
 import math
+from string import Template
 
 import pytest
 
+from benches import blockbench
+from benches import mismatch_bench as bench
+from benches.blockbench import BenchError, run_ngspice
+from deckrun import PFET_STAND_IN, control_block, pwl
 from model.mismatch import (capacitor_sigma, cds_level_sigma, chains_capacitor_sigma, combined_sigma, coupling_offset,
                             coupling_sigma, dark_output, dark_output_sigma, level_current_sigma, level_sigma, mean_sigma,
                             net_current, ratio_current_sigma, sink_current_sigma, step_sigma)
+
+# level-1 nMOS under the kit's name: I = KP/2 (V_GS - 0.5)^2, so 1.0 V gives 12.5 uA and 0.9 V gives 8 uA
+NFET_STAND_IN = [".model nm nmos level=1 vto=0.5 kp=100u",
+                 ".subckt ntransistor D G S B", "Msky130_fd_pr__nfet_01v8 D G S S nm w=1u l=1u", ".ends ntransistor"]
+
+TIMES = {"t_az": "7.4u", "t_mid_r": "18.5u", "t_mid_s": "34.5u", "stop": "34.6u", "frequency": "10k"}
 
 
 # spreads and averaging
@@ -162,3 +173,271 @@ def test_cds_level_spread_adds_the_step_and_the_coupling_together():
 def test_garbled_inputs_fail(call):
     with pytest.raises(ValueError):
         call()
+
+
+# offsets from samples
+
+LEVELS = [100e-9 * math.exp(-0.01), 100e-9, 100e-9 * math.exp(0.01)]
+
+
+def columns(**changes):
+    """Three columns: ratios 0.90 to 0.92 and a step of -0.4 nA that falls by 0.5 nA for each unit of log level."""
+    resets = [level * ratio for level, ratio in zip(LEVELS, (0.90, 0.91, 0.92))]
+    samples = {"pixel_az": LEVELS, "pixel_r": resets,
+               "pixel_s": [reset + step for reset, step in zip(resets, (-0.395e-9, -0.4e-9, -0.405e-9))],
+               "sink_az": [99e-9, 100e-9, 101e-9], "sink_window": [89e-9, 90e-9, 91e-9],
+               "fd_window": [0.95, 0.96, 0.97], "cap": [1.199e-12, 1.2e-12, 1.201e-12]}
+    samples.update(changes)
+    return bench.Columns(**samples)
+
+
+def test_column_offsets_known_answer():
+    offsets = bench.column_offsets(columns(), bench.Blocks([0.779, 0.780, 0.781], 7.5), 1.6e-12)
+    assert offsets.ratio_r == pytest.approx(0.91, rel=1e-9)
+    assert offsets.ratio_s == pytest.approx(0.91 - 0.4e-9 / 100e-9, rel=1e-4)
+    assert offsets.sigma_ratio == pytest.approx(0.01, rel=1e-9)
+    assert (offsets.i_cs1, offsets.i_cs2) == (pytest.approx(100e-9, rel=1e-9), pytest.approx(90e-9, rel=1e-9))
+    assert offsets.sigma_az == pytest.approx(0.01, rel=1e-9)
+    assert offsets.sigma_window == pytest.approx(1 / 90, rel=1e-9)
+    assert offsets.correlation == pytest.approx(1.0, rel=1e-9)
+    assert offsets.sigma_step == pytest.approx(0.005e-9, rel=1e-6)
+    assert offsets.step_level == pytest.approx(-0.5e-9, rel=1e-6)
+    assert offsets.sigma_c == pytest.approx(1e-15 / 1.6e-12, rel=1e-6)
+    assert offsets.sigma_vb1 == pytest.approx(1e-3, rel=1e-6)
+    assert offsets.sigma_level == pytest.approx(7.5e-3, rel=1e-6)
+
+
+def test_column_offsets_take_the_pixel_ratio_not_the_sink():
+    # the pixel's own auto-zero current divides its post-reset current
+    own = [90e-9, 91e-9, 92e-9]
+    offsets = bench.column_offsets(columns(pixel_az=own, pixel_r=own, pixel_s=own),
+                                   bench.Blocks([0.78, 0.78, 0.78], 7.5), 1.6e-12)
+    assert offsets.ratio_r == pytest.approx(1.0, rel=1e-9)
+    assert offsets.sigma_ratio == pytest.approx(0.0, abs=1e-12)
+
+
+def test_two_samples_are_too_few():
+    with pytest.raises(BenchError):
+        bench.spread([1.0, 2.0])
+
+
+# cells and header
+
+def test_cells_as_drawn():
+    assert bench.sink_device().startswith("sky130_fd_pr__nfet_01v8 w=0.42 l=18 ")
+    assert bench.capacitor_units() == ("sky130_fd_pr__cap_mim_m3_1", "16", "9.08", 4)
+    assert bench.comp_counts() == (32, 35)
+    driver = [line.split()[0] for line in bench.driver_lines().splitlines()]
+    assert "XMREF" in driver and "XMBS" in driver and sum(name.startswith("XMRD") for name in driver) == 8
+    assert not any(name.startswith(("XM4R", "XM4X", "XR", "XMBSR", "XRN", "XRP")) for name in driver)
+
+
+def test_array_values():
+    assert bench.array_values() == {"c_fd": pytest.approx(2.5e-15), "ibias": pytest.approx(150e-9),
+                                    "vref": pytest.approx(0.5), "c_col": pytest.approx(320e-15)}
+
+
+def test_header_switches_mismatch_on_and_keeps_the_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 gmin=1e-15\n")
+    text = bench.mismatch_header(header, tmp_path / "copy.spice").read_text()
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".param MC_PR_SWITCH=0" in text and ".option seed=1 gmin=1e-15" in text
+
+
+@pytest.mark.parametrize("text", [
+    "* tt\n.param MC_PR_SWITCH=0\n.option seed=1\n",
+    "* tt\n.param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=0\n.option seed=1\n",
+    "* tt\n.param MC_MM_SWITCH=0\n.option gmin=1e-15\n",
+])
+def test_header_without_switch_or_seed_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(BenchError):
+        bench.mismatch_header(header, tmp_path / "copy.spice")
+
+
+def test_probes_sample_the_auto_zero():
+    probes = bench.mismatch_probes()
+    assert probes == {"vb1_bias": ("xcore.g4", pytest.approx(7.4e-6)), "col_az_bias": ("col", pytest.approx(7.4e-6))}
+
+
+@pytest.mark.parametrize("template", ["mismatch.sp", "vb1.sp", "coupling.sp"])
+def test_templates_fill_every_field(template):
+    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "ibias", "vb1", "vb2", "col", "gate_edge",
+                                     "gate_edge_end", "hold_edge", "hold_edge_end", "columns", "chains", "count",
+                                     "t_az", "t_mid_r", "t_mid_s", "stop", "frequency", "driver", "blocks", "sinks",
+                                     "vb1_step", "vref", "v_dark")}
+    text = Template((blockbench.TEMPLATES / template).read_text()).substitute(fields)
+    assert "${" not in text
+    with pytest.raises(KeyError):
+        Template((blockbench.TEMPLATES / template).read_text()).substitute({})
+
+
+# figure reading on stand-in circuits
+
+def filled_control(tmp_path, template, **fields):
+    """The .control block of a block-bench template with its fields filled."""
+    text = Template((blockbench.TEMPLATES / template).read_text()).safe_substitute(fields)
+    path = tmp_path / f"filled_{template}"
+    path.write_text(text)
+    return control_block(str(path))
+
+
+def column_circuit(count, with_second_sink=True, with_second_pixel=True):
+    """Stand-in columns: pixel k at V_SG 1.0 V through the auto-zero, then lower by k x 50 mV in the windows."""
+    lines = ["* mismatch columns check", *PFET_STAND_IN, *NFET_STAND_IN,
+             ".subckt one D G S", "XM1 D G S transistor", ".ends one", "VDD vdd 0 1.8"]
+    lines.append(pwl("VG4", "g4", [(0.0, 1.0), (9.0, 1.0), (9.01, 0.9), (34.6, 0.9)]))
+    for k in range(1, count + 1):
+        post = 1.0 - 0.05 * k
+        signal = post - 0.01
+        lines.append(pwl(f"VGP{k}", f"gp{k}", [(0.0, 0.8), (8.0, 0.8), (8.1, 1.8 - post), (20.0, 1.8 - post),
+                                                 (30.0, 1.8 - signal), (34.6, 1.8 - signal)]))
+        if k < 2 or with_second_pixel:
+            lines.append(f"XP{k} 0 gp{k} vdd one")
+        if k < 2 or with_second_sink:
+            lines.append(f"XM4C{k} vdd g4 0 0 ntransistor")
+        lines += [pwl(f"VFD{k}", f"fd{k}", [(0.0, 0.9), (34.6, 0.9 + 0.01 * k)]),
+                  f"VC{k} out{k} 0 dc 0 ac 1", f"CA{k} out{k} 0 {1.1 + 0.1 * k}p"]
+    return lines
+
+
+def run_columns_check(tmp_path, count=2, read_count=None, **changes):
+    control = filled_control(tmp_path, "mismatch.sp", count=count, **TIMES)
+    deck = tmp_path / "columns_check.sp"
+    deck.write_text("\n".join(column_circuit(count, **changes) + [".control", "set num_threads=1", control.rstrip("\n"),
+                                                                   ".endc", ".end"]) + "\n")
+    return bench.read_columns(run_ngspice(deck), read_count or count)
+
+
+def pmos(v_sg):
+    return 100e-6 / 2 * (v_sg - 0.5) ** 2
+
+
+def test_columns_known_answer(tmp_path):
+    samples = run_columns_check(tmp_path)
+    print(f"stand-in columns: {samples}")
+    assert samples.pixel_az == [pytest.approx(12.5e-6, rel=1e-5)] * 2
+    assert samples.pixel_r == [pytest.approx(pmos(0.95), rel=1e-5), pytest.approx(pmos(0.90), rel=1e-5)]
+    assert samples.pixel_s == [pytest.approx(pmos(0.94), rel=1e-5), pytest.approx(pmos(0.89), rel=1e-5)]
+    assert samples.sink_az == [pytest.approx(12.5e-6, rel=1e-5)] * 2
+    assert samples.sink_window == [pytest.approx(8e-6, rel=1e-5)] * 2
+    assert samples.fd_window == [pytest.approx(0.91, rel=1e-4), pytest.approx(0.92, rel=1e-4)]
+    assert samples.cap == [pytest.approx(1.2e-12, rel=1e-6), pytest.approx(1.3e-12, rel=1e-6)]
+
+
+def test_columns_missing_device_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run_columns_check(tmp_path, with_second_pixel=False)
+
+
+def test_columns_missing_sink_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run_columns_check(tmp_path, with_second_sink=False)
+
+
+def test_columns_more_than_simulated_fail(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run_columns_check(tmp_path, read_count=3)
+
+
+def column_text(**values):
+    figures = {f"{name}_1": value for name, value in
+               {"pixel_az": -1.5e-7, "pixel_r": -1.4e-7, "pixel_s": -1.4e-7, "sink_az": 1.5e-7,
+                "sink_window": 1.3e-7, "fd_window": 0.95, "cap": 1.2e-12}.items()}
+    figures.update(values)
+    return "\n".join(f"{name} = {value:.10e}" for name, value in figures.items()) + "\n"
+
+
+def test_column_reader_takes_magnitudes():
+    samples = bench.read_columns(column_text(), 1)
+    assert samples.pixel_az == [pytest.approx(1.5e-7)] and samples.sink_az == [pytest.approx(1.5e-7)]
+
+
+@pytest.mark.parametrize("values", [{"pixel_r_1": -1e3}, {"sink_window_1": 0.0}, {"fd_window_1": -1e3},
+                                    {"cap_1": 0.0}, {"cap_1": -1.2e-12}])
+def test_column_reader_rejects_failed_or_empty_probes(values):
+    with pytest.raises(BenchError):
+        bench.read_columns(column_text(**values), 1)
+
+
+def test_column_reader_rejects_garbled_text():
+    with pytest.raises(BenchError):
+        bench.read_columns(column_text().replace("1.2000000000e-12", "failed"), 1)
+
+
+def driver_circuit(count, step_ok=True):
+    """Stand-in drivers with VR at 0.78 + k mV, and sink copies on the VB1 gate source."""
+    lines = ["* vb1 check", *NFET_STAND_IN, "VGATE gate 0 1.0", "VDRAIN drain 0 1.5"]
+    for k in range(1, count + 1):
+        lines += [f"VR{k} vr{k} 0 {0.78 + 0.001 * k:.4f}", f"XM4G{k} drain {'gate' if step_ok else 'fixed'} 0 0 ntransistor"]
+    if not step_ok:
+        lines.append("VFIXED fixed 0 1.0")
+    return lines
+
+
+def run_blocks_check(tmp_path, count=3, step_ok=True):
+    control = filled_control(tmp_path, "vb1.sp", count=count, vb1_step="1.001")
+    deck = tmp_path / "vb1_check.sp"
+    deck.write_text("\n".join(driver_circuit(count, step_ok) + [".control", "set num_threads=1", control.rstrip("\n"),
+                                                                ".endc", ".end"]) + "\n")
+    return bench.read_blocks(run_ngspice(deck), count, 1e-3)
+
+
+def test_blocks_known_answer(tmp_path):
+    blocks = run_blocks_check(tmp_path)
+    print(f"stand-in drivers: {blocks}")
+    assert blocks.vb1 == [pytest.approx(0.781), pytest.approx(0.782), pytest.approx(0.783)]
+    # gm/I of the square law at 0.5 V overdrive, over a 1 mV step: 2 ln(0.501/0.5)/1 mV
+    assert blocks.gm_over_i == pytest.approx(2 * math.log(0.501 / 0.5) / 1e-3, rel=1e-4)
+
+
+def test_blocks_without_a_step_fail(tmp_path):
+    with pytest.raises(BenchError):
+        run_blocks_check(tmp_path, step_ok=False)
+
+
+def run_coupling_check(tmp_path, stray):
+    """Stand-in chains: OUT_S reaches OUT_R through stray over stray + 1 pF."""
+    control = filled_control(tmp_path, "coupling.sp", frequency="10k")
+    lines = ["* coupling check", "VOUTS out_s 0 dc 0.6 ac 1", f"CC out_s out_r {stray}", "CR out_r 0 1p",
+             "RHOLD out_r 0 1e12"]
+    deck = tmp_path / "coupling_check.sp"
+    deck.write_text("\n".join(lines + [".control", "set num_threads=1", control.rstrip("\n"), ".endc", ".end"]) + "\n")
+    return bench.read_coupling(run_ngspice(deck))
+
+
+def test_coupling_known_answer(tmp_path):
+    assert run_coupling_check(tmp_path, "20.408163f") == pytest.approx(0.02, rel=1e-5)
+
+
+def test_coupling_of_a_joined_chain_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run_coupling_check(tmp_path, "2p")
+
+
+# prediction of one chain
+
+def offsets(**changes):
+    values = {"ratio_r": 0.9, "ratio_s": 0.9, "sigma_ratio": 0.0, "i_cs1": 150e-9, "i_cs2": 123e-9, "sigma_az": 0.0,
+              "sigma_window": 0.0, "correlation": 1.0, "sigma_step": 0.0, "step_level": 0.0, "sigma_c": 0.0,
+              "sigma_vb1": 0.004, "sigma_level": 0.03}
+    values.update(changes)
+    return bench.Offsets(**values)
+
+
+def test_chain_prediction_known_answer():
+    # 0.9 x 150 - 123 = 12 nA for 14 us on 1.68 pF: 0.1 V above VREF, 3% of it from the level alone
+    chain = bench.predict_chain(offsets(), 0.9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    assert chain.i_net == pytest.approx(12e-9, rel=1e-9)
+    assert chain.v_dark == pytest.approx(0.6, rel=1e-9)
+    assert chain.sigma == pytest.approx(3e-3, rel=1e-9)
+    assert chain.sigma_other == pytest.approx(0.0, abs=1e-15)
+
+
+def test_chain_prediction_keeps_the_level_apart():
+    # C_FIR's 0.1% of 0.1 V is spread apart from the level; the level adds 3 mV to it in quadrature
+    chain = bench.predict_chain(offsets(sigma_c=0.001), 0.9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    assert chain.sigma_other == pytest.approx(1e-4, rel=1e-9)
+    assert chain.sigma == pytest.approx(math.hypot(3e-3, 1e-4), rel=1e-9)
