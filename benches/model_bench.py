@@ -3,6 +3,7 @@ import sys
 
 from benches.blockbench import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
                           error_pct, run_blocks, run_rows)
+from benches.mismatch_bench import mismatch_probes, print_dark_prediction
 from model.readout import conversion_gain, fir_gain
 
 ELECTRONS = 50
@@ -20,6 +21,7 @@ def main():
     middle = (signal[0][0] + signal[0][1]) / 2
     reads = [window[1] + READ_DELAY for window in signal]
     probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle)}
+    probes.update(mismatch_probes())
     for row, time in enumerate(reads, 1):
         probes[f"out_r{row}"] = ("out_r", time)
         probes[f"out_s{row}"] = ("out_s", time)
@@ -41,6 +43,9 @@ def main():
     print(f"t_int_us = {t_int * 1e6:.4f}")
     print(f"fd_bias_v = {bias['fd']:.4f}")
     print(f"col_bias_v = {bias['col']:.4f}")
+
+    # predict the dark level's spread from the mismatch block benches
+    print_dark_prediction(corner, clocks, rows, blocks.c_fir, t_int)
 
 
 if __name__ == "__main__":
