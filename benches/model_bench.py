@@ -4,6 +4,7 @@ import sys
 
 from benches.blockbench import (CLOCKS, READ_DELAY, ROOT, BenchError, cds_step, clock_spans, copy_deck,
                                 corner_from_env, error_pct, iir_timing, run_blocks, run_ngspice, run_rows)
+from benches.mismatch_bench import mismatch_probes, print_dark_prediction
 from benches.noise_post import NoiseDataError, read_noise
 from benches.timing import T_SEP_US
 from model.histogram import noise_for_peaks, peak_count
@@ -34,6 +35,7 @@ def main():
     reads = [window[1] + READ_DELAY for window in signal]
     probes = {"fd_bias": ("fd", middle), "g4_bias": ("xcore.g4", middle), "col_bias": ("col", middle),
               "vref": ("vref", middle)}
+    probes.update(mismatch_probes())
     for row, time in enumerate(reads, 1):
         probes[f"out_r{row}"] = ("out_r", time)
         probes[f"out_s{row}"] = ("out_s", time)
@@ -80,6 +82,9 @@ def main():
     print(f"pch_noise_for_three_peaks_e = {noise_for_three:.3f}")
     print(NOTE)
 
+    # predict the dark level's spread from the mismatch block benches
+    dark = print_dark_prediction(corner, clocks, rows, blocks.c_fir, t_int)
+
     # keep the model's parameters for the datasheet's curves
     parameters = {
         "corner": corner.name, "vref_v": rows["vref"], "gm_s": blocks.gm, "c_fd_f": blocks.c_fd, "c_fir_f": blocks.c_fir,
@@ -88,9 +93,12 @@ def main():
         "t_iir_s": timing.t_iir, "iir_tail_s": timing.tail, "t_int_s": t_int, "t_gap_s": T_SEP_US * 1e-6 - t_int,
         "noise_fit": list(fit[:3]), "temp_c": noise_bias["temp_c"], "model_read_noise_e": model_noise,
         "transistor_read_noise_e": electrons["read_noise"], "model_cg_v_per_e": model,
-        "transistor_cg_v_per_e": transistor, "model_linear_range_e": linear,
+        "transistor_cg_v_per_e": transistor, "model_linear_range_e": linear, **dark,
     }
     (corner.workdir / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
+
+    # predict the dark level's spread from the mismatch block benches
+    print_dark_prediction(corner, clocks, rows, blocks.c_fir, t_int)
 
 
 if __name__ == "__main__":

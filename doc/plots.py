@@ -229,14 +229,14 @@ def plot_dark(run):
         offsets = np.linspace(-0.2, 0.2, len(values))
         axes.plot(index + offsets, values, "o", markersize=3, alpha=0.7)
 
-        # mark the model's mean and 3 sigma, where the model bench gave them
+        # mark the model's mean and 3 sigma of each chain
         parameters = model_parameters(run, corner)
-        if "model_dark_out_v" in parameters:
-            mean, sigma = parameters["model_dark_out_v"], parameters["model_dark_sigma_v"]
-            axes.errorbar(index + 0.3, mean, yerr=3 * sigma, fmt="ks", markersize=4, capsize=3)
+        for chain, offset in (("r", 0.28), ("s", 0.34)):
+            mean, sigma = parameters[f"model_dark_out_{chain}_v"], parameters[f"model_dark_sigma_{chain}_v"]
+            axes.errorbar(index + offset, mean, yerr=3 * sigma, fmt="ks", markersize=3, capsize=2)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("dark output (V)")
-    axes.set_title("dark output, 16 samples x 2 chains; model mean and 3 sigma", fontsize=9)
+    axes.set_title("dark output, 16 samples x 2 chains; model mean and 3 sigma of each chain", fontsize=8)
     axes.grid(True, alpha=0.3)
     save(figure, "dark_spread.png")
 
