@@ -319,7 +319,7 @@ def predict_chain(offsets, ratio, replicas, copies, vref, t_int, c_fir):
 
 
 def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
-    """Run the mismatch block benches at the row's biases; print the model's dark level and its spread, and return them in V."""
+    """Run the mismatch block benches at the row's biases; print and return the model's dark level and spread."""
     bias = {"vb1": rows["vb1_bias"], "col_az": rows["col_az_bias"], "vb2": rows["g4_bias"], "col": rows["col_bias"]}
     offsets = column_offsets(run_columns(corner, "mismatch_columns", clocks, bias),
                              run_blocks(corner, "mismatch_vb1", bias), c_fir)
