@@ -19,9 +19,11 @@ CHARGE_LENGTH = CHARGE_LENGTH_US * 1e-6
 READ_DELAY = READ_DELAY_US * 1e-6
 PROBE_LEAD = PROBE_LEAD_US * 1e-6
 AC_FREQUENCY = 10e3
-# FD sweep below the mid-window bias, about 10000 e- at 4 fF
+# FD sweep below the mid-window bias, about 10000 e- at 4 fF: finely over the linear range, coarsely beyond
 SWEEP_SPAN = 0.4
-SWEEP_STEP = 1e-3
+SWEEP_NEAR = 0.012
+SWEEP_FINE = 0.1e-3
+SWEEP_COARSE = 2e-3
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -271,14 +273,28 @@ def read_transfer(path):
     return levels, currents
 
 
-def run_blocks(corner, name, bias, mode_high):
-    """gm, C_FD,eff, C_FIR,eff and C_IIR,eff at a mid-window bias point (fd, g4, col in V)."""
+def sweep_lines(fd, name):
+    """Control lines that sweep FD from below its bias to just above it, as charge moves it."""
+    near = fd - SWEEP_NEAR
+    return "\n".join([
+        "* sweep FD finely near its bias and coarsely below, as charge moves it",
+        f"dc vfd {near:.6f} {fd + 4 * SWEEP_FINE:.6f} {SWEEP_FINE:.6g}",
+        f"wrdata {name}_near.txt i(vcol)",
+        f"dc vfd {fd - SWEEP_SPAN:.6f} {near - SWEEP_COARSE / 2:.6f} {SWEEP_COARSE:.6g}",
+        f"wrdata {name}_far.txt i(vcol)", ""])
+
+
+def run_blocks(corner, name, bias, mode_high, sweep=False):
+    """gm, C_FD,eff, C_FIR,eff and C_IIR,eff at a mid-window bias point (fd, g4, col in V).
+
+    With sweep, also the COL current against FD from SWEEP_SPAN below the bias.
+    """
     deck = write_deck(
         "bias.sp", corner.workdir / f"{name}.sp",
         header=corner.header, netlist=corner.netlist, root=ROOT,
         mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
         fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}",
-        fd_low=f"{bias['fd'] - SWEEP_SPAN:.6f}", fd_high=f"{bias['fd'] + 4 * SWEEP_STEP:.6f}", fd_step=f"{SWEEP_STEP:.6g}", transfer=f"{name}_transfer.txt")
+        sweep=sweep_lines(bias["fd"], name) if sweep else "")
     figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared"))
     for figure in ("gm", "c_fd", "c_fir", "c_shared"):
         if figures[figure] <= 0:
@@ -289,6 +305,12 @@ def run_blocks(corner, name, bias, mode_high):
     if figures["c_shared"] - figures["c_fir"] <= 1e-3 * figures["c_fir"]:
         raise BenchError(f"C_IIR,eff is {figures['c_shared'] - figures['c_fir']:.4g} F against a C_FIR,eff of "
                          f"{figures['c_fir']:.4g} F: the share reaches no capacitor")
-    levels, currents = read_transfer(corner.workdir / f"{name}_transfer.txt")
+    levels, currents = [], []
+    if sweep:
+        far = read_transfer(corner.workdir / f"{name}_far.txt")
+        near = read_transfer(corner.workdir / f"{name}_near.txt")
+        if far[0][-1] >= near[0][0]:
+            raise BenchError(f"{name}: the coarse FD sweep overlaps the fine one")
+        levels, currents = far[0] + near[0], far[1] + near[1]
     return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
                   figures["c_shared"] - figures["c_fir"], figures["i_col"], levels, currents)

@@ -44,7 +44,7 @@ def main():
 
     # measure the blocks at the dark row's mid-window bias
     bias = {"fd": rows["fd_bias"], "g4": rows["g4_bias"], "col": rows["col_bias"]}
-    blocks = run_blocks(corner, "model_blocks", bias, mode_high=False)
+    blocks = run_blocks(corner, "model_blocks", bias, mode_high=False, sweep=True)
     t_int = signal[1][1] - signal[1][0]
     model = conversion_gain(fir_gain(blocks.gm, t_int, blocks.c_fir), blocks.c_fd)
     linear = linear_range(blocks.fd_levels, blocks.currents, bias["fd"], blocks.c_fd)

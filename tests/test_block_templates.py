@@ -56,6 +56,18 @@ def test_blocks_follow_the_held_bias(corner):
     assert found.i_col * 1e9 == pytest.approx(expected_current(bias=bias) * 1e9, rel=1e-4)
 
 
+def test_blocks_sweep_follows_the_pixel(corner):
+    found = run_blocks(corner(), "blocks_sweep", BIAS, mode_high=False, sweep=True)
+    levels, currents = found.fd_levels, found.currents
+    print(f"{len(levels)} FD levels from {levels[0]:.4f} to {levels[-1]:.4f} V")
+    assert levels == sorted(levels) and len(set(levels)) == len(levels)
+    assert levels[0] == pytest.approx(BIAS["fd"] - blocks.SWEEP_SPAN, abs=1e-6)
+    assert levels[-1] > BIAS["fd"]
+    slope = (currents[-1] - currents[0]) / (levels[-1] - levels[0])
+    assert slope * 1e6 == pytest.approx(-VALUES["gm"] * 1e6, rel=1e-3)
+    assert found.i_col * 1e9 == pytest.approx(expected_current() * 1e9, rel=1e-4)
+
+
 def test_missing_pixel_fails(corner):
     with pytest.raises(BenchError, match="gm"):
         run_blocks(corner(gm=0), "blocks_no_pixel", BIAS, mode_high=False)

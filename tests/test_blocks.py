@@ -196,12 +196,19 @@ def test_error_without_a_model_value_fails(transistor, model):
 @pytest.mark.parametrize("template", ["row.sp", "bias.sp"])
 def test_templates_fill_every_field(template):
     fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "timing", "electrons", "charge_start",
-                                     "stop", "measures", "mode", "frequency", "fd", "g4", "col", "fd_low", "fd_high",
-                                     "fd_step", "transfer")}
+                                     "stop", "measures", "mode", "frequency", "fd", "g4", "col", "sweep")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):
         Template((blocks.TEMPLATES / template).read_text()).substitute({})
+
+
+def test_sweep_lines_reach_past_the_bias_and_meet():
+    lines = blocks.sweep_lines(0.95, "run").splitlines()
+    sweeps = [[float(word) for word in line.split()[2:5]] for line in lines if line.startswith("dc ")]
+    print(sweeps)
+    assert sweeps[0][1] > 0.95 and sweeps[1][0] == pytest.approx(0.95 - blocks.SWEEP_SPAN)
+    assert sweeps[1][1] < sweeps[0][0] < sweeps[1][1] + blocks.SWEEP_COARSE
 
 
 def test_transfer_file_known_answer(tmp_path):

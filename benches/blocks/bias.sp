@@ -34,11 +34,7 @@ VCOL col 0 dc ${col} ac 0
 op
 let i_col = i(vcol)
 echo "i_col = $$&i_col"
-
-* sweep FD from below its bias to just above it, as charge moves it
-dc vfd ${fd_low} ${fd_high} ${fd_step}
-wrdata ${transfer} i(vcol)
-
+${sweep}
 * pixel transconductance and FD capacitance, FD driven
 ac lin 1 ${frequency} ${frequency}
 let gm = -real(i(vcol))
