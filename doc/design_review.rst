@@ -157,3 +157,21 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - None yet: a wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and a slower loop needs about 30 pF of COLR. Listed in ``signoff/pending``.
      - ``make crossed`` (doc/crossed_corners.txt), ten crossings outside CI
      - missed: 25.7 deg for the pixel loop and 19.4 deg for the replica loop at sf_cold; every other row holds at every crossing
+   * - 25
+     - A reading of the measurement code with five one-line changes: a doubled CDS measure in cg passed every test and row.
+     - hides a wrong figure
+     - Every deck's own measures (cg, dark, readout, power, range, rowsel, startup, azloop, the noise deck's control block and the block bench templates) run in a test on a stand-in with a known answer, in ``tests/test_*_measure.py``, ``tests/test_noise_bias.py`` and ``tests/test_block_templates.py``.
+     - ``make test``
+     - met: 29 one-line changes of swapped times and edges, doubled charges, flipped signs and wrong chains each fail a test
+   * - 26
+     - The same reading: a chain reset that opens 0.2 us after its window starts went unseen, and rowclocks.py took any mode name.
+     - hides a timing fault
+     - ``test_chain_reset_open_through_its_window`` holds each chain's reset low from 0.1 us before its window to its end, and ``rowclocks.windows`` refuses a mode other than fir or iir.
+     - ``make test``
+     - met
+   * - 27
+     - The same reading: the noise contributors were tested with silent bias branches, so a group counted twice passed.
+     - hides a wrong noise figure
+     - ``test_bias_branches_count_once`` gives the compensation and row-bias devices their own thermal and flicker generators and checks the bias group and the rest.
+     - ``make test``
+     - met
