@@ -104,6 +104,16 @@ def clock_spans(text, source):
     return spans
 
 
+def signal_windows(name, count):
+    """A clocks file's text and its signal windows, which must number count."""
+    clocks = CLOCKS / name
+    text = clocks.read_text()
+    windows = clock_spans(text, "Vsel_s")
+    if len(windows) != count:
+        raise BenchError(f"{clocks.name} must hold {count} signal windows, found {len(windows)}")
+    return clocks, text, windows
+
+
 @dataclass
 class IirTiming:
     t_iir: float

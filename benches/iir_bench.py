@@ -1,8 +1,8 @@
 """FIR+IIR gain of the transistors against the closed form."""
 import sys
 
-from benches.blockbench import (CLOCKS, READ_DELAY, BenchError, cds_step, clock_spans, corner_from_env,
-                          error_pct, iir_timing, run_blocks, run_rows)
+from benches.blockbench import (READ_DELAY, BenchError, cds_step, corner_from_env, error_pct, iir_timing,
+                                run_blocks, run_rows, signal_windows)
 from model.readout import conversion_gain, iir_gain, share_ratio
 
 ELECTRONS = 50
@@ -10,12 +10,7 @@ ELECTRONS = 50
 
 def main():
     corner = corner_from_env()
-    clocks = CLOCKS / "iir1.sp"
-    text = clocks.read_text()
-    signal = clock_spans(text, "Vsel_s")
-    if len(signal) != 1:
-        raise BenchError(f"{clocks.name} must hold one row, found {len(signal)} signal windows")
-    window = signal[0]
+    clocks, text, (window,) = signal_windows("iir1.sp", 1)
     timing = iir_timing(text, window)
 
     # run a dark row and a charged row, each from power-up

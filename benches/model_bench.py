@@ -2,20 +2,16 @@
 import json
 import sys
 
-from benches.blockbench import (CLOCKS, READ_DELAY, ROOT, BenchError, cds_step, clock_spans, copy_deck,
-                                corner_from_env, error_pct, iir_timing, run_blocks, run_ngspice, run_rows)
+from benches.blockbench import (READ_DELAY, ROOT, BenchError, cds_step, copy_deck, corner_from_env, error_pct,
+                                iir_timing, run_blocks, run_ngspice, run_rows, signal_windows)
 from benches.mismatch_bench import mismatch_probes, print_dark_prediction
 from benches.noise_post import NoiseDataError, read_noise
 from benches.timing import T_SEP_US
-from model.histogram import noise_for_peaks, peak_count
+from model.histogram import MEAN_ELECTRONS, PEAKS_WANTED, noise_for_peaks, peak_count
 from model.readout import conversion_gain, fir_gain
 from model.records import linear_range
 
 ELECTRONS = 50
-
-# histogram: a mean signal of a few electrons, and the peaks the stretch row asks for
-PCH_MEAN_ELECTRONS = 3.0
-PCH_PEAKS_WANTED = 3
 
 NOTE = ("model figures are the model's estimates, from block benches at this corner: model_read_noise_e from its fit "
         "of the noise deck's FD-referred density, pch_peaks from its histogram at that noise, "
@@ -24,11 +20,7 @@ NOTE = ("model figures are the model's estimates, from block benches at this cor
 
 def main():
     corner = corner_from_env()
-    clocks = CLOCKS / "fir2.sp"
-    text = clocks.read_text()
-    signal = clock_spans(text, "Vsel_s")
-    if len(signal) != 2:
-        raise BenchError(f"{clocks.name} must hold a dark row and a charged row, found {len(signal)} signal windows")
+    clocks, _, signal = signal_windows("fir2.sp", 2)
 
     # run a dark row, then a charged row, as the conversion-gain deck does
     middle = (signal[0][0] + signal[0][1]) / 2
@@ -50,8 +42,7 @@ def main():
     linear = linear_range(blocks.fd_levels, blocks.currents, bias["fd"], blocks.c_fd)
 
     # measure C_FIR and C_IIR of FIR+IIR mode
-    iir_text = (CLOCKS / "iir1.sp").read_text()
-    iir_window = clock_spans(iir_text, "Vsel_s")[0]
+    _, iir_text, (iir_window,) = signal_windows("iir1.sp", 1)
     timing = iir_timing(iir_text, iir_window)
     iir_blocks = run_blocks(corner, "model_iir_blocks", bias, mode_high=True)
 
@@ -62,8 +53,8 @@ def main():
     except NoiseDataError as error:
         raise BenchError(f"noise deck: {error}") from None
     model_noise = electrons["model_read_noise"]
-    peaks = peak_count(PCH_MEAN_ELECTRONS, model_noise)
-    noise_for_three = noise_for_peaks(PCH_MEAN_ELECTRONS, PCH_PEAKS_WANTED)
+    peaks = peak_count(MEAN_ELECTRONS, model_noise)
+    noise_for_three = noise_for_peaks(MEAN_ELECTRONS, PEAKS_WANTED)
 
     print(f"cds_gain_error_pct = {error_pct(transistor, model):.3f}")
     print(f"model_cg_uv_per_e = {model * 1e6:.2f}")
@@ -77,7 +68,7 @@ def main():
     print(f"model_linear_range_e = {linear:.0f}")
     print(f"model_read_noise_e = {model_noise:.4f}")
     print(f"transistor_read_noise_e = {electrons['read_noise']:.4f}")
-    print(f"pch_mean_e = {PCH_MEAN_ELECTRONS:.1f}")
+    print(f"pch_mean_e = {MEAN_ELECTRONS:.1f}")
     print(f"pch_peaks = {peaks}")
     print(f"pch_noise_for_three_peaks_e = {noise_for_three:.3f}")
     print(NOTE)

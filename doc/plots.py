@@ -128,6 +128,15 @@ def model_curves(parameters):
 
 # plots
 
+def finish(axes, xlabel, ylabel, title, legend_size=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    if legend_size:
+        axes.legend(fontsize=legend_size)
+
+
 def save(figure, name):
     figure.tight_layout()
     path = OUT / name
@@ -144,11 +153,8 @@ def plot_cds(run):
         dark = figures["cds_0"]
         steps = [figures[f"cds_{row}"] - dark for row in range(1, len(charges))]
         axes.loglog(charges[1:], steps, "o-", label=corner)
-    axes.set_xlabel("charge on FD (e-)")
-    axes.set_ylabel("CDS output above dark (V)")
-    axes.set_title("CDS output, FIR 14 us (schematic pixel, extracted core)", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "charge on FD (e-)", "CDS output above dark (V)",
+           "CDS output, FIR 14 us (schematic pixel, extracted core)", 8)
     save(figure, "cds_vs_charge.png")
 
 
@@ -175,10 +181,7 @@ def plot_gain(run):
     for axes, label, title in ((gain, "CG (uV/e-)", "CG: model lines, transistor marks"),
                                (well, "full well (e-)", "full well, model"),
                                (dynamic, "dynamic range (dB)", "dynamic range, model")):
-        axes.set_xlabel("T_int (us)")
-        axes.set_ylabel(label)
-        axes.set_title(title, fontsize=9)
-        axes.grid(True, alpha=0.3)
+        finish(axes, "T_int (us)", label, title)
     well.set_yscale("log")
     gain.legend(fontsize=6, ncol=2)
     save(figure, "cg_vs_t_int.png")
@@ -192,30 +195,24 @@ def plot_noise(run):
         axes.plot(list(iir), [value[2] for value in iir.values()], "--", color=line.get_color())
     for where, values in row_values(run, "read_noise").items():
         axes.plot(14, values[0], "k^", markersize=6, label=f"transistors, {where}")
-    axes.set_xlabel("T_int (us)")
-    axes.set_ylabel("read noise (e- rms)")
     axes.set_ylim(bottom=0)
-    axes.set_title("read noise: model (FIR solid, FIR+IIR dashed)", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    finish(axes, "T_int (us)", "read noise (e- rms)", "read noise: model (FIR solid, FIR+IIR dashed)", 7)
     save(figure, "noise_vs_t_int.png")
 
 
 def plot_histogram(run):
     parameters = model_parameters(run, "tt")
     noise = parameters["model_read_noise_e"]
-    threshold = histogram.noise_for_peaks(3.0, 3)
+    mean = histogram.MEAN_ELECTRONS
+    threshold = histogram.noise_for_peaks(mean, histogram.PEAKS_WANTED)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for sigma, style in ((noise, "-"), (threshold, "--")):
-        levels, density = histogram.histogram(3.0, sigma)
+        levels, density = histogram.histogram(mean, sigma)
         peaks = histogram.resolved_peaks(levels, density)
         axes.plot(levels, density, style, label=f"{sigma:.3f} e- rms: {len(peaks)} resolved peaks")
     axes.set_xlim(-2, 10)
-    axes.set_xlabel("output / CG (e-)")
-    axes.set_ylabel("probability density (1/e-)")
-    axes.set_title("photon-counting histogram at a 3 e- mean, model", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "output / CG (e-)", "probability density (1/e-)",
+           f"photon-counting histogram at a {mean:g} e- mean, model", 8)
     save(figure, "histogram.png")
 
 
@@ -235,9 +232,7 @@ def plot_dark(run):
             mean, sigma = parameters[f"model_dark_out_{chain}_v"], parameters[f"model_dark_sigma_{chain}_v"]
             axes.errorbar(index + offset, mean, yerr=3 * sigma, fmt="ks", markersize=3, capsize=2)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.set_ylabel("dark output (V)")
-    axes.set_title("dark output, 16 samples x 2 chains; model mean and 3 sigma of each chain", fontsize=8)
-    axes.grid(True, alpha=0.3)
+    finish(axes, "", "dark output (V)", "dark output, 16 samples x 2 chains; model mean and 3 sigma of each chain")
     save(figure, "dark_spread.png")
 
 

@@ -6,6 +6,10 @@ import numpy as np
 # a peak counts as resolved where the valley on each side falls below this fraction of it
 VALLEY_FRACTION = 0.9
 
+# the histogram of a mean signal of a few electrons, and the peaks that photon counting asks for
+MEAN_ELECTRONS = 3.0
+PEAKS_WANTED = 3
+
 # histogram grid, in electrons
 POINTS_PER_ELECTRON = 200
 
