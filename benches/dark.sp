@@ -139,8 +139,9 @@ alter vcolhold dc = $col_bias
 * hold the clocks in the reset window
 * the resets and CB2 stay on, so the replica FDs, COLR and C_IIR have DC paths and the operating point converges;
 * the pixel's reset then only joins two holds
+* the auto-zero line stays parked as in the windows, or its wire and lead network would count as C_FIR
 alter vselrow dc = $supply
-alter vazsw dc = $supply
+alter vazsw dc = 0
 alter vrst_n dc = 0
 alter vpark dc = 0
 alter vphi_cs dc = 0

@@ -13,7 +13,7 @@ def gate(name, node, post_vsg):
     return pwl(name, node, [(0.0, 0.8), (8.5, 0.8), (8.6, 1.8 - post_vsg), (43.5, 1.8 - post_vsg)])
 
 
-def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS):
+def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS, line_load=0.0):
     """Run the bench's measures on stand-in waveforms; return the exit code and printed figures."""
     lines = ["* dark measure check", *PFET_STAND_IN,
              ".subckt one D G S", "XM1 D G S transistor", ".ends one",
@@ -43,6 +43,11 @@ def run_bench(tmp_path, c_fir=C_FIR, replicas=REPLICAS):
               "VG4HOLD g4_hold 0 dc 0", "RG4HOLD g4_hold xcore.g4 1e30",
               "VCOLHOLD col_hold 0 dc 0", "RCOLHOLD col_hold col 1e30"]
     lines += [f"V{clock} ck_{clock} 0 0\nR{clock} ck_{clock} 0 1k" for clock in CLOCKS]
+
+    # auto-zero line that an nMOS on AZSW joins to COL
+    if line_load:
+        lines += [".model azline nmos level=1 vto=0.3 kp=100u", "MAZL col ck_azsw azl 0 azline w=10u l=1u",
+                  f"CAZL azl 0 {line_load}"]
     code, figures = run_with_control(tmp_path, "dark_check", lines, "benches/dark.sp")
     print(f"ngspice exit {code}, figures {figures}")
     return code, figures
@@ -69,6 +74,12 @@ def test_net_current_scales_with_the_measured_capacitance(tmp_path):
     assert code == 0
     assert figures["c_fir_eff_pf"] == pytest.approx(3.0, rel=1e-3)
     assert figures["i_net_r_na"] == pytest.approx(5000 * 3e-12 * 1e9, rel=1e-3)
+
+
+def test_auto_zero_line_stays_out_of_the_chain_capacitance(tmp_path):
+    code, figures = run_bench(tmp_path, line_load=1e-12)
+    assert code == 0
+    assert figures["c_fir_eff_pf"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_capacitance_outside_the_chain_fails(tmp_path):
