@@ -69,10 +69,14 @@ XCR31 FDR31 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCR32 FDR32 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * replica column load
-* 9.2 pF, close to 32 times the pixel's auto-zero load (COL and AZL), so the replica loop crosses over
-* near the pixel loop's frequency: at 3 pF it ran three times faster, into the weak reset's pole at ss_cold
+* 9.2 pF, close to 32 times the pixel's auto-zero load (COL and AZL)
 * the post-reset ratio of the replicas tracks the pixel's within 0.015 from 3.7 to 15 pF
-XCCOLR COLR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+* 31 kohm of high-resistance poly (0.35 x 30 um) in series puts a zero below the loop's crossover at sf and -40 C,
+* where each replica FD and its barely-on reset pMOS make a pole near 0.23 MHz; the plain MIM left 19 deg there.
+* Above the zero the loop sees only COLR's wiring and crosses at 10 to 33 MHz at the locked corners, so a larger
+* resistor costs margin at cold and fast corners (62.6 deg at ss, 1.98 V, -40 C with 35 kohm)
+XCCOLR COLRZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+XRZR COLR COLRZ VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * replica sink
 * exactly one column sink copy for each replica, one by one

@@ -118,7 +118,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
    * - 18
      - The replica loop ran at ten times the pixel loop's speed, so the two kept different residues of the reset ramp: at ff_hot the pixel rose by 19% after the reset opened while the replicas fell by 13%, and I_net was 56 nA against a designed 15 nA.
      - degrades dark_output margin
-     - With the pMOS-only reset (case 21) the replicas track the pixel within 0.015 of ratio for any COLR from 3.7 to 15 pF. COLR is 9.2 pF, near 32 times the pixel's auto-zero load, so both loops cross over near 1 MHz. I_net is scaled by the C_FIR,eff that the dark bench measures.
+     - With the pMOS-only reset (case 21) the replicas track the pixel within 0.015 of ratio for any COLR from 3.7 to 15 pF. COLR is 9.2 pF, near 32 times the pixel's auto-zero load, and sits behind 31 kohm since case 24. I_net is scaled by the C_FIR,eff that the dark bench measures.
      - dark prints pixel_ratio, replica_ratio and their difference; the project row replica_tracking bounds the difference to -0.1 to 0.2 over the 16 samples at every corner
      - met: difference -0.016 to 0.004; I_net 9.8 to 15.0 nA at C_FIR,eff 1.69 to 2.00 pF
    * - 19
@@ -154,6 +154,6 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
    * - 24
      - Crossed corners: at sf_cold (pMOS slow, nMOS fast, 1.62 V, -40 C) FD auto-zeroes at 0.555 V and the reset pMOS is barely on, so its resistance with C_FD puts a pole below the crossover of both auto-zero loops.
      - degrades autozero_stability and replica_stability outside the locked corners
-     - None yet: a wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and a slower loop needs about 30 pF of COLR. Listed in ``signoff/pending``.
-     - ``make crossed`` (doc/crossed_corners.txt), ten crossings outside CI
-     - missed: 25.7 deg for the pixel loop and 19.4 deg for the replica loop at sf_cold; every other row holds at every crossing
+     - A zero below each loop's crossover, with the reset and C_FD unchanged: 0.9 pF behind 500 kohm of poly from AZL to VSS in azsw, and 31 kohm in series with COLR's MIM in comp. A wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and plain capacitance needs about 2.6 pF on AZL and 90 pF on COLR (design notes).
+     - azloop, cg, dark and range at the ten crossings and the locked corners, ``signoff sim`` with no samples; ``make crossed`` not yet run again
+     - met in ``signoff sim``: 64.5 deg for the pixel loop and 65.5 deg for the replica loop at sf_cold, at least 64.5 deg at every crossing. The pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% at ff, 1.98 V, 85 C, cap high, against none before

@@ -82,3 +82,36 @@ In FIR mode the bottom plates of C_B float and follow their own output, so any c
 
 ## Magic extracts metal4 over a MIM top plate to its bottom plate
 Magic's sky130 rules order the MIM layers so that the metal4 over each top plate is extracted as 0.084 fF/um^2 to the bottom plate, about 11 fF per unit, which in silicon the top plate shields. It accounts for about 82 fF each of OUT to VSS and OUT to CBOT in the extracted core. The conversion gain is judged with it in, so the extracted figures are somewhat low.
+
+## The auto-zero loops lost their margin at sf and -40 C
+At the kit's sf corner (pMOS slow, nMOS fast) with 1.62 V and -40 C, FD auto-zeroes at 0.555 V. The lvt reset pMOS then conducts only 6.6 nS (150 Mohm), against 173 nS at ss_cold, and with FD it makes a pole near 0.25 MHz, below both loops' crossovers (0.49 and 0.58 MHz). The margins were 25.7 deg for the pixel loop and 19.4 deg for the replica loop (azloop, sf_cold). A wider reset costs conversion gain at ss_hot and the nMOS helper leaked FD at 85 C, so every attempt below works on the column lines and leaves the reset and C_FD alone. Figures are from azloop at sf_cold unless stated.
+
+- Plain capacitance, as ideal capacitors. 1, 2 and 3 pF on AZL gave 45.7, 56.5 and 63.4 deg; 27, 54 and 81 pF more on COLR gave 40.1, 51.3 and 58.6 deg. About 2.6 pF on AZL and 90 pF on COLR would be needed, and the pixel loop would settle with a time constant near 1 us.
+- A resistor R_Z in series with a capacitor C_Z from AZL to VSS. With 0.9 pF, 400, 500, 600 and 700 kohm gave 61.8, 64.5, 66.3 and 67.1 deg, and 1.2 pF gave up to 73.9 deg; 0.6 pF never reached 60. The cost is settling. AZL parks at VREF, so in every reset the loop must carry the capacitor from VREF to the auto-zero level (up to 0.78 V away at ff_hot), and the slow part decays with C_Z(R_Z + 1/gm), about 0.8 us. With 600 kohm the pixel current at the end of the reset (7.4 us) was 3.5% above its settled value at tt and 6.3% at ss_hot (dark bench), against none before. 300 kohm settled better but kept 58.2 deg.
+- R_Z made of 200 lvt copies of the reset pMOS, gate on AZSW_N, so that the zero follows the reset's pole. It gave 67.1 deg, but where the reset is strong the capacitor then loads the loop as plain capacitance, and the pixel current was still 1.5% high at 7.4 us at tt, for a device 126 um wide.
+- Charging C_Z from COLR, which sits at the replicas' auto-zero level, during the first 2.6 us of the reset, with ideal switches and a new clock. The error at 7.4 us fell to 0.2 to 0.8%, but 20 mV between the pixel's and the replicas' auto-zero levels moved the pixel current by 1.1 to 1.8%, so the threshold spread that the auto-zero removes would partly come back as dark nonuniformity. Not built.
+- For the replica loop, resistance in series with the existing 9.2 pF MIM. 20, 30, 40 and 55 kohm gave 53.3, 65.5, 73.7 and 79.9 deg. Above the zero the loop sees only COLR's wiring and crosses at 10 to 47 MHz where the reset is strong, so too much resistance loses margin there: 59.1 deg at tt with 55 kohm and 62.6 deg at ss, 1.98 V, -40 C with 35 kohm. Keeping one of the five MIM units plain capped sf_cold at 52 deg, and 0.6 pF of plain MIM on COLR dropped ss_cold to 50 to 58 deg.
+
+The fix is 0.9 pF (three chain units, 436 um2 of MIM) in series with 500 kohm of high-resistance poly (0.35 x 500 um) from AZL to VSS in azsw, and 31 kohm (0.35 x 30 um) in series with COLR's MIM in comp, which adds no MIM. C_FD, the reset pMOS and C_FIR are unchanged. The runs below are `signoff sim` at the locked corners (signoff/readout.toml) and at sf_cold (benches/crossed.toml), with no mismatch samples unless stated.
+
+| Figure | Bench | Before | After |
+|---|---|---|---|
+| Pixel loop margin, sf_cold | azloop | 25.7 deg | 64.5 deg |
+| Replica loop margin, sf_cold | azloop | 19.4 deg | 65.5 deg |
+| Pixel loop margin, locked corners | azloop | 78.8 to 88.7 deg | 111.3 to 119.4 deg |
+| Replica loop margin, locked corners | azloop | 71.7 to 87.2 deg | 77.7 to 90.3 deg |
+| Lowest margins over the ten crossings | azloop | 19.4 deg | 64.5 deg (pixel, sf_cold), 65.5 deg (replica, sf_cold) |
+| Conversion gain, locked corners | cg | 543 to 729 uV/e- | 562 to 735 uV/e- |
+| Conversion gain, sf_cold | cg | 796 uV/e- | 796 uV/e- |
+| Pixel current at 7.4 us (tt, ss_cold, ss_hot, ff_hot) | dark | 149.3, 147.8, 148.9, 150.3 nA | 153.0, 149.5, 156.1, 154.4 nA |
+| Dark output, 16 samples at each locked corner | dark | 0.567 to 0.625 V | 0.597 to 0.618 V |
+| Replica tracking, 16 samples at each locked corner | dark | -0.016 to 0.004 | -0.029 to -0.016 |
+| Row select dark output, CG, settling | rowsel | 0.574 to 0.619 V, 543 uV/e-, 0.52 us | 0.602 to 0.614 V, 562 uV/e-, 0.52 us |
+| Smallest rise of the CDS step | range | 49.5 mV | 51.1 mV |
+| comp_settling | startup | 55 us | 55 us |
+| Column power, tt | power | 11.66 uW | 11.79 uW |
+
+The pixel loop no longer settles fully within the reset. Its current at 7.4 us is 1.2% (ss_cold) to 4.8% (ss_hot) above the sampled current at the locked corners, and 11% at ff, 1.98 V, 85 C with high capacitors (167 nA, dark bench), where the auto-zero level sits furthest from VREF. The error grows with the distance of the auto-zero level from VREF, about 8 nA per volt at tt, so it is set by the corner rather than by each pixel's threshold. It raises the post-reset current, so the conversion gain rises by up to 3.5% at the locked corners and 7.4% at that crossing, and the pixel's post-reset ratio falls against the replicas', whose loop still settles by 5 us. A smaller R_Z settles better and a larger one gives more margin at sf_cold; 500 kohm keeps 4.5 deg above the limit there.
+
+## The dark bench counted the auto-zero line as C_FIR
+The dark bench measures C_FIR,eff from COL with the clocks held in the reset window, and it held the AZ switch closed. AZL's wire and junctions were therefore counted as chain capacitance, 1.84 pF at tt where the chain with COL alone is 1.68 pF, and with the lead network on AZL the figure became 2.74 pF, which scaled I_net 60% high. The held state now parks AZL as the windows do, and the dark measure test holds a line capacitor on a switch that must stay out of C_FIR,eff.
