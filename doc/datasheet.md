@@ -11,14 +11,14 @@ The technique follows L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Tempo
 ```
                  VDD                                         VDD
                   |                                           |
-  FD ---------| M1 pfet_01v8                         comp: 32 replica pixels on COLR (9.2 pF),
+  FD ---------| M1 pfet_01v8                         comp: 32 replica pixels on COLR (9.2 pF behind 31 kohm),
   |               |  X                               AZR wired to COLR, 32 + 3 sink copies,
   +--[MRST pfet_01v8_lvt]-- AZ                       MREF on IBIAS, VB1 driver, replica select level
   |    RST_N                |                              |
  C_FD 2.5 fF   SEL_N -| M2 pfet_01v8 (cascode)             VB (VB1, or VB2 while CB2)
  (testbench)     |         |                   AZL ----------+
                  |         +-- COL ------------|-- azsw: joins AZL to COL while AZSW is high,
-  rowbias --> row driver                       |   parks AZL at VREF otherwise
+  rowbias --> row driver                       |   parks AZL at VREF otherwise; 0.9 pF behind 500 kohm on AZL
   (select level VBP, one per array)            |
                  +---------+-- COL (127 deselected pixels, 160 fF wire)
                            |            |             |
@@ -199,6 +199,8 @@ Dark signal and temperature. The dark CDS offset (OUT_S less OUT_R) is -0.9 to -
 
 Sharing. comp serves one column. Its replica sets the window current of its own column's sink, and its VB1 driver is sized for one C_CS, so sharing one comp among columns is not verified. rowbias serves one array of up to 128 columns: its level settles a 2 pF row line within 1.4 us, and a longer line needs a longer wait before the auto-zero starts at 2.5 us.
 
-Crossed corners. `make crossed` runs the short benches at ten crossings of process, supply and temperature (doc/crossed_corners.txt). The auto-zero margins fall to 25.7 deg (pixel loop) and 19.4 deg (replica loop) at slow pMOS, fast nMOS, 1.62 V and -40 C, where FD auto-zeroes at 0.555 V and the reset pMOS is barely on. Both loops still settle within the reset there, and CG and the dark level hold.
+Auto-zero residue. The auto-zero loops settle through lead networks (0.9 pF behind 500 kohm on AZL, and 31 kohm in series with COLR's MIM), which keep their phase margins above 60 deg at the locked corners and at every crossing of `make crossed`. AZL parks at VREF between rows, so in every reset the pixel loop must first carry that capacitor to its auto-zero level, and the pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% above it at ff, 1.98 V, 85 C with high capacitors (dark bench in `signoff sim`, no samples). The residue is set by the corner, about 8 nA per volt between the auto-zero level and VREF, and not by each pixel's threshold. It raises CG by up to 3.5% and moves the replica tracking by about -0.015. If you lengthen the reset, the residue falls with a time constant of about 0.8 us.
+
+Crossed corners. `make crossed` runs azloop, cg, dark, rowsel, range and startup at ten crossings of process, supply, temperature and passives outside CI (doc/crossed_corners.txt), and every row holds at every crossing. The least margins are 64.5 deg (pixel loop) and 65.5 deg (replica loop) at slow pMOS, fast nMOS, 1.62 V and -40 C, the lowest CG is 597 uV/e- (ff, 1.98 V, 85 C, high capacitors), and the linear range falls to 67 e- at that slow pMOS, fast nMOS and cold crossing.
 
 What the simulations leave out. The FD is an ideal 2.5 fF capacitor and the photodiode is a current pulse of known charge, so the real FD junction's leakage and capacitance, the transfer gate and lag are not simulated. The letter waits more than 100 us between the reset and the first window to release charge trapped in the reset channel (section II). Here that wait is 3.5 us, and the kit's models have no trapping, so random telegraph noise and trapped-charge release are not simulated. The read noise is a .noise estimate at one bias point, and the clocked switches' noise enters only as kT/C. The pixel, comp and rowbias are schematics with estimated junctions and 160 fF of COL wire, and only the column core is extracted.
