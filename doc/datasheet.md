@@ -193,7 +193,7 @@ Compensation. The original shares one compensation block among the whole array (
 
 ## Limits of use
 
-Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 91 e- at ss_cold (1.62 V), 101 e- at tt (1.8 V), 117 e- at ss_hot (1.62 V), 119 e- at ff_hot on 1.62 V and 120 e- at ff_hot (1.98 V), from the range bench. At the crossing of slow pMOS and fast nMOS at 1.62 V and -40 C (`make crossed`, outside CI) it is only 33 e-. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
+Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 91 e- at ss_cold (1.62 V), 101 e- at tt (1.8 V), 117 e- at ss_hot (1.62 V), 119 e- at ff_hot on 1.62 V and 120 e- at ff_hot (1.98 V), from the range bench. At the crossing of slow pMOS and fast nMOS at 1.62 V and -40 C (`make crossed`, outside CI) it is 67 e-. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
 
 Dark signal and temperature. The dark CDS offset (OUT_S less OUT_R) is -0.9 to -1.4 mV at 27 and -40 C and -4.2 to -5.2 mV at 85 C, where FD rises by 0.0145 mV/us between the windows through the reset pMOS's p+ drain. That is about 7 e- at 85 C. The dark level itself follows the replica and moves only from 0.567 to 0.625 V over the corners.
 
