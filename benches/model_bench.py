@@ -78,8 +78,8 @@ def main():
 
     # keep the model's parameters for the datasheet's curves
     parameters = {
-        "corner": corner.name, "vref_v": rows["vref"], "gm_s": blocks.gm, "c_fd_f": blocks.c_fd, "c_fir_f": blocks.c_fir,
-        "i_net_a": blocks.i_col, "fd_bias_v": bias["fd"], "fd_levels_v": blocks.fd_levels,
+        "corner": corner.name, "vref_v": rows["vref"], "gm_s": blocks.gm, "c_fd_f": blocks.c_fd,
+        "c_fir_f": blocks.c_fir, "i_net_a": blocks.i_col, "fd_bias_v": bias["fd"], "fd_levels_v": blocks.fd_levels,
         "currents_a": blocks.currents, "iir_c_fir_f": iir_blocks.c_fir, "iir_c_iir_f": iir_blocks.c_iir,
         "t_iir_s": timing.t_iir, "iir_tail_s": timing.tail, "t_int_s": t_int, "t_gap_s": T_SEP_US * 1e-6 - t_int,
         "noise_fit": list(fit[:3]), "temp_c": noise_bias["temp_c"], "model_read_noise_e": model_noise,
@@ -87,9 +87,6 @@ def main():
         "transistor_cg_v_per_e": transistor, "model_linear_range_e": linear, **dark,
     }
     (corner.workdir / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
-
-    # predict the dark level's spread from the mismatch block benches
-    print_dark_prediction(corner, clocks, rows, blocks.c_fir, t_int)
 
 
 if __name__ == "__main__":
