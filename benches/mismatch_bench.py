@@ -18,6 +18,8 @@ BLOCKS = 32
 AZ_LEAD = 0.1e-6
 EDGE = EDGE_US * 1e-6
 GATE_STEP = 1e-3
+# VB1 and VB2 step of the level run, about one sigma of the VB1 driver
+LEVEL_STEP = 4e-3
 AC_FREQUENCY = 10e3
 FAILED = -1e3
 
@@ -67,12 +69,13 @@ def array_values():
     params = {}
     for line in re.findall(r"^\.param\s+(.*)$", text, re.M | re.I):
         params.update((name.lower(), value) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
-    wires = re.findall(r"^C(?:WIRE|WAZL)\s+\S+\s+0\s+(\S+)\s*$", text, re.M | re.I)
+    wires = dict(re.findall(r"^C(WIRE|WAZL)\s+\S+\s+0\s+(\S+)\s*$", text, re.M | re.I))
     missing = [name for name in ("cfd", "ibias_a", "vref_v") if name not in params]
     if missing or len(wires) != 2:
         raise BenchError("array.sp lacks " + ", ".join(missing or ["its COL and AZL wires"]))
     return {"c_fd": spice_number(params["cfd"]), "ibias": spice_number(params["ibias_a"]),
-            "vref": spice_number(params["vref_v"]), "c_col": sum(spice_number(wire) for wire in wires)}
+            "vref": spice_number(params["vref_v"]), "c_col": spice_number(wires["WIRE"]),
+            "c_azl": spice_number(wires["WAZL"])}
 
 
 def mismatch_header(header, path):
@@ -104,13 +107,16 @@ def mismatch_probes():
 
 # decks
 
-def column_lines(count, c_fd, c_col):
+def column_lines(count, c_fd, c_col, c_azl):
+    """Each pixel with its own sink and column, auto-zeroing through its own auto-zero line as in the array."""
     sink = sink_device()
     lines = []
     for k in range(1, count + 1):
-        lines += [f"XP{k} fd{k} col{k} col{k} sel_n rst_n vdd pixel",
+        lines += [f"XP{k} fd{k} col{k} azl{k} sel_n rst_n vdd pixel",
                   f"CFD{k} fd{k} 0 {c_fd:.6g}",
                   f"CCOL{k} col{k} 0 {c_col:.6g}",
+                  f"XAZ{k} azl{k} col{k} azsw vref vdd 0 azsw",
+                  f"CAZL{k} azl{k} 0 {c_azl:.6g}",
                   f"XM4C{k} col{k} g4 0 0 {sink}",
                   f"SHOLD{k} col{k} hold hold_on 0 holdsw"]
     return "\n".join(lines)
@@ -187,6 +193,22 @@ def read_blocks(text, count, step):
     return Blocks([figures[f"vb1_{k}"] for k in range(1, count + 1)], math.log(high / low) / step)
 
 
+def level_slope(base, raised, log_step):
+    """Window current change for each unit of relative current level, from a run with both sink gates raised.
+
+    base and raised are (pixel currents, sink currents) of the same columns in one window; log_step is the
+    sinks' relative current step. With the pixel settled at its auto-zero this is the window current itself.
+    """
+    if not log_step > 0:
+        raise BenchError(f"the level step must be positive, got {log_step!r}")
+    (pixel, sink), (pixel_raised, sink_raised) = base, raised
+    if not len(pixel) == len(sink) == len(pixel_raised) == len(sink_raised) > 0:
+        raise BenchError("the level runs hold different columns")
+    net = statistics.fmean(p - s for p, s in zip(pixel, sink))
+    net_raised = statistics.fmean(p - s for p, s in zip(pixel_raised, sink_raised))
+    return (net_raised - net) / log_step
+
+
 def spread(values):
     """Mean and sample standard deviation."""
     if len(values) < 3:
@@ -213,7 +235,8 @@ def run_columns(corner, name, clocks, bias, count=COLUMNS):
         vb1=f"{bias['vb1']:.6f}", vb2=f"{bias['vb2']:.6f}", col=f"{bias['col']:.6f}",
         gate_edge=f"{gate_edge:.6g}", gate_edge_end=f"{gate_edge + EDGE:.6g}",
         hold_edge=f"{hold_edge:.6g}", hold_edge_end=f"{hold_edge + EDGE:.6g}",
-        columns=column_lines(count, values["c_fd"], values["c_col"]), chains=chain_lines(count), count=count,
+        columns=column_lines(count, values["c_fd"], values["c_col"], values["c_azl"]), chains=chain_lines(count),
+        count=count, vref=f"{values['vref']:.6g}",
         t_az=f"{az_time():.6g}", t_mid_r=f"{mid_r:.6g}", t_mid_s=f"{mid_s:.6g}",
         stop=f"{mid_s + 0.1e-6:.6g}", frequency=f"{AC_FREQUENCY:.6g}")
     return read_columns(run_ngspice(deck), count)
@@ -255,6 +278,7 @@ class Offsets:
     ratio_r: float
     ratio_s: float
     sigma_ratio: float
+    i_az: float
     i_cs1: float
     i_cs2: float
     sigma_az: float
@@ -274,6 +298,7 @@ def column_offsets(columns, blocks, c_fir):
     pixel's auto-zero current, which varies from column to column with its sink copy.
     """
     ratio_r, sigma_ratio = spread([post / az for post, az in zip(columns.pixel_r, columns.pixel_az)])
+    i_az, _ = spread(columns.pixel_az)
     ratio_s, _ = spread([post / az for post, az in zip(columns.pixel_s, columns.pixel_az)])
     i_cs1, sigma_cs1 = spread(columns.sink_az)
     i_cs2, sigma_cs2 = spread(columns.sink_window)
@@ -282,7 +307,7 @@ def column_offsets(columns, blocks, c_fir):
     step_level = statistics.linear_regression([math.log(az) for az in columns.pixel_az], steps).slope
     _, sigma_cap = spread(columns.cap)
     _, sigma_vb1 = spread(blocks.vb1)
-    return Offsets(ratio_r, ratio_s, sigma_ratio, i_cs1, i_cs2, sigma_cs1 / i_cs1, sigma_cs2 / i_cs2,
+    return Offsets(ratio_r, ratio_s, sigma_ratio, i_az, i_cs1, i_cs2, sigma_cs1 / i_cs1, sigma_cs2 / i_cs2,
                    statistics.correlation(columns.sink_az, columns.sink_window), sigma_step, step_level,
                    sigma_cap / c_fir, sigma_vb1, level_sigma(blocks.gm_over_i, sigma_vb1))
 
@@ -305,15 +330,20 @@ class Chain:
     sigma: float
 
 
-def predict_chain(offsets, ratio, replicas, copies, vref, t_int, c_fir):
-    """Dark output of one chain, its spread apart from the current level, and its whole spread."""
-    i_net = net_current(ratio, offsets.i_cs1, offsets.i_cs2)
+def predict_chain(offsets, ratio, net_level, replicas, copies, vref, t_int, c_fir):
+    """Dark output of one chain, its spread apart from the current level, and its whole spread.
+
+    The pixel leaves its reset at its own auto-zero current, which the lead network on the auto-zero
+    line keeps slightly above I_CS1, and the window current follows from that. net_level is the window
+    current's change for each unit of relative current level.
+    """
+    i_net = net_current(ratio, offsets.i_az, offsets.i_cs2)
     v_dark = dark_output(vref, i_net, t_int, c_fir)
     current = combined_sigma(
         ratio_current_sigma(offsets.sigma_ratio, ratio, offsets.i_cs1, offsets.i_cs2, replicas),
-        sink_current_sigma(ratio * offsets.i_cs1, offsets.i_cs2, offsets.sigma_az, offsets.sigma_window,
+        sink_current_sigma(ratio * offsets.i_az, offsets.i_cs2, offsets.sigma_az, offsets.sigma_window,
                            offsets.correlation, replicas, copies))
-    level = level_current_sigma(i_net, offsets.sigma_level)
+    level = level_current_sigma(net_level, offsets.sigma_level)
     return Chain(i_net, v_dark, dark_output_sigma(current, t_int, c_fir, offsets.sigma_c, v_dark, vref),
                  dark_output_sigma(combined_sigma(current, level), t_int, c_fir, offsets.sigma_c, v_dark, vref))
 
@@ -321,14 +351,22 @@ def predict_chain(offsets, ratio, replicas, copies, vref, t_int, c_fir):
 def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
     """Run the mismatch block benches at the row's biases; print and return the model's dark level and spread."""
     bias = {"vb1": rows["vb1_bias"], "col_az": rows["col_az_bias"], "vb2": rows["g4_bias"], "col": rows["col_bias"]}
-    offsets = column_offsets(run_columns(corner, "mismatch_columns", clocks, bias),
-                             run_blocks(corner, "mismatch_vb1", bias), c_fir)
+    columns = run_columns(corner, "mismatch_columns", clocks, bias)
+    blocks = run_blocks(corner, "mismatch_vb1", bias)
+    offsets = column_offsets(columns, blocks, c_fir)
     replicas, copies = comp_counts()
     vref = array_values()["vref"]
 
+    # raise the current level of the same columns, as a higher VB1 does through the replicas
+    raised = run_columns(corner, "mismatch_level", clocks,
+                         {**bias, "vb1": bias["vb1"] + LEVEL_STEP, "vb2": bias["vb2"] + LEVEL_STEP})
+    log_step = blocks.gm_over_i * LEVEL_STEP
+    level_r = level_slope((columns.pixel_r, columns.sink_window), (raised.pixel_r, raised.sink_window), log_step)
+    level_s = level_slope((columns.pixel_s, columns.sink_window), (raised.pixel_s, raised.sink_window), log_step)
+
     # predict each chain from its own window's ratio
-    reset = predict_chain(offsets, offsets.ratio_r, replicas, copies, vref, t_int, c_fir)
-    signal = predict_chain(offsets, offsets.ratio_s, replicas, copies, vref, t_int, c_fir)
+    reset = predict_chain(offsets, offsets.ratio_r, level_r, replicas, copies, vref, t_int, c_fir)
+    signal = predict_chain(offsets, offsets.ratio_s, level_s, replicas, copies, vref, t_int, c_fir)
 
     # add what the held reset chain picks up from the signal chain
     kappa = run_coupling(corner, "mismatch_coupling", bias, signal.v_dark)
@@ -352,6 +390,8 @@ def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
     print(f"model_c_fir_sigma_pct = {offsets.sigma_c * 100:.4f}")
     print(f"model_vb1_sigma_mv = {offsets.sigma_vb1 * 1e3:.3f}")
     print(f"model_chain_coupling_pct = {kappa * 100:.3f}")
+    print(f"model_level_slope_r_na = {level_r * 1e9:.3f}")
+    print(f"model_level_slope_s_na = {level_s * 1e9:.3f}")
     return {"model_dark_out_r_v": reset.v_dark + coupling, "model_dark_out_s_v": signal.v_dark,
             "model_dark_sigma_r_v": reset.sigma, "model_dark_sigma_s_v": signal.sigma,
             "model_dark_cds_sigma_v": sigma_cds}

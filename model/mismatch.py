@@ -97,11 +97,15 @@ def level_sigma(gm_over_i, sigma_vb1):
     return gm_over_i * sigma_vb1
 
 
-def level_current_sigma(i_net, sigma_level):
-    """Spread of the window current from the current level: VB1 scales I_CS1, and the replicas pass it on to I_CS2."""
-    _number("i_net", i_net)
+def level_current_sigma(net_per_level, sigma_level):
+    """Spread of the window current from the current level: VB1 scales I_CS1, and the replicas pass it on to I_CS2.
+
+    net_per_level is the window current's change for each unit of relative level. Where the pixel settles at its
+    auto-zero current it is I_net itself, because both currents scale together.
+    """
+    _number("net_per_level", net_per_level)
     _spread("sigma_level", sigma_level)
-    return abs(i_net) * sigma_level
+    return abs(net_per_level) * sigma_level
 
 
 def dark_output(vref, i_net, t_int, c_fir):

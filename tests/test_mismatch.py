@@ -197,6 +197,7 @@ def test_column_offsets_known_answer():
     assert offsets.ratio_s == pytest.approx(0.91 - 0.4e-9 / 100e-9, rel=1e-4)
     assert offsets.sigma_ratio == pytest.approx(0.01, rel=1e-9)
     assert (offsets.i_cs1, offsets.i_cs2) == (pytest.approx(100e-9, rel=1e-9), pytest.approx(90e-9, rel=1e-9))
+    assert offsets.i_az == pytest.approx(sum(LEVELS) / 3, rel=1e-9)
     assert offsets.sigma_az == pytest.approx(0.01, rel=1e-9)
     assert offsets.sigma_window == pytest.approx(1 / 90, rel=1e-9)
     assert offsets.correlation == pytest.approx(1.0, rel=1e-9)
@@ -234,7 +235,8 @@ def test_cells_as_drawn():
 
 def test_array_values():
     assert bench.array_values() == {"c_fd": pytest.approx(2.5e-15), "ibias": pytest.approx(150e-9),
-                                    "vref": pytest.approx(0.5), "c_col": pytest.approx(320e-15)}
+                                    "vref": pytest.approx(0.5), "c_col": pytest.approx(160e-15),
+                                    "c_azl": pytest.approx(160e-15)}
 
 
 def test_header_switches_mismatch_on_and_keeps_the_seed(tmp_path):
@@ -420,7 +422,8 @@ def test_coupling_of_a_joined_chain_fails(tmp_path):
 # prediction of one chain
 
 def offsets(**changes):
-    values = {"ratio_r": 0.9, "ratio_s": 0.9, "sigma_ratio": 0.0, "i_cs1": 150e-9, "i_cs2": 123e-9, "sigma_az": 0.0,
+    values = {"ratio_r": 0.9, "ratio_s": 0.9, "sigma_ratio": 0.0, "i_az": 150e-9, "i_cs1": 150e-9, "i_cs2": 123e-9,
+              "sigma_az": 0.0,
               "sigma_window": 0.0, "correlation": 1.0, "sigma_step": 0.0, "step_level": 0.0, "sigma_c": 0.0,
               "sigma_vb1": 0.004, "sigma_level": 0.03}
     values.update(changes)
@@ -429,15 +432,42 @@ def offsets(**changes):
 
 def test_chain_prediction_known_answer():
     # 0.9 x 150 - 123 = 12 nA for 14 us on 1.68 pF: 0.1 V above VREF, 3% of it from the level alone
-    chain = bench.predict_chain(offsets(), 0.9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(), 0.9, 12e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.i_net == pytest.approx(12e-9, rel=1e-9)
     assert chain.v_dark == pytest.approx(0.6, rel=1e-9)
     assert chain.sigma == pytest.approx(3e-3, rel=1e-9)
     assert chain.sigma_other == pytest.approx(0.0, abs=1e-15)
 
 
+def test_chain_prediction_starts_from_the_pixel_auto_zero_current():
+    # a pixel that leaves its reset 2% above I_CS1 carries 0.9 x 153 - 123 = 14.7 nA in the window
+    chain = bench.predict_chain(offsets(i_az=153e-9), 0.9, 14.7e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    assert chain.i_net == pytest.approx(14.7e-9, rel=1e-9)
+    assert chain.v_dark == pytest.approx(0.5 + 14.7e-9 * 14e-6 / 1.68e-12, rel=1e-9)
+
+
+def test_chain_level_spread_follows_the_measured_slope():
+    # a window current that moves by 3 nA for each unit of level spreads by 3% of 3 nA: 0.025 V/nA x 0.09 nA
+    chain = bench.predict_chain(offsets(), 0.9, 3e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    assert chain.sigma == pytest.approx(0.09e-9 * 14e-6 / 1.68e-12, rel=1e-9)
+
+
+def test_level_slope_known_answer():
+    base = ([100e-9, 102e-9], [88e-9, 89e-9])
+    raised = ([103e-9, 105e-9], [90.5e-9, 91.5e-9])
+    # the net current rises by 0.5 nA for a relative step of 0.03: 16.7 nA a unit of level
+    assert bench.level_slope(base, raised, 0.03) == pytest.approx(0.5e-9 / 0.03, rel=1e-9)
+    assert bench.level_slope(raised, base, 0.03) == pytest.approx(-0.5e-9 / 0.03, rel=1e-9)
+
+
+@pytest.mark.parametrize("raised, step", [(([1e-7], [9e-8]), 0.03), ((([1e-7, 1e-7], [9e-8, 9e-8])), 0.0)])
+def test_level_slope_bad_runs_fail(raised, step):
+    with pytest.raises(BenchError):
+        bench.level_slope(([1e-7, 1e-7], [9e-8, 9e-8]), raised, step)
+
+
 def test_chain_prediction_keeps_the_level_apart():
     # C_FIR's 0.1% of 0.1 V is spread apart from the level; the level adds 3 mV to it in quadrature
-    chain = bench.predict_chain(offsets(sigma_c=0.001), 0.9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(sigma_c=0.001), 0.9, 12e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.sigma_other == pytest.approx(1e-4, rel=1e-9)
     assert chain.sigma == pytest.approx(math.hypot(3e-3, 1e-4), rel=1e-9)

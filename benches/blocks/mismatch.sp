@@ -2,13 +2,16 @@
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/rowbias.sp
+.include ${root}/cells/azsw.sp
 .include ${clocks}
 
 VDD vdd 0 {vdd}
 
-* reset edge and select level
+* reset edge, auto-zero line and select level
 * one rowbias serves the whole row, so its single draw is common to every pixel here as in the array
 RRSTN ck_rst_n rst_n 1k
+RAZSW ck_azsw azsw 1k
+VVREF vref 0 ${vref}
 IIBIASROW vdd ibias_row ${ibias}
 XROWBIAS sel_n ibias_row vdd 0 rowbias
 

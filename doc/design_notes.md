@@ -120,7 +120,9 @@ The dark bench measures C_FIR,eff from COL with the clocks held in the reset win
 The model takes the linear range from the COL current against a DC sweep of FD. With 1 mV between sweep points it read 97 e- at tt, and with 0.1 mV 82 e-. A 10 e- charge moves FD by only 0.38 mV, so the reference step per electron was a chord across the point spacing. A 0.25 mV step everywhere cost 3 minutes a run on the whole column, so the sweep is now 0.1 mV over the 12 mV below the bias and 2 mV beyond, and only the FIR block bench of the model runs it.
 
 ## The first mismatch model found a third of the dark spread
-With the pixel's ratio against its replicas, M4 against its copies and C_FIR alone, the model gave about a third of the dark bench's spread at every corner. M4 carries I_CS1 at VB1 and I_CS2 at VB2 with offsets that correlate at 0.99998, so its offset nearly cancels in the window current. The missing term was the level of comp's VB1 driver, which differs by 3.6 to 3.8 mV from one comp to the next and moves every sink current by 2.4 to 3.1%. The CDS spread missed the chains' coupling in the drawn core, where OUT_R picks up 1.7 to 2.1% of OUT_S's swing. Block benches of 32 VB1 drivers and of the coupling now supply both terms, and the model's dark spread sits 10 to 16% under the 16 samples of the dark bench, with its CDS spread within 8%.
+With the pixel's ratio against its replicas, M4 against its copies and C_FIR alone, the model gave about a third of the dark bench's spread at every corner. M4 carries I_CS1 at VB1 and I_CS2 at VB2 with offsets that correlate at 0.99998, so its offset nearly cancels in the window current. The missing term was the level of comp's VB1 driver, which differs by 3.6 to 3.8 mV from one comp to the next and moves every sink current by 2.4 to 3.1%. The CDS spread missed the chains' coupling in the drawn core, where OUT_R picks up 1.7 to 2.1% of OUT_S's swing. Block benches of 32 VB1 drivers and of the coupling now supply both terms, and the model's dark spread sat 10 to 16% under the 16 samples of the dark bench, with its CDS spread within 8%.
+
+The lead network on AZL then left each pixel's current a few percent above I_CS1 at the end of the reset. The block bench's pixels auto-zeroed straight onto their columns, so the model's dark level fell 7 to 40 mV below the samples. Each block-bench pixel now auto-zeroes through its own azsw and AZL wire, and the window current starts from the pixel's own current at the end of the reset. The residue also makes the window current follow the current level much less than in proportion, so the level term now comes from a second run of the same columns with both sink gates 4 mV higher. The model's dark level then sits 8 to 13 mV above the samples and its spread at 0.55 to 0.85 of theirs (model bench and dark bench at the four corners), so part of the spread is still not accounted for.
 
 ## A planted IIR share fault stopped the block bench
 Faults planted in the IIR share gate (its pMOS on IIR_RST, its nMOS on IIR_RST, or the share and C_IIR reset gates swapped) all left the share unable to join C_IIR at the block bench's held bias, so the bench refused C_IIR as a share that reaches no capacitor and iir_gain was not measured rather than missed. The model's planted fault is therefore the signal chain's MODE pin wired to PARK. The block bench holds PARK off and keeps the model's gain, while the transistors lose more than half of the CDS step once PARK joins C_B to the held output.
