@@ -1,5 +1,6 @@
 """Datasheet curves"""
 import csv
+import functools
 import json
 import math
 import re
@@ -126,6 +127,12 @@ def model_curves(parameters):
     return modes["fir"], modes["iir"]
 
 
+@functools.lru_cache(maxsize=None)
+def corner_curves(run, corner):
+    """model_curves at one corner of a run, worked out once for every plot and table."""
+    return model_curves(model_parameters(run, corner))
+
+
 # plots
 
 def finish(axes, xlabel, ylabel, title, legend_size=None):
@@ -161,7 +168,7 @@ def plot_cds(run):
 def plot_gain(run):
     figure, (gain, well, dynamic) = plt.subplots(1, 3, figsize=(FIGURE_SIZE[0] * 2.1, FIGURE_SIZE[1]))
     for corner in CORNERS:
-        fir, iir = model_curves(model_parameters(run, corner))
+        fir, iir = corner_curves(run, corner)
         for column, axes, scale in ((0, gain, 1e6), (1, well, 1), (2, dynamic, None)):
             line = None
             for curve, style in ((fir, "-"), (iir, "--")):
@@ -190,7 +197,7 @@ def plot_gain(run):
 def plot_noise(run):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner in CORNERS:
-        fir, iir = model_curves(model_parameters(run, corner))
+        fir, iir = corner_curves(run, corner)
         line, = axes.plot(list(fir), [value[2] for value in fir.values()], label=f"FIR {corner}")
         axes.plot(list(iir), [value[2] for value in iir.values()], "--", color=line.get_color())
     for where, values in row_values(run, "read_noise").items():
@@ -232,7 +239,7 @@ def plot_dark(run):
             mean, sigma = parameters[f"model_dark_out_{chain}_v"], parameters[f"model_dark_sigma_{chain}_v"]
             axes.errorbar(index + offset, mean, yerr=3 * sigma, fmt="ks", markersize=3, capsize=2)
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    finish(axes, "", "dark output (V)", "dark output, 16 samples x 2 chains; model mean and 3 sigma of each chain")
+    finish(axes, "", "dark output (V)", "dark output, 16 samples x 2 chains; model mean, 3 sigma")
     save(figure, "dark_spread.png")
 
 
@@ -246,7 +253,7 @@ def write_records(run):
     for corner in CORNERS:
         figures = printed_figures(Path(run) / "spec" / "range" / corner / "run.log")
         parameters = model_parameters(run, corner)
-        fir, _ = model_curves(parameters)
+        fir, _ = corner_curves(run, corner)
         cg, well, noise = fir[round(parameters["t_int_s"] * 1e6, 6)]
         lines.append(f"| {corner} | {figures['linear_range_e']:.0f} | {parameters['model_linear_range_e']:.0f} "
                      f"| {transistor_full_well(charges, figures):.0f} "
@@ -257,7 +264,7 @@ def write_records(run):
 
 
 def main(argv):
-    run = Path(argv[1]) if len(argv) > 1 else RUN
+    run = str(Path(argv[1]) if len(argv) > 1 else RUN)
     try:
         for plot in (plot_cds, plot_gain, plot_noise, plot_histogram, plot_dark, write_records):
             plot(run)

@@ -12,44 +12,50 @@ Every figure below comes from `signoff run signoff/readout.toml` in `make check`
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| read_noise | at most 1.5 e- rms | 1.25 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
-| conversion_gain | at least 500 uV/e- | 543 uV/e- (543 to 729) | ss_hot | schematic pixel, extracted core |
-| dark_output | 0.3 to 1.5 V | 0.567 to 0.625 V | 16 samples at each corner | schematic pixel, extracted core |
+| read_noise | at most 1.5 e- rms | 1.24 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
+| conversion_gain | at least 500 uV/e- | 562 uV/e- (562 to 735) | ss_hot | schematic pixel, extracted core |
+| dark_output | 0.3 to 1.5 V | 0.597 to 0.618 V | 16 samples at each corner | schematic pixel, extracted core |
 | comp_settling | at most 100 us | 55 us | every corner | schematic pixel, extracted core |
-| iir_gain | at most 10 % | 1.53 % | tt, transistors against the model's closed form | model against extracted core |
-| column_power | at most 14 uW | 11.66 uW | tt, with 1/128 of the shared row blocks | schematic pixel, extracted core |
-| model_agreement | at most 5 % | 1.89 % | ff_hot | model against extracted core |
-| readout_typical | at most 2 % | 0.47 % | tt | schematic pixel, extracted core |
-| readout | at most 5 % | 0.53 % | ss_cold | schematic pixel, extracted core |
-| autozero_stability | at least 60 deg | 78.8 deg | ss_cold | schematic pixel, extracted core |
-| replica_stability | at least 60 deg | 71.7 deg | ss_cold | schematic pixel, extracted core |
-| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.25 e- rms, missed | tt | schematic pixel, extracted core |
-| photon_counting (stretch) | at least 3 peaks | not measured | the model's histogram is not built | model (not built) |
+| iir_gain | at most 10 % | 1.52 % | tt, transistors against the model's closed form | model against extracted core |
+| column_power | at most 14 uW | 11.79 uW | tt, with 1/128 of the shared row blocks | schematic pixel, extracted core |
+| model_agreement | at most 5 % | 1.94 % (1.16 to 1.94) | ff_hot | model against extracted core |
+| readout_typical | at most 2 % | 0.17 % | tt | schematic pixel, extracted core |
+| readout | at most 5 % | 0.44 % | ss_hot | schematic pixel, extracted core |
+| autozero_stability | at least 60 deg | 111.3 deg | ff_hot | schematic pixel, extracted core |
+| replica_stability | at least 60 deg | 77.7 deg | tt | schematic pixel, extracted core |
+| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.24 e- rms, missed | tt | schematic pixel, extracted core |
+| photon_counting (stretch) | at least 3 peaks | 0 peaks, missed | tt, the model's histogram at its own 1.24 e- rms | model |
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| row_select_dark_output | 0.3 to 1.5 V | 0.574 to 0.619 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
-| row_select_conversion_gain | at least 500 uV/e- | 543 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
+| row_select_dark_output | 0.3 to 1.5 V | 0.602 to 0.614 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
+| row_select_conversion_gain | at least 500 uV/e- | 562 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
 | row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line | schematic pixel, extracted core |
-| replica_tracking | -0.1 to 0.2 | -0.016 to 0.004 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
-| range_monotonic | at least 0 mV | 49.5 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
-| range_monotonic_low_supply | at least 0 mV | 59.9 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
+| replica_tracking | -0.1 to 0.2 | -0.029 to -0.016 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
+| range_monotonic | at least 0 mV | 51.1 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
+| range_monotonic_low_supply | at least 0 mV | 60.6 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
 
-At tt the read noise splits into M1 flicker 0.90 e-, M4 thermal 0.62 e-, M1 thermal 0.47 e-, M4 flicker 0.35 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met or not built stand in `signoff/pending`, which CI prints.
+At tt the read noise splits into M1 flicker 0.89 e-, M4 thermal 0.62 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met stand in `signoff/pending`, which CI prints.
 
 The comp_settling figure can only take the instants at which PHI_CS samples VB (VB1 at 2 + 44k us, VB2 at 11 + 44k us). The bench reports 55 us because the second row's VB2 sample is the first within 1% at every corner, so the true settling lies between 11 and 55 us.
 
-### Dark level and signal range
+### The model
 
-The dark outputs sit 0.07 to 0.12 V above VREF, set by the extra sink copies (I_net = 3/35 of the pixel current, 10 to 15 nA) over the measured C_FIR,eff (1.69 to 2.00 pF). The dark CDS offset (OUT_S less OUT_R) is -0.9 to -1.4 mV at 27 and -40 C and -4.2 to -5.2 mV at 85 C, with a spread (standard deviation) of 0.05 to 0.18 mV over the 16 samples. At 85 C FD rises by 0.0145 mV/us between the windows through the reset pMOS's p+ drain, which is what the hot offset is. At 27 and -40 C FD moves by less than 0.0003 mV/us (dark bench).
+The model bench runs at every corner of the same run, takes its parameters from block benches at that corner, and prints the model's own figures beside the transistors'. They are estimates of the model.
 
-The range bench reads a dark row and rows of 10, 100, 300, 1000 and 3000 e-. The gain per electron grows with charge, because M1's transconductance rises as FD falls, and it is 2% above the 10 e- value at 91 e- (ss_cold), 101 e- (tt), 117 e- (ss_hot), 119 e- (ff_hot at 1.62 V) and 120 e- (ff_hot), interpolated between the rows. The CDS step at 1000 e- is 0.66 to 0.89 V and still grows to 3000 e-, where the signal chain has saturated near VDD. The dark level therefore sits about 0.3 V above the bottom of the 0.3 to 1.5 V window and leaves the signal 0.9 V or more.
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CG, model against transistors (uV/e-) | 701 / 690 | 744 / 735 | 571 / 562 | 691 / 678 |
+| read noise, model fit against .noise estimate (e- rms) | 1.237 / 1.237 | 1.050 / 1.052 | 1.407 / 1.404 | 1.378 / 1.374 |
+| linear range, model against range bench (e-) | 83 / 116 | 73 / 115 | 92 / 158 | 91 / 127 |
+| dark level of OUT_R, model against the dark bench's mean (V) | 0.612 / 0.604 | 0.613 / 0.603 | 0.616 / 0.607 | 0.621 / 0.613 |
+| dark spread of OUT_R, model against 16 samples (mV) | 1.26 / 2.22 | 1.40 / 2.52 | 1.28 / 1.53 | 1.67 / 2.43 |
+| dark CDS spread, model against 16 samples (mV) | 0.067 / 0.051 | 0.068 / 0.047 | 0.125 / 0.085 | 0.169 / 0.158 |
+| resolved photon-counting peaks at a 3 e- mean | 0 | 0 | 0 | 0 |
 
-### Crossed corners
-
-`make crossed` runs azloop, cg, dark, rowsel, range and startup at ten crossings of the process, supply and temperature ranges and of passives against transistors (benches/crossed.toml), outside CI, and writes doc/crossed_corners.txt. Every row holds at every crossing except the two auto-zero margins at sf_cold (the kit's sf corner, pMOS threshold slow and nMOS fast, 1.62 V, -40 C). There FD auto-zeroes at 0.555 V, the reset pMOS has 0.555 V of gate drive, and its resistance with C_FD puts a pole below the crossover: 25.7 deg for the pixel loop and 19.4 deg for the replica loop. The loops still settle within the reset, and cg (796 uV/e-), dark (0.615 V) and range hold at that crossing. The case is listed in `signoff/pending`. The lowest conversion gain of any crossing is 555 uV/e- (ff, 1.98 V, 85 C, cap high).
+Three histogram peaks of a 3 e- mean need 0.379 e- rms or less. The planted faults of `signoff/readout.toml` are an inverted MODE at the C_B switches (caught by conversion_gain) and the signal chain's MODE pin wired to PARK, which the block bench cannot see, so the transistors' CDS step falls while the model's does not (caught by model_agreement). The datasheet gives the dark level, range, full well and crossed corners in full.
 
 ## Layout
 
@@ -84,4 +90,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine (20.2 s for the two rows of cg, 32.7 s for the three rows of readout, in the signoff run of `make check` on 8 cores). The two signoff runs hold about 170 row-equivalents over their corners, samples and planted faults, most of them the dark row's 64 samples and the range bench's six rows at five corners. `make check` took 275 and 310 s of wall time in two runs in a clean clone on 8 cores, and `.ci/run`, which also installs the Python packages first, 4 min 37 s and 5 min 12 s. `make crossed` takes a few minutes on 8 cores.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In a clean clone on 8 cores `make check` took 693 s of wall time and `.ci/run`, which also installs the Python packages first, 11 min 37 s. `make crossed` took 6 min 31 s, and `make plots` about 2 minutes.

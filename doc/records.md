@@ -2,7 +2,7 @@
 
 | Corner | Linear range, transistors (e-) | Linear range, model (e-) | Full well, transistors (e-) | Full well, model (e-) | Read noise, model (e- rms) | Dynamic range, model (dB) |
 |---|---|---|---|---|---|---|
-| tt | 101 | 82 | 1249 | 1007 | 1.25 | 58.2 |
-| ss_cold | 91 | 73 | 1372 | 964 | 1.06 | 59.2 |
-| ss_hot | 117 | 91 | 2354 | 1249 | 1.43 | 58.8 |
-| ff_hot | 120 | 91 | 1185 | 1027 | 1.39 | 57.4 |
+| tt | 116 | 83 | 1197 | 992 | 1.24 | 58.1 |
+| ss_cold | 115 | 73 | 1081 | 934 | 1.05 | 59.0 |
+| ss_hot | 158 | 92 | 2241 | 1195 | 1.41 | 58.6 |
+| ff_hot | 127 | 91 | 1163 | 1016 | 1.38 | 57.4 |
