@@ -47,7 +47,7 @@ The other blocks are schematics.
 |---|---|---|
 | `pixel` (cells/pixel.sp) | FD COL AZ SEL_N RST_N VDD | one a pixel; AZ goes to the column's AZL |
 | `comp` (cells/comp.sp) | VB IBIAS RST_N CB2 COLR AZR VDD VSS | one a column; AZR is wired to COLR |
-| `azsw` (cells/azsw.sp) | AZL COL AZSW VREF VDD VSS | one a column |
+| `azsw` (cells/azsw.sp) | AZL COL AZSW VREF VDD VSS | one a column, with the auto-zero line's lead network (0.9 pF of MIM, 436 um², behind a 0.35 x 500 um poly resistor) |
 | `rowbias` (cells/rowbias.sp) | VBP IBIAS VDD VSS | one for the array; VBP feeds the row drivers |
 | `csrc`, `chain` (cells/csrc.sp, cells/chain.sp) | COL VB PHI_CS G4 VDD VSS; COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS | inside colcore |
 
