@@ -90,4 +90,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In a clean clone on 8 cores `make check` took 693 s of wall time and `.ci/run`, which also installs the Python packages first, 11 min 37 s. `make crossed` took 6 min 31 s, and `make plots` about 2 minutes.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In two runs in a clean clone on 8 cores `make check` took 693 and 778 s of wall time, and `.ci/run`, which also installs the Python packages first, 11 min 37 s and 13 min 1 s. `make crossed` took 6 min 31 s, and `make plots` about 2 minutes.
