@@ -4,7 +4,7 @@ import re
 import statistics
 from dataclasses import dataclass
 
-from benches.blockbench import ROOT, BenchError, clock_spans, read_figures, run_ngspice, spice_number, write_deck
+from benches.blockbench import AC_FREQUENCY, ROOT, BenchError, clock_spans, read_figures, run_ngspice, spice_number, write_deck
 from benches.timing import EDGE_US, FIR
 from model.mismatch import (cds_level_sigma, chains_capacitor_sigma, combined_sigma, coupling_offset, coupling_sigma,
                             dark_output, dark_output_sigma, level_current_sigma, level_sigma, net_current,
@@ -14,13 +14,12 @@ CELLS = ROOT / "cells"
 ARRAY = ROOT / "benches" / "array.sp"
 
 COLUMNS = 64
-BLOCKS = 32
+DRIVERS = 32
 AZ_LEAD = 0.1e-6
 EDGE = EDGE_US * 1e-6
 GATE_STEP = 1e-3
 # VB1 and VB2 step of the level run, about one sigma of the VB1 driver
 LEVEL_STEP = 4e-3
-AC_FREQUENCY = 10e3
 FAILED = -1e3
 
 SWITCH_OFF = ".param MC_MM_SWITCH=0"
@@ -178,19 +177,19 @@ def read_columns(text, count):
 
 
 @dataclass
-class Blocks:
+class Drivers:
     vb1: list
     gm_over_i: float
 
 
-def read_blocks(text, count, step):
+def read_drivers(text, count, step):
     """VB1 of each compensation block and M4's gm/I from the sink copies' step."""
     names = [f"vb1_{k}" for k in range(1, count + 1)] + ["sink_low", "sink_high"]
     figures = read_figures(text, names)
     low, high = abs(figures["sink_low"]), abs(figures["sink_high"])
     if low < 1e-12 or high <= low:
         raise BenchError(f"sink copies carry {low:.4g} A, then {high:.4g} A 1 mV higher")
-    return Blocks([figures[f"vb1_{k}"] for k in range(1, count + 1)], math.log(high / low) / step)
+    return Drivers([figures[f"vb1_{k}"] for k in range(1, count + 1)], math.log(high / low) / step)
 
 
 def level_slope(base, raised, log_step):
@@ -242,7 +241,7 @@ def run_columns(corner, name, clocks, bias, count=COLUMNS):
     return read_columns(run_ngspice(deck), count)
 
 
-def run_blocks(corner, name, bias, count=BLOCKS):
+def run_drivers(corner, name, bias, count=DRIVERS):
     """VB1 of separate compensation block drivers with mismatch, and M4's gm/I at the held VB1."""
     sink = sink_device()
     deck = write_deck(
@@ -251,7 +250,7 @@ def run_blocks(corner, name, bias, count=BLOCKS):
         count=count, driver=driver_lines(), blocks=block_lines(count, array_values()["ibias"]),
         sinks="\n".join(f"XM4G{k} drain gate 0 0 {sink}" for k in range(1, count + 1)),
         vb1=f"{bias['vb1']:.6f}", vb1_step=f"{bias['vb1'] + GATE_STEP:.6f}", col=f"{bias['col_az']:.6f}")
-    return read_blocks(run_ngspice(deck), count, GATE_STEP)
+    return read_drivers(run_ngspice(deck), count, GATE_STEP)
 
 
 def run_coupling(corner, name, bias, v_dark):
@@ -291,7 +290,7 @@ class Offsets:
     sigma_level: float
 
 
-def column_offsets(columns, blocks, c_fir):
+def column_offsets(columns, drivers, c_fir):
     """Means and spreads of the block benches' samples, with C_FIR's spread relative to C_FIR,eff.
 
     step_level is the step's growth for each unit of relative level, from its regression on the log of each
@@ -306,10 +305,10 @@ def column_offsets(columns, blocks, c_fir):
     _, sigma_step = spread(steps)
     step_level = statistics.linear_regression([math.log(az) for az in columns.pixel_az], steps).slope
     _, sigma_cap = spread(columns.cap)
-    _, sigma_vb1 = spread(blocks.vb1)
+    _, sigma_vb1 = spread(drivers.vb1)
     return Offsets(ratio_r, ratio_s, sigma_ratio, i_az, i_cs1, i_cs2, sigma_cs1 / i_cs1, sigma_cs2 / i_cs2,
                    statistics.correlation(columns.sink_az, columns.sink_window), sigma_step, step_level,
-                   sigma_cap / c_fir, sigma_vb1, level_sigma(blocks.gm_over_i, sigma_vb1))
+                   sigma_cap / c_fir, sigma_vb1, level_sigma(drivers.gm_over_i, sigma_vb1))
 
 
 def comp_counts():
@@ -352,15 +351,15 @@ def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
     """Run the mismatch block benches at the row's biases; print and return the model's dark level and spread."""
     bias = {"vb1": rows["vb1_bias"], "col_az": rows["col_az_bias"], "vb2": rows["g4_bias"], "col": rows["col_bias"]}
     columns = run_columns(corner, "mismatch_columns", clocks, bias)
-    blocks = run_blocks(corner, "mismatch_vb1", bias)
-    offsets = column_offsets(columns, blocks, c_fir)
+    drivers = run_drivers(corner, "mismatch_vb1", bias)
+    offsets = column_offsets(columns, drivers, c_fir)
     replicas, copies = comp_counts()
     vref = array_values()["vref"]
 
     # raise the current level of the same columns, as a higher VB1 does through the replicas
     raised = run_columns(corner, "mismatch_level", clocks,
                          {**bias, "vb1": bias["vb1"] + LEVEL_STEP, "vb2": bias["vb2"] + LEVEL_STEP})
-    log_step = blocks.gm_over_i * LEVEL_STEP
+    log_step = drivers.gm_over_i * LEVEL_STEP
     level_r = level_slope((columns.pixel_r, columns.sink_window), (raised.pixel_r, raised.sink_window), log_step)
     level_s = level_slope((columns.pixel_s, columns.sink_window), (raised.pixel_s, raised.sink_window), log_step)
 

@@ -192,7 +192,7 @@ def columns(**changes):
 
 
 def test_column_offsets_known_answer():
-    offsets = bench.column_offsets(columns(), bench.Blocks([0.779, 0.780, 0.781], 7.5), 1.6e-12)
+    offsets = bench.column_offsets(columns(), bench.Drivers([0.779, 0.780, 0.781], 7.5), 1.6e-12)
     assert offsets.ratio_r == pytest.approx(0.91, rel=1e-9)
     assert offsets.ratio_s == pytest.approx(0.91 - 0.4e-9 / 100e-9, rel=1e-4)
     assert offsets.sigma_ratio == pytest.approx(0.01, rel=1e-9)
@@ -212,7 +212,7 @@ def test_column_offsets_take_the_pixel_ratio_not_the_sink():
     # the pixel's own auto-zero current divides its post-reset current
     own = [90e-9, 91e-9, 92e-9]
     offsets = bench.column_offsets(columns(pixel_az=own, pixel_r=own, pixel_s=own),
-                                   bench.Blocks([0.78, 0.78, 0.78], 7.5), 1.6e-12)
+                                   bench.Drivers([0.78, 0.78, 0.78], 7.5), 1.6e-12)
     assert offsets.ratio_r == pytest.approx(1.0, rel=1e-9)
     assert offsets.sigma_ratio == pytest.approx(0.0, abs=1e-12)
 
@@ -384,7 +384,7 @@ def run_blocks_check(tmp_path, count=3, step_ok=True):
     deck = tmp_path / "vb1_check.sp"
     deck.write_text("\n".join(driver_circuit(count, step_ok) + [".control", "set num_threads=1", control.rstrip("\n"),
                                                                 ".endc", ".end"]) + "\n")
-    return bench.read_blocks(run_ngspice(deck), count, 1e-3)
+    return bench.read_drivers(run_ngspice(deck), count, 1e-3)
 
 
 def test_blocks_known_answer(tmp_path):
