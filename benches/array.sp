@@ -1,12 +1,12 @@
 * Column array around the selected pixel
 .include ../cells/rowbias.sp
 .include ../cells/azsw.sp
+.include ../cells/vbbuf.sp
+.include ../cells/csrc.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
 * every clock and bias reaches the IP through 1 kohm
-IIBIAS vdd ck_ibias {ibias_a}
-RIBIAS ck_ibias ibias 1k
 VVREF ck_vref 0 {vref_v}
 RVREF ck_vref vref 1k
 RSELROW ck_selrow selrow 1k
@@ -65,11 +65,40 @@ BXROW xrow 0 V=max(v(vdd)-0.12, 0)
 VCOLROW colrow 0 0.7
 CWROW sel_n 0 300f
 
-* column core and compensation
-* AZR meets COLR through the replica reset return, which azloop opens
+* column core
 XCORE col vb phi_cs park sel_r rst_r iirsh_r iirrst_r out_r sel_s rst_s iirsh_s iirrst_s out_s mode vref vdd 0 colcore
-XCOMP vb ibias rst_n cb2 colr azr vdd 0 comp
+
+* shared compensation block and VB line buffer
+* one of each serves the array; they draw from vdd_comp, so the power bench can count one column's share
+* AZR meets COLR through the replica reset return, which azloop opens, and the buffer's inverting input
+* meets its output through RVBN, which vbline opens
+VCOMPSUP vdd vdd_comp 0
+IIBIAS vdd_comp ck_ibias {ibias_a}
+RIBIAS ck_ibias ibias 1k
+XCOMP vbs ibias rst_n cb2 colr azr vdd_comp 0 comp
 RAZR azr colr 1
+IIBIASBUF vdd_comp ck_ibias_buf {ibias_a}
+RIBIASBUF ck_ibias_buf ibias_buf 1k
+XVBBUF vbo vbs vbn ibias_buf vdd_comp 0 vbbuf
+RVBN vbn vbo 1
+
+* VB line
+* 1.3 mm of 1 um metal2 across 128 columns, as a pi section, with the selected column at the far end
+RWVB vbo vb 170
+CWVBO vbo 0 150f
+CWVB vb 0 150f
+
+* other 127 columns' sinks
+* one instance scaled by m, with its PHI_CS switch, C_CS and sink, switched onto the line at the same edges;
+* its supply is kept apart, so power counts none of it
+VCOLSSUP vdd vdd_cols 0
+XCSROW colrow vb phi_cs g4row vdd_cols 0 csrc m=127
+
+* rest of their PHI_CS switches
+* the kit's lvt devices ignore an instance's m, so the m instance holds one switch pair for 127 C_CS;
+* the other 126 pairs stand beside it as one pair 126 times as wide, driven by the instance's own inverter
+XCSROWN vb phi_cs g4row 0 sky130_fd_pr__nfet_01v8_lvt w=52.92 l=0.15 nf=1 ad=15.35 as=15.35 pd=106.42 ps=106.42
+XCSROWP vb xcsrow.phi_cs_n g4row vdd_cols sky130_fd_pr__pfet_01v8_lvt w=52.92 l=0.35 nf=1 ad=15.35 as=15.35 pd=106.42 ps=106.42
 
 * next-stage loads
 COUTR out_r 0 50f

@@ -51,8 +51,11 @@ def row_select(rows, mode, toggle):
     return points
 
 
-def row_clocks(rows, mode="fir", toggle=False):
-    """Every bench-side clock for a number of rows in one mode; toggle lets the row go between rows."""
+def row_clocks(rows, mode="fir", toggle=False, hold=False):
+    """Every bench-side clock for a number of rows in one mode; toggle lets the row go between rows.
+
+    With hold, the last row's CB2 and second PHI_CS slot stay high to the end, so VB2 reaches its final value.
+    """
     window_r, window_s = windows(mode)
     every = lambda span: [(span[0] + row * ROW_US, span[1] + row * ROW_US) for row in range(rows)]
     last = rows * ROW_US
@@ -71,7 +74,12 @@ def row_clocks(rows, mode="fir", toggle=False):
     reset_s = [(row * ROW_US, row * ROW_US + window_s[0] - 0.2) for row in range(rows)]
 
     # phi_cs samples VB1, then VB2
-    phi_cs = every(FIR["t_cs1"]) + every(FIR["t_cs2"])
+    cs2 = every(FIR["t_cs2"])
+    cb2 = every(FIR["t_cb2"])
+    if hold:
+        cs2[-1] = (cs2[-1][0], last)
+        cb2[-1] = (cb2[-1][0], last)
+    phi_cs = every(FIR["t_cs1"]) + cs2
     phi_cs.sort()
 
     # reset ramps over 0.5 us at both edges
@@ -83,7 +91,7 @@ def row_clocks(rows, mode="fir", toggle=False):
         pwl("azsw", "ck_azsw", pulses(every(FIR["t_azsw"]))),
         pwl("park", "ck_park", pulses(park)),
         pwl("phi_cs", "ck_phi_cs", pulses(phi_cs)),
-        pwl("cb2", "ck_cb2", pulses(every(FIR["t_cb2"]))),
+        pwl("cb2", "ck_cb2", pulses(cb2)),
         pwl("sel_r", "ck_sel_r", pulses(every(window_r))),
         pwl("sel_s", "ck_sel_s", pulses(every(window_s))),
         pwl("rst_r", "ck_rst_r", pulses(reset_r)),
@@ -129,12 +137,15 @@ def timing_params():
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent / "clocks"
     folder.mkdir(parents=True, exist_ok=True)
-    for name, rows, mode, toggle in (("fir1", 1, "fir", False), ("fir2", 2, "fir", False), ("fir3", 3, "fir", False),
-                                     ("fir6", 6, "fir", False), ("iir1", 1, "iir", False), ("fir2row", 2, "fir", True)):
+    for name, rows, mode, toggle, hold in (("fir1", 1, "fir", False, False), ("fir2", 2, "fir", False, False),
+                                           ("fir3", 3, "fir", False, False), ("fir6", 6, "fir", False, False),
+                                           ("iir1", 1, "iir", False, False), ("fir2row", 2, "fir", True, False),
+                                           ("fir3hold", 3, "fir", True, True)):
         select = ", row let go between rows" if toggle else ""
-        header = [f"* Row clocks, {rows} row(s), {mode} mode{select}",
+        held = ", VB2 held in the last row" if hold else ""
+        header = [f"* Row clocks, {rows} row(s), {mode} mode{select}{held}",
                   GENERATED]
-        (folder / f"{name}.sp").write_text("\n".join(header + row_clocks(rows, mode, toggle)) + "\n")
+        (folder / f"{name}.sp").write_text("\n".join(header + row_clocks(rows, mode, toggle, hold)) + "\n")
         print(f"wrote {folder / name}.sp")
 
     # row times and the electron charge for the decks' measures

@@ -12,6 +12,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 * an on-chip reference delivers its current only as the supply comes up, so IBIAS and the select level's bias ramp with VDD
 IRAMP ck_ibias vdd PWL(0 {ibias_a} 10u 0)
 IRAMPROW ck_ibias_row vdd_row PWL(0 {ibias_a} 10u 0)
+IRAMPBUF ck_ibias_buf vdd_comp PWL(0 {ibias_a} 10u 0)
 
 .control
 save v(vb) v(vbp) v(vdd) v(xpix.x) v(col) v(xcore.g4)

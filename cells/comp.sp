@@ -1,5 +1,5 @@
 * Compensation replica and column bias
-.subckt comp VB IBIAS RST_N CB2 COLR AZR VDD VSS
+.subckt comp VBS IBIAS RST_N CB2 COLR AZR VDD VSS
 * replica pixels
 * 32 separate instances, so their mismatch averages
 * the smallest legal MIM stands for each FD: 2.65 fF, near the pixel's 2.5 fF
@@ -76,7 +76,14 @@ XCR32 FDR32 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * Above the zero the loop sees only COLR's wiring and crosses at 10 to 33 MHz at the locked corners, so a larger
 * resistor costs margin at cold and fast corners (62.6 deg at ss, 1.98 V, -40 C with 35 kohm)
 XCCOLR COLRZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
-XRZR COLR COLRZ VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XRZR COLRS COLRZ VSS sky130_fd_pr__res_high_po w=0.35 l=30
+
+* lead network cut
+* the replica loop is open while CB2 is high, so the network is let go and the diode takes only COLR's wiring
+* from the auto-zero level down to VB2; with the 9.2 pF on, G4 ended the slot 2.3 to 5.0 mV from its final value
+* wide lvt pair, a few kohm beside R_Z while the loop runs
+XLN COLR CB2_N COLRS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP COLR CB2 COLRS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica sink
 * exactly one column sink copy for each replica, one by one
@@ -145,8 +152,7 @@ XMBS VBD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.12
 
 * VB1 driver
 * eight copies of the reference branch feed eight sink copies, so VB1 is still M4's gate at IBIAS
-* the eightfold current is the start-up kick: after power-up C_CS still holds a wrong VB2
-* when the second row samples, and VB must recover from that share within 2 us
+* the eightfold current brings VB back from VB2 within 1 us of CB2 falling, and from 0 V soon after power-up
 XMAD1 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD2 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD3 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -175,6 +181,11 @@ XMRD8 VR VR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.122 p
 * VB1 switch while CB2 is low
 XRN VR CB2_N VB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP VR CB2 VB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim point
+* the line buffer takes VBS, which follows VB through R_T. A trim current into VBS while CB2 is high moves
+* VB2 alone, by 100 mV per uA, and leaves the replicas' sinks and VB1 where they are
+XRT VB VBS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * local inverter
 XIN CB2_N CB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -257,3 +257,21 @@ def test_release_is_where_the_toggled_row_lets_go():
     selected = spans_high(waveforms(rowclocks.row_clocks(2, "fir", toggle=True))["selrow"], threshold=0.9)
     print(f"row let go at {[stop for _, stop in selected]} us")
     assert selected[0][1] == pytest.approx(values["t_release"] * 1e6, abs=0.01)
+
+
+def test_held_row_keeps_vb2_to_the_end():
+    held = waveforms(rowclocks.row_clocks(3, "fir", toggle=True, hold=True))
+    plain = waveforms(rowclocks.row_clocks(3, "fir", toggle=True))
+    end = 3 * rowclocks.ROW_US
+    print(f"held cb2 {spans_high(held['cb2'])}, phi_cs {spans_high(held['phi_cs'])}")
+
+    # only the last row's CB2 and second PHI_CS slot change, and they stay high to the end
+    for name in ("cb2", "phi_cs"):
+        held_spans, plain_spans = spans_high(held[name]), spans_high(plain[name])
+        assert len(held_spans) == len(plain_spans)
+        assert held_spans[:-1] == plain_spans[:-1]
+        assert held_spans[-1][0] == plain_spans[-1][0]
+        assert plain_spans[-1][1] < end - 30
+        assert held_spans[-1][1] == pytest.approx(end, abs=0.01)
+    for name in set(plain) - {"cb2", "phi_cs"}:
+        assert held[name] == plain[name], name
