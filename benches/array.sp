@@ -32,6 +32,11 @@ CFDD fdd 0 {127*cfd}
 VFDD fdd_src 0 1.4
 RFDD fdd_src fdd 1meg
 
+* rest of their reset switches
+* the kit's lvt devices ignore an instance's m, so the m instance holds one reset pMOS for 127 pixels;
+* the other 126 stand beside it as one device 126 times as wide, off with its gate at VDD
+XDESELRST fdd vdd azl vdd sky130_fd_pr__pfet_01v8_lvt w=79.38 l=0.35 nf=1 ad=23.02 as=23.02 pd=159.34 ps=159.34
+
 * column wire
 CWIRE col 0 160f
 
