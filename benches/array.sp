@@ -29,7 +29,12 @@ RAZSW ck_azsw azsw 1k
 * one instance scaled by m: they only load and leak into COL, and one mismatch draw for all is the pessimistic case
 XDESEL fdd col azl seld_n vdd vdd pixel m=127
 CFDD fdd 0 {127*cfd}
-VFDD fdd_src 0 1.4
+
+* deselected FD level
+* a deselected FD sits at its own auto-zero level less its charge, so it follows the selected FD 40 mV above it,
+* four sigma of M1's threshold spread. A fixed 1.4 V lay above any auto-zero level and leaked 20 nA through the
+* deselected resets into AZL at fs, 1.62 V, 85 C
+BFDD fdd_src 0 V=v(fd)+0.04
 RFDD fdd_src fdd 1meg
 
 * rest of their reset switches

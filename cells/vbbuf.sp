@@ -12,9 +12,9 @@ XMB3 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMB4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail
-* 16 times the chain, about 30 uA at tt: each slot shares about 18 mV of 115 pF with the line, which the buffer
-* brings back within 0.35 mV before the slot ends at every corner
-XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 m=4
+* 24 times the chain: after power-up the first VB2 sample is far off, and the line must bring 128 C_CS back
+* to VB1 within the next slot. 16 times left VB1 1.7% off at 46 us at ff, 1.98 V, 85 C with high capacitors
+XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 m=6
 
 * input pair
 * lvt and near weak inversion for the most gm per current; the tail node stays 0.22 V or more above VSS,
