@@ -1,4 +1,6 @@
 """Run a bench's own measures on a stand-in circuit."""
+import cmath
+import math
 import re
 import shutil
 import subprocess
@@ -144,3 +146,14 @@ def run_with_measures(folder, name, circuit, deck, elements=(), extra=()):
 def refused(code, figures, failed, name):
     """True when a measure gave no figure: ngspice failed, or reported the measure failed and printed no number."""
     return name not in figures and (code != 0 or name in failed)
+
+
+def unity_crossing(loop, low=1.0, high=1e10):
+    """Unity-gain frequency and phase margin of a loop gain function of frequency, by bisection on |T| = 1."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(cmath.phase(loop(low)))

@@ -1,10 +1,9 @@
 """Loop-gain probe of the azloop bench."""
-import cmath
 import math
 
 import pytest
 
-from deckrun import run_with_control
+from deckrun import run_with_control, unity_crossing
 
 GM = 2.3e-6
 R_COL = 100e6
@@ -21,15 +20,8 @@ def exact_loop(frequency, r_switch, gm):
 
 
 def exact_margin(r_switch, gm):
-    """Unity-gain frequency and phase margin of the stand-in loop, by bisection on |T| = 1."""
-    low, high = 1.0, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(exact_loop(middle, r_switch, gm)) > 1:
-            low = middle
-        else:
-            high = middle
-    return low, 180 + math.degrees(cmath.phase(exact_loop(low, r_switch, gm)))
+    """Unity-gain frequency and phase margin of the stand-in loop."""
+    return unity_crossing(lambda frequency: exact_loop(frequency, r_switch, gm))
 
 
 def run_probe(folder, r_switch, gm, probe=True):

@@ -1,11 +1,10 @@
 """Settling and stability measures of the vbline bench."""
-import cmath
 import math
 import re
 
 import pytest
 
-from deckrun import control_block, run_deck, timing_lines
+from deckrun import control_block, run_deck, timing_lines, unity_crossing
 
 DECK = "benches/vbline.sp"
 
@@ -107,14 +106,7 @@ def exact_loop(frequency, gm1, switch_on):
 
 
 def exact_margin(gm1, switch_on):
-    low, high = 1.0, 1e10
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(exact_loop(middle, gm1, switch_on)) > 1:
-            low = middle
-        else:
-            high = middle
-    return low, 180 + math.degrees(cmath.phase(exact_loop(low, gm1, switch_on)))
+    return unity_crossing(lambda frequency: exact_loop(frequency, gm1, switch_on))
 
 
 def run_stability(folder, gm1, probe=True):
