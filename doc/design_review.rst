@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, azsw and rowbias, extracted column core, at tt, ss_cold, ss_hot and ff_hot) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
+Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw and rowbias, extracted column core, at tt, ss_cold, ss_hot and ff_hot) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,35 +18,35 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks conversion_gain and dark_output
      - RST and RST_N ramp over 0.5 us (``benches/rowclocks.py``); budgets are taken at the post-reset current.
      - cg at every corner, which prints ``post_over_az``
-     - met: CG 562 to 735 uV/e-; post-reset over auto-zero current 0.913 (ss_cold) to 0.929 (ss_hot) with the pMOS-only reset (case 21), dark bench means
+     - met: CG 565 to 729 uV/e-; post-reset over auto-zero current 0.912 (ss_cold) to 0.929 (ss_hot) with the pMOS-only reset (case 21), dark bench means
    * - 2
      - At ff_hot the PARK and CB2 edges at t3 conduct before the reset opens and pull FD, so the dark output clips.
      - breaks dark_output at ff_hot
      - PARK and CB2 close 0.5 us after the reset has ramped off; ``tests/test_rowclocks.py`` holds the rule.
      - dark at ff_hot
-     - met: dark output 0.597 to 0.618 V over 16 samples at each corner
+     - met: dark output 0.576 to 0.627 V over 16 samples at each corner
    * - 3
      - A widened M4r auto-zeroes the replica at the current it later reports, so I_net is about 0.
      - breaks dark_output margin
      - M4r is exactly 32 separate M4 copies; three more copies join through a source switch only while CB2 is high, so I_net = 3/35 of I_p. The dark bench scales I_net by the C_FIR,eff it measures.
      - dark prints ``i_net_r_na`` and ``i_net_s_na`` at every corner
-     - met: I_net 9.8 to 15.0 nA over 16 samples at every corner
+     - met: I_net 10.1 to 15.3 nA over 16 samples at every corner
    * - 4
      - At ss_cold the lvt M1 needs 0.81 to 0.86 V of V_SG, so M1 has no V_SD and FD sits below the pMOS reset's threshold.
      - breaks the design at ss_cold
      - VBP comes from a triode standard-V_t pMOS under an M2 copy, now in rowbias (case 17). M1 is a standard-V_t device (case 16). The nfet_01v8_lvt beside the pMOS reset has gone again (case 21): the pMOS reset alone is 0.63 um wide and keeps the loop stable at ss_cold, where FD sits at 0.60 V.
      - azloop and cg at ss_cold; startup prints VBP and M1's V_SD
-     - met: phase margin 111.3 deg at least (ff_hot); M1 keeps 0.12 V of V_SD at ss_cold, 0.14 V at tt (startup)
+     - met: phase margin 110.9 deg at least (ff_hot); M1 keeps 0.12 V of V_SD at ss_cold, 0.14 V at tt (startup)
    * - 5
      - At ff_hot 127 deselected lvt selects leak 60 to 190 nA into COL.
      - breaks conversion_gain at ff_hot
      - M2 is a standard-V_t pfet_01v8, 2 um long.
      - dark prints ``leak_col_na``; cg at ff_hot
-     - met: leakage of the deselected pixels under 0.11 pA at ff_hot
+     - met: leakage of the deselected pixels under 0.11 pA at ff_hot, with all 127 deselected resets in the bench and the deselected FDs 40 mV above the selected one
    * - 6
      - From power-up IBIAS alone charges the 6 pF VB node, and VB1 settles only at 90 to 99 us.
      - degrades comp_settling margin
-     - While CB2 is low, VB is driven by eight copies of the bias branch into eight sink-copy diodes (8 x IBIAS), so VB slews at power-up, and recovers from C_CS each row, eight times faster.
+     - While CB2 is low, comp's VB is driven by eight copies of the bias branch into eight sink-copy diodes (8 x IBIAS), so it slews eight times faster at power-up. Since one comp serves the array, the line buffer carries VB to every C_CS, and its tail of 24 times its bias chain brings 128 C_CS back from the first, unsettled VB2 within one slot.
      - startup at every corner, six rows from a 10 us VDD ramp
      - met: 55 us at every corner
    * - 7
@@ -54,19 +54,19 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - degrades read_noise margin
      - M1 is sized near the flicker optimum; the stretch rows stay printed as unmet with their figure.
      - noise prints each contributor
-     - met at tt: 1.24 e- (M1 flicker 0.89, M4 thermal 0.62); stretch rows open
+     - met at tt: 1.23 e- (M1 flicker 0.89, M4 thermal 0.61); stretch rows open
    * - 8
      - The transconductor's curvature makes an 80 e- step 1.8 to 2.4% larger than four 20 e- steps.
      - breaks readout_typical
      - The readout rows compare 40 e- with four times 10 e-; M1 sits at IC 1 to 2.
      - readout at every corner
-     - met: 0.17% at tt, at most 0.44% over the corners
+     - met: 0.26% at tt, at most 0.84% over the corners
    * - 9
      - FD has no DC path once the reset opens, so an operating point reports a gm that the windows never see.
      - breaks model_agreement and iir_gain
      - Each bench that needs the integration bias point runs its own one-row transient, then holds FD and M4's gate with DC sources.
      - model, iir and noise
-     - met: model within 1.94% over the corners, iir 1.52% at tt, noise 1.24 e-
+     - met: model within 1.98% over the corners, iir 1.50% at tt, noise 1.23 e-
    * - 10
      - CI holds about 120 row-equivalents, so the 30 min aim is lost at 1.3 min a row.
      - degrades CI time
@@ -78,13 +78,13 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - degrades readout at ss_cold
      - Chain switches are sized for under 1 Mohm across 0.4 to 1.4 V at ss_cold.
      - readout at ss_cold
-     - met: readout 0.53% at ss_cold; the select, now a 1.5 um long lvt pMOS (case 23), drops at most 11 mV at 150 nA over 0.3 to 1.5 V at ss_cold (DC sweep of the chain)
+     - met: readout 0.31% at ss_cold; the select, now a 1.5 um long lvt pMOS (case 23), drops at most 11 mV at 150 nA over 0.3 to 1.5 V at ss_cold (DC sweep of the chain)
    * - 12
      - M1 sized for 2.3 uS puts C_FD,eff at 4.2 fF, and a kit MIM bench FD would be 2.65 to 3.46 fF.
      - degrades conversion_gain margin
      - The bench FD is an ideal 2.5 fF capacitor; C_A is 1.2 pF and C_B 1.8 pF.
      - cg at ss_hot
-     - met: CG 562 uV/e- at ss_hot
+     - met: CG 565 uV/e- at ss_hot
    * - 13
      - PARK turns on as a chain select turns off, so a late select discharges the held output through PARK.
      - breaks every row under clock skew
@@ -102,7 +102,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - hides a conversion_gain and DRC or LVS failure
      - layout/colcore.tcl draws the core; signoff/colcore.toml checks DRC, LVS and extraction, and readout.toml simulates the extracted core in every bench. A planted layout fault leaves one signal-chain C_A unit off OUT_S.
      - ``signoff run signoff/colcore.toml``; cg at every corner in both configurations
-     - met: zero DRC errors, LVS match, 855 fF of wiring; CG 562 to 735 uV/e- extracted; the layout fault fails LVS
+     - met: zero DRC errors, LVS match, 855 fF of wiring; CG 565 to 729 uV/e- extracted; the layout fault fails LVS
    * - 16
      - Found in simulation after the review: an lvt M1 needs only 0.07 to 0.13 V of V_SG at ff_hot, so FD sits near VDD, M1 and M2 run in triode, the open pMOS reset leaks FD down, the auto-zero loop gain falls to -7 dB and CG to 110 uV/e-.
      - breaks conversion_gain, dark_output, model_agreement and autozero_stability at ff_hot
@@ -114,31 +114,31 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks dark_output and conversion_gain in any array
      - rowbias, one per array, makes the select level with a copy of the select-level branch at 32 times its current, and the row driver pulls SEL_N to it. VB1 comes from a private copy of that branch in comp on MREF's mirror.
      - rowsel: the row let go after each row and taken again at every row start, with 127 more M2 gates and 300 fF of row wire; project rows for its dark output, CG and select settling
-     - met: dark 0.602 to 0.614 V, CG 562 to 736 uV/e-, auto-zero current 147.8 to 150.3 nA, select level within 1 mV in 0.45 to 0.52 us
+     - met: dark 0.582 to 0.624 V, CG 565 to 729 uV/e-, auto-zero current 147.8 to 161.8 nA, select level within 1 mV in 0.46 to 0.52 us
    * - 18
      - The replica loop ran at ten times the pixel loop's speed, so the two kept different residues of the reset ramp: at ff_hot the pixel rose by 19% after the reset opened while the replicas fell by 13%, and I_net was 56 nA against a designed 15 nA.
      - degrades dark_output margin
      - With the pMOS-only reset (case 21) the replicas track the pixel within 0.015 of ratio for any COLR from 3.7 to 15 pF. COLR is 9.2 pF, near 32 times the pixel's auto-zero load, and sits behind 31 kohm since case 24. I_net is scaled by the C_FIR,eff that the dark bench measures.
      - dark prints pixel_ratio, replica_ratio and their difference; the project row replica_tracking bounds the difference to -0.1 to 0.2 over the 16 samples at every corner
-     - met: difference -0.029 to -0.016; I_net 11.5 to 14.4 nA at C_FIR,eff 1.53 to 1.84 pF
+     - met: difference -0.029 to -0.015; I_net 10.1 to 15.3 nA at C_FIR,eff 1.53 to 1.84 pF
    * - 19
      - At 1.62 V the linear range ends near 1.4 V, and at ff, 1.62 V, 85 C the CDS step falls past about 300 e-, so a bright pixel reads as a dim one.
      - breaks the readout of bright pixels at a fast hot corner at low supply
      - The dark level fell to 0.57 to 0.62 V (cases 18 and 21). Two leaks that folded the output back past saturation were removed (cases 22 and 23).
      - range: dark, 10, 100, 300, 1000 and 3000 e- rows at every corner and at ff_hot with 1.62 V; the project rows range_monotonic and range_monotonic_low_supply fail on a step that falls
-     - met: smallest rise 51.1 mV (ss_hot) and 60.6 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 115 to 158 e-
+     - met: smallest rise 51.3 mV (ss_hot) and 62.2 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 102 to 188 e-
    * - 20
      - The replicas' reset source was tied to COLR inside comp, so no bench could open the replica loop, and its margin came from a run CI did not repeat.
      - hides a stability failure
      - comp has the ports COLR and AZR, wired together beside comp; azloop opens that joint with a probe of its own.
      - azloop prints replica_phase_margin_deg at every corner (locked row replica_stability)
-     - met: 77.7 deg (tt) to 90.3 deg
+     - met: 80.1 deg (tt) to 91.5 deg
    * - 21
      - At 85 C FD droops by 0.06 mV/us through the n+ drain of the nMOS reset helper, a dark CDS offset of 18 to 25 mV.
      - degrades the dark level and noise at hot corners
      - The nMOS helper is gone and the pMOS reset is 0.63 um wide. Its p+ drain lifts FD by 0.0145 mV/us at 85 C instead.
      - dark prints dark_cds_mv and fd_droop_mv_per_us at every corner
-     - met: mean dark CDS offset -4.9 and -4.8 mV at 85 C, -1.3 and -1.5 mV at 27 and -40 C
+     - met: mean dark CDS offset -5.0 and -5.1 mV at 85 C, -1.4 and -1.1 mV at 27 and -40 C
    * - 22
      - Found with the range bench: with COL saturated within 0.1 V of VDD, the selected pixel's reset pMOS, source on COL and gate at VDD, leaked about 150 pA into FD, and the output fell from 1.02 V at 2000 e- to 0.89 V at 4000 e- at tt.
      - breaks the readout of bright pixels
@@ -150,13 +150,13 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks the readout of bright pixels at fast hot corners
      - The select pMOS is an lvt device 3/1.5 um. A standard-V_t one stops the leak but leaves a 190 mV dead band at ss_cold.
      - range at ff_hot with 1.62 V
-     - met: 60.6 mV of smallest rise there
+     - met: 62.2 mV of smallest rise there
    * - 24
      - Crossed corners: at sf_cold (pMOS slow, nMOS fast, 1.62 V, -40 C) FD auto-zeroes at 0.555 V and the reset pMOS is barely on, so its resistance with C_FD puts a pole below the crossover of both auto-zero loops.
      - degrades autozero_stability and replica_stability outside the locked corners
-     - A zero below each loop's crossover, with the reset and C_FD unchanged: 0.9 pF behind 500 kohm of poly from AZL to VSS in azsw, and 31 kohm in series with COLR's MIM in comp. A wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and plain capacitance needs about 2.6 pF on AZL and 90 pF on COLR (design notes).
+     - A zero below each loop's crossover, with the reset and C_FD unchanged: 0.9 pF behind 500 kohm of poly from AZL to VSS in azsw, and 31 kohm in series with COLR's MIM in comp, which an lvt gate lets go while CB2 is high so that the replica diode reaches VB2 within the slot. A wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and plain capacitance needs about 2.6 pF on AZL and 90 pF on COLR (design notes).
      - ``make crossed`` (doc/crossed_corners.txt), ten crossings outside CI; azloop at the locked corners in CI
-     - met: 64.5 deg for the pixel loop and 65.5 deg for the replica loop at sf_cold, and every row holds at every crossing (``make crossed``). The pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% at ff, 1.98 V, 85 C, cap high, against none before
+     - met: 64.5 deg for the pixel loop and 65.6 deg for the replica loop at sf_cold, and every row holds at every crossing (``make crossed``, with one comp for the array). The pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% at ff, 1.98 V, 85 C, cap high, against none before
    * - 25
      - A reading of the measurement code with five one-line changes: a doubled CDS measure in cg passed every test and row.
      - hides a wrong figure
@@ -175,3 +175,21 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - ``test_bias_branches_count_once`` gives the compensation and row-bias devices their own thermal and flicker generators and checks the bias group and the rest.
      - ``make test``
      - met
+   * - 28
+     - The plan for the next stages: a trim added to the VB1 driver also moves the replicas, so the charging current only scales and the search ends on its lowest code; a trim of the pixel's own auto-zero current costs CG at ss_hot.
+     - breaks conversion_gain at ss_hot
+     - One comp serves the array, and its VB reaches the line buffer's input VBS through R_T (100 kohm of poly), so a trim current into VBS while CB2 is high moves VB2 and every window current, and leaves the replicas' sinks, VB1 and the pixels' auto-zero current alone. The window-comparator search and its trim bench are the next stage and are not built.
+     - vbline prints the line's settling and the buffer's offset at every corner; the trim bench follows with the search
+     - trim point built; no trim bench yet
+   * - 29
+     - The same plan: the comparators see single outputs, which carry about 18 mV rms of FD reset noise, and a noiseless transient bench always converges.
+     - hides a failure of the search
+     - Belongs to the window-comparator search, which is not built.
+     - trim bench with seeded reset steps and a stuck column, with the search
+     - not built
+   * - 30
+     - The same plan: VTH_LO at 0.3 V puts the searched dark level near M4's saturation edge, and a code searched at 14 us doubles its excursion at 28 us.
+     - breaks dark_output after a mode change
+     - Belongs to the window-comparator search, which is not built.
+     - cg, readout and range at the searched code, with the search
+     - not built

@@ -1,6 +1,6 @@
 # bison-readout
 
-bison-readout is the pixel and column readout of a low-light inspection imager on SKY130 (`sky130_fd_pr`, 1.8 V devices only). Each pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window. Two windows, one before and one after charge transfer, land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and suppresses flicker noise. An auto-zero reset ties FD to the column, so the pixel current equals the sampled column current whatever the transconductor's threshold, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range with no trim.
+bison-readout is the pixel and column readout of a low-light inspection imager on SKY130 (`sky130_fd_pr`, 1.8 V devices only). Each pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window. Two windows, one before and one after charge transfer, land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and suppresses flicker noise. An auto-zero reset ties FD to the column, so the pixel current equals the sampled column current whatever the transconductor's threshold, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range with no trim. One compensation block serves the whole array of up to 128 columns, as in the original, and a unity-gain buffer carries its bias to every column's sink over one shared line.
 
 The technique follows the Gm-cell pixel with an adjustable sinc-type filter (L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Temporal Noise CMOS Image Sensor With Adjustable Sinc-Type Filter to Achieve Photon-Counting Capability," IEEE Solid-State Circuits Letters, 2021, section II).
 
@@ -8,36 +8,39 @@ You design an imager from [doc/datasheet.md](doc/datasheet.md): the block diagra
 
 ## Results
 
-Every figure below comes from `signoff run signoff/readout.toml` in `make check` with the pixel, comp, azsw and rowbias as schematics and the column core extracted from its layout, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). signoff prints "on the schematic" for these rows, because the pixel is a schematic. The worst value over the row's corners is given.
+Every figure below comes from `signoff run signoff/readout.toml` in `make check` with the pixel, comp, the VB line buffer, azsw and rowbias as schematics and the column core extracted from its layout, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). signoff prints "on the schematic" for these rows, because the pixel is a schematic. The worst value over the row's corners is given.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| read_noise | at most 1.5 e- rms | 1.24 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
-| conversion_gain | at least 500 uV/e- | 562 uV/e- (562 to 735) | ss_hot | schematic pixel, extracted core |
-| dark_output | 0.3 to 1.5 V | 0.597 to 0.618 V | 16 samples at each corner | schematic pixel, extracted core |
+| read_noise | at most 1.5 e- rms | 1.23 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
+| conversion_gain | at least 500 uV/e- | 565 uV/e- (565 to 729) | ss_hot | schematic pixel, extracted core |
+| dark_output | 0.3 to 1.5 V | 0.576 to 0.627 V | 16 samples at each corner | schematic pixel, extracted core |
 | comp_settling | at most 100 us | 55 us | every corner | schematic pixel, extracted core |
-| iir_gain | at most 10 % | 1.52 % | tt, transistors against the model's closed form | model against extracted core |
-| column_power | at most 14 uW | 11.79 uW | tt, with 1/128 of the shared row blocks | schematic pixel, extracted core |
-| model_agreement | at most 5 % | 1.94 % (1.16 to 1.94) | ff_hot | model against extracted core |
-| readout_typical | at most 2 % | 0.17 % | tt | schematic pixel, extracted core |
-| readout | at most 5 % | 0.44 % | ss_hot | schematic pixel, extracted core |
-| autozero_stability | at least 60 deg | 111.3 deg | ff_hot | schematic pixel, extracted core |
-| replica_stability | at least 60 deg | 77.7 deg | tt | schematic pixel, extracted core |
-| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.24 e- rms, missed | tt | schematic pixel, extracted core |
-| photon_counting (stretch) | at least 3 peaks | 0 peaks, missed | tt, the model's histogram at its own 1.24 e- rms | model |
+| iir_gain | at most 10 % | 1.50 % | tt, transistors against the model's closed form | model against extracted core |
+| column_power | at most 14 uW | 1.20 uW | tt, with 1/128 of comp, the VB line buffer and rowbias | schematic pixel, extracted core |
+| model_agreement | at most 5 % | 1.98 % (1.10 to 1.98) | ff_hot | model against extracted core |
+| readout_typical | at most 2 % | 0.26 % | tt | schematic pixel, extracted core |
+| readout | at most 5 % | 0.84 % | ff_hot | schematic pixel, extracted core |
+| autozero_stability | at least 60 deg | 110.9 deg | ff_hot | schematic pixel, extracted core |
+| replica_stability | at least 60 deg | 80.1 deg | tt | schematic pixel, extracted core |
+| vb_line_stability | at least 60 deg | 67.0 deg (67.0 to 93.2) | ff_hot, least load | schematic pixel, extracted core |
+| read_noise_stretch (stretch) | at most 0.6 e- rms | 1.23 e- rms, missed | tt | schematic pixel, extracted core |
+| photon_counting (stretch) | at least 3 peaks | 0 peaks, missed | tt, the model's histogram at its own 1.23 e- rms | model |
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| row_select_dark_output | 0.3 to 1.5 V | 0.602 to 0.614 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
-| row_select_conversion_gain | at least 500 uV/e- | 562 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
+| row_select_dark_output | 0.3 to 1.5 V | 0.582 to 0.624 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
+| row_select_conversion_gain | at least 500 uV/e- | 565 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
 | row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line | schematic pixel, extracted core |
-| replica_tracking | -0.1 to 0.2 | -0.029 to -0.016 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
-| range_monotonic | at least 0 mV | 51.1 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
-| range_monotonic_low_supply | at least 0 mV | 60.6 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
+| replica_tracking | -0.1 to 0.2 | -0.029 to -0.015 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
+| range_monotonic | at least 0 mV | 51.3 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
+| range_monotonic_low_supply | at least 0 mV | 62.2 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
+| vb_line_settling | at most 1 mV | 0.20 mV | vbline, ff_hot, a column's held sink gate against its final value at the end of each PHI_CS slot | schematic pixel, extracted core |
+| column_power_array | at most 2 uW | 1.20 uW | power, tt, the column with 1/128 of comp, the VB line buffer and rowbias | schematic pixel, extracted core |
 
-At tt the read noise splits into M1 flicker 0.89 e-, M4 thermal 0.62 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met stand in `signoff/pending`, which CI prints.
+At tt the read noise splits into M1 flicker 0.89 e-, M4 thermal 0.61 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met stand in `signoff/pending`, which CI prints.
 
 The comp_settling figure can only take the instants at which PHI_CS samples VB (VB1 at 2 + 44k us, VB2 at 11 + 44k us). The bench reports 55 us because the second row's VB2 sample is the first within 1% at every corner, so the true settling lies between 11 and 55 us.
 
@@ -47,12 +50,12 @@ The model bench runs at every corner of the same run, takes its parameters from 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG, model against transistors (uV/e-) | 701 / 690 | 744 / 735 | 571 / 562 | 691 / 678 |
-| read noise, model fit against .noise estimate (e- rms) | 1.237 / 1.237 | 1.050 / 1.052 | 1.407 / 1.404 | 1.378 / 1.374 |
-| linear range, model against range bench (e-) | 83 / 116 | 73 / 115 | 92 / 158 | 91 / 127 |
-| dark level of OUT_R, model against the dark bench's mean (V) | 0.612 / 0.604 | 0.613 / 0.603 | 0.616 / 0.607 | 0.621 / 0.613 |
-| dark spread of OUT_R, model against 16 samples (mV) | 1.26 / 2.22 | 1.40 / 2.52 | 1.28 / 1.53 | 1.67 / 2.43 |
-| dark CDS spread, model against 16 samples (mV) | 0.067 / 0.051 | 0.068 / 0.047 | 0.125 / 0.085 | 0.169 / 0.158 |
+| CG, model against transistors (uV/e-) | 714 / 702 | 737 / 729 | 573 / 565 | 720 / 706 |
+| read noise, model fit against .noise estimate (e- rms) | 1.229 / 1.229 | 1.055 / 1.057 | 1.405 / 1.402 | 1.356 / 1.352 |
+| linear range, model against range bench (e-) | 83 / 113 | 73 / 102 | 93 / 159 | 93 / 188 |
+| dark level of OUT_R, model against the dark bench's mean (V) | 0.616 / 0.610 | 0.592 / 0.582 | 0.619 / 0.613 | 0.630 / 0.624 |
+| dark spread of OUT_R, model against 16 samples (mV) | 1.28 / 2.56 | 1.27 / 2.42 | 1.26 / 2.02 | 1.73 / 2.93 |
+| dark CDS spread, model against 16 samples (mV) | 0.069 / 0.051 | 0.057 / 0.038 | 0.126 / 0.064 | 0.171 / 0.122 |
 | resolved photon-counting peaks at a 3 e- mean | 0 | 0 | 0 | 0 |
 
 Three histogram peaks of a 3 e- mean need 0.379 e- rms or less. The planted faults of `signoff/readout.toml` are an inverted MODE at the C_B switches (caught by conversion_gain) and the signal chain's MODE pin wired to PARK, which the block bench cannot see, so the transistors' CDS step falls while the model's does not (caught by model_agreement). The datasheet gives the dark level, range, full well and crossed corners in full.
@@ -90,4 +93,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In two runs in a clean clone on 8 cores `make check` took 693 and 778 s of wall time, and `.ci/run`, which also installs the Python packages first, 11 min 37 s and 13 min 1 s. `make crossed` took 6 min 31 s, and `make plots` about 2 minutes.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In a clean clone on 8 cores, with another simulation job of three ngspice runs sharing the machine, `make check` took 696 s of wall time. `make crossed` took 8 min 14 s under the same load, and `make plots` about 1 minute.

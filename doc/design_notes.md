@@ -126,3 +126,21 @@ The lead network on AZL then left each pixel's current a few percent above I_CS1
 
 ## A planted IIR share fault stopped the block bench
 Faults planted in the IIR share gate (its pMOS on IIR_RST, its nMOS on IIR_RST, or the share and C_IIR reset gates swapped) all left the share unable to join C_IIR at the block bench's held bias, so the bench refused C_IIR as a share that reaches no capacitor and iir_gain was not measured rather than missed. The model's planted fault is therefore the signal chain's MODE pin wired to PARK. The block bench holds PARK off and keeps the model's gain, while the transistors lose more than half of the CDS step once PARK joins C_B to the held output.
+
+## G4 ended the second slot up to 5 mV from its final value
+Once comp served the array through the line buffer, the buffer had to follow VB2 as the replica diode formed it. At CB2's rising edge COLR still sits at the replicas' auto-zero level (0.6 to 1.28 V), and the diode must take it down to VB2 (0.72 to 0.80 V). COLR's lead network (9.2 pF behind 31 kohm) made that descent decay with about 0.5 us, so VB2 was still moving when the slot closed, and G4 ended the slot 2.3 to 5.0 mV from its final value (vbline at the four locked corners, schematic pixel with the extracted core). Halving the MIM and doubling the resistor brought that to 0.4 to 1.5 mV but cut the replica loop's margin to 57.3 deg at tt and 52.6 deg at fs, 1.62 V, -40 C. The lead network is needed only while the replicas auto-zero, so an lvt transmission gate (4 and 8 um) now lets it go while CB2 is high. G4 then ends each slot within 0.4 mV of its final value, and the replica loop keeps 80 to 91 deg at the locked corners and 65.6 deg at sf_cold.
+
+## The kit's lvt devices ignore an instance's m
+The other 127 columns' csrc are one instance with m=127. Its sink, its C_CS and its inverter scaled, but its lvt PHI_CS switch pair did not, because the kit's lvt MOSFET subcircuits do not hand the instance's m to their device. The line therefore carried 115 pF behind one 5 kohm switch, which slowed its recovery to about 0.85 us and put the crossover at the greatest load near 12 MHz instead of 0.8 MHz. The array bench now adds the other 126 switch pairs as one pair 126 times as wide. The same held for the 127 deselected pixels' lvt reset pMOS on AZL, which the bench had modelled as one device since the first landing. The other 126 now stand beside the m instance as one device 126 times as wide.
+
+## The deselected FDs leaked through their resets
+With all 127 reset pMOS in the bench, the deselected FDs, held at 1.4 V, leaked about 20 nA into AZL during each auto-zero at fs, 1.62 V, 85 C. The pixel then auto-zeroed at 130 instead of 150 nA, and CG fell to 524 uV/e- with a dark level of 0.387 V (rowsel, `make crossed`). A deselected FD never sits above its own auto-zero level, because its charge only lowers it, so 1.4 V was above anything the array can hold at that corner (the auto-zero level there is 0.97 V). The bench now holds the deselected FDs 40 mV above the selected FD, four sigma of M1's threshold spread, and that crossing reads 630 uV/e- and 0.60 V.
+
+## The line buffer's standard-V_t mirror starved its input pair
+With a pfet_01v8 mirror (24/1 um) the diode took 1.25 V of V_SG at ss_cold, which left the input pair 0.14 V of V_DS. The buffer's gain fell and the line sat 7.7 to 9.7 mV below VBS at ss_cold and 4.0 to 5.6 mV below it at ss_hot. I_CS1 fell with it, and CG at ss_hot dropped from 562 to 546 uV/e- (cg, schematic pixel with the extracted core). An lvt mirror (24/2 um) puts the diode within 0.1 V of VB at the slow corners, and the offset there is -1.0 mV (ss_cold) and +1.1 mV (ss_hot).
+
+## The first VB2 after power-up pulled the line down
+After power-up the first row's VB2 is taken while the replicas have not yet auto-zeroed on a full supply, so the next row's first slot shares 128 C_CS at about 0.46 V with a line at VB1. With a tail of 16 times the bias chain, VB1 was 1.7% off at the end of that slot at ff, 1.98 V, 85 C with high capacitors, and comp_settling read 90 us there (startup, `make crossed`). A tail of 24 times brings it within 0.03% and 55 us.
+
+## Hand runs of a deck differ from signoff's
+ngspice run by hand reads only your own start-up file, while signoff's sets HSPICE compatibility (`ngbehavior=hsa`) and more. Without it, the m=127 instance's C_CS came out at 36 pF and the line settled three times faster than in signoff's runs. To repeat a bench by hand, point ngspice at signoff's start-up folder with `SPICE_USERINIT_DIR=<run folder>/spice`.

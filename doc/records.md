@@ -2,7 +2,7 @@
 
 | Corner | Linear range, transistors (e-) | Linear range, model (e-) | Full well, transistors (e-) | Full well, model (e-) | Read noise, model (e- rms) | Dynamic range, model (dB) |
 |---|---|---|---|---|---|---|
-| tt | 116 | 83 | 1197 | 992 | 1.24 | 58.1 |
-| ss_cold | 115 | 73 | 1081 | 934 | 1.05 | 59.0 |
-| ss_hot | 158 | 92 | 2241 | 1195 | 1.41 | 58.6 |
-| ff_hot | 127 | 91 | 1163 | 1016 | 1.38 | 57.4 |
+| tt | 113 | 83 | 1137 | 976 | 1.23 | 58.0 |
+| ss_cold | 102 | 73 | 1300 | 957 | 1.06 | 59.2 |
+| ss_hot | 159 | 93 | 2221 | 1185 | 1.40 | 58.5 |
+| ff_hot | 188 | 93 | 1081 | 979 | 1.36 | 57.2 |
