@@ -4,7 +4,7 @@ CONFIG := signoff/readout.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all readout clocks layout plots crossed test check signoff clean
+.PHONY: all readout clocks layout plots crossed attempts test check signoff clean
 
 all: readout
 
@@ -34,6 +34,10 @@ crossed: layout
 	{ echo "Crossed-corner record, written by make crossed from signoff sim on benches/crossed.toml; misses are kept"; \
 	  signoff sim benches/crossed.toml azloop cg dark rowsel range startup vbline --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossed; } 2>&1 | tee doc/crossed_corners.txt
+
+# stretch read-noise attempts, outside CI: lone devices at the pixel's bias through the CDS weight
+attempts:
+	$(PYTHON) -m benches.attempts build/attempts
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -62,7 +62,7 @@ def read_spectra(path):
     return dict(zip(names, table.T))
 
 
-def read_bias(path):
+def read_bias(path, keys=BIAS_KEYS, positive=("gm_s", "c_fd_eff_f", "c_fir_eff_f")):
     """The bench's bias figures, one "name = value" a line, in SI units."""
     path = Path(path)
     if not path.is_file():
@@ -79,10 +79,10 @@ def read_bias(path):
         if not math.isfinite(value):
             raise NoiseDataError(f"{path}:{number}: cannot read {line!r}")
         bias[name.strip()] = value
-    missing = [key for key in BIAS_KEYS if key not in bias]
+    missing = [key for key in keys if key not in bias]
     if missing:
         raise NoiseDataError(f"{path}: no {', '.join(missing)}")
-    for key in ("gm_s", "c_fd_eff_f", "c_fir_eff_f"):
+    for key in positive:
         if bias[key] <= 0:
             raise NoiseDataError(f"{path}: {key} = {bias[key]} is not positive")
     return bias
