@@ -206,6 +206,21 @@ Capacitor options. SKY130's MIM (2 fF/um²) serves for C_FIR, C_B, C_IIR and C_C
 
 Compensation. The original shares one compensation block among the whole array (section II), and so does this readout. The replica keeps 32 pixels and 9.2 pF on COLR, so that it reproduces the pixel's post-reset current with the pixel's loop speed, and a unity-gain buffer of kit transistors carries VB to every column, because 128 C_CS (115 pF) would otherwise load the replica diode at each PHI_CS edge.
 
+## Stretch read noise attempts
+
+The stretch read noise of 0.6 e- rms at tt is not met, and neither is photon counting. Three attempts were made on the design with the shared compensation block, each first on lone devices (`make attempts`) and then on the whole column with `signoff sim signoff/readout.toml noise cg dark range azloop power` at the four locked corners, with the schematic pixel and the extracted column core and no mismatch. The table gives the read noise at tt and what each change breaks. The design notes hold every figure.
+
+| Attempt | Change | Read noise at tt (e- rms) | M1 flicker (e- rms) | What fails |
+|---|---|---|---|---|
+| today | pfet_01v8 0.8/0.35 um M1, 150 nA, M4 0.42/18 um | 1.227 | 0.889 | nothing |
+| 1 | pfet_01v8_hvt M1, same size | 1.075 | 0.745 | auto-zero and replica margins of 16 deg at sf, 1.62 V, -40 C |
+| 1 | pfet_01v8_lvt M1, 1.4/0.35 um | 22.7 | 0.774 | every row at every corner: FD auto-zeroes near VDD |
+| 2 | 300 nA, every sink copy 0.84/18 um | 1.050 | 0.824 | replica_stability at tt (55.0 deg) and ss_hot (57.6 deg) |
+| 3 | M4 four 1.26/18 um in series | 1.097 | 0.890 | conversion_gain (466 uV/e- at ss_hot) and vb_line_stability, with the dark output below VREF |
+| 3 | M4 two 0.84/18 um in series | 1.135 | 0.889 | vb_line_stability at ss_hot and ff_hot, where G4 does not repeat |
+
+M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.69 e- rms (lone runs), so 0.6 e- rms is out of reach with a 2.5 fF FD and 14 us windows.
+
 ## Limits of use
 
 Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 102 e- at ss_cold (1.62 V), 113 e- at tt (1.8 V), 159 e- at ss_hot (1.62 V), 115 e- at ff_hot on 1.62 V and 188 e- at ff_hot (1.98 V), from the range bench. At the crossing of slow pMOS and fast nMOS at 1.62 V and -40 C (`make crossed`, outside CI) it is 62 e-. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
