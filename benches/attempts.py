@@ -58,7 +58,7 @@ AZ_FD = {"sf_cold": 0.555, "ff_hot": 1.274}
 # the noise bench's terms at tt that no lone device holds, in e- rms: the bias blocks and M2
 OTHER_E = {"bias": 0.051, "m2": 0.028}
 
-# frequency at which the CDS weight holds most of the flicker noise
+# frequency at which the CDS weight on flicker noise peaks
 FLICKER_BAND_HZ = 25e3
 
 # noise-card edits that take the hvt's flicker apart, towards the standard device's card

@@ -189,7 +189,7 @@ The hvt card has a twelfth of the standard device's noia. The lone runs take the
 | lintnoi -0.2 um | 0.375 | 0.520 |
 | all three | 0.086 | 0.254 |
 
-At 25 kHz, where the CDS weight holds most of the flicker noise, ef gives back a factor of 3.4, lintnoi 2.0 and noib 1.2, so the hvt keeps 0.76 of the standard device's density and 0.742 e- of flicker.
+At 25 kHz, where the CDS weight on flicker noise peaks, ef gives back a factor of 3.4, lintnoi 2.0 and noib 1.2, so the hvt keeps 0.76 of the standard device's density and 0.742 e- of flicker.
 
 The hvt at today's size promised 1.069 e-, so it was run on the whole column, in the pixel and its 32 replicas. The lvt promised 1.124 e- at tt, but it needs only 0.031 V of V_SG at ff_hot, so it was run to record where it fails. The standard device's best size gains 0.003 e- and was not run.
 
