@@ -36,27 +36,27 @@ CORNERS = {
 }
 
 # pixel bias at mid reset window, tt: noise bench at its held operating point, schematic pixel, extracted core
-M1_CURRENT = 145.1e-9
-M1_VSD = 0.1373
-M4_VDS = 0.5538
-I_NET = 13.07e-9
-C_FD_EFF = 4.235e-15
+M1_CURRENT = 144.4e-9
+M1_VSD = 0.1376
+M4_VDS = 0.5542
+I_NET = 13.16e-9
+C_FD_EFF = 4.233e-15
 C_FIR_EFF = 1.676e-12
 KELVIN = 300.15
 
-# FD to COL transconductance over M1's own gm in the same run (2.256 against 2.340 uS), which M2 and
+# FD to COL transconductance over M1's own gm in the same run (2.246 against 2.328 uS), which M2 and
 # M1's output conductance lose; M1's own noise loses the same share, the sink's and the chains' do not
-CASCODE = 0.9643
+CASCODE = 0.9645
 
 # auto-zero bias: M1 carries I_CS1 (IBIAS) at the lowest V_SD (startup bench, ss_cold)
 AZ_CURRENT = 150e-9
 AZ_VSD = 0.12
 
 # FD during auto-zero with today's M1: azloop at sf_cold (crossed corners) and ff_hot
-AZ_FD = {"sf_cold": 0.555, "ff_hot": 1.274}
+AZ_FD = {"sf_cold": 0.555, "ff_hot": 1.275}
 
 # the noise bench's terms at tt that no lone device holds, in e- rms: the bias blocks and M2
-OTHER_E = {"bias": 0.051, "m2": 0.028}
+OTHER_E = {"bias": 0.050, "m2": 0.028}
 
 # frequency at which the CDS weight on flicker noise peaks
 FLICKER_BAND_HZ = 25e3

@@ -147,24 +147,24 @@ ngspice run by hand reads only your own start-up file, while signoff's sets HSPI
 
 ## Stretch read noise: three attempts
 
-The stretch row asks for 0.6 e- rms at tt. With the shared compensation block the noise bench reads 1.227 e- at tt, made of M1 flicker 0.889 e-, M4 thermal 0.606 e-, M1 thermal 0.468 e-, M4 flicker 0.342 e-, the chains' kT/C 0.099 e-, the bias blocks 0.051 e- and M2 0.028 e-. Each attempt below was first worked out on lone devices and then, where the lone devices promised a gain, run on the whole column.
+The stretch row asks for 0.6 e- rms at tt. With the shared compensation block the noise bench reads 1.229 e- at tt, made of M1 flicker 0.890 e-, M4 thermal 0.608 e-, M1 thermal 0.468 e-, M4 flicker 0.342 e-, the chains' kT/C 0.099 e-, the bias blocks 0.050 e- and M2 0.028 e-. Each attempt below was first worked out on lone devices and then, where the lone devices promised a gain, run on the whole column.
 
 ### How the attempts were run
 
-`make attempts` runs benches/attempts.py, outside CI. It runs benches/lone_device.sp once for each transistor, or series stack of equal transistors, at the pixel's bias. The deck finds the gate level that carries the target current with the drain held, measures gm and the gate capacitance in an AC run, and writes the drain current noise from .noise. The script refers that noise to FD through the pixel's gm, weights it by the CDS sinc of two 14 us windows 16 us apart (model/noise.py), and converts it to electrons on C_FD,eff, taken as 2.90 fF for the rest of FD plus the device's own gate. The bias is the noise bench's held operating point at tt: M1 carries 145.1 nA at a V_SD of 0.137 V, and M4 carries 132 nA at a V_DS of 0.554 V, for which the deck finds M4's gate at 0.765 V, the noise bench's held G4. The sink, the chains' kT/C and the bias blocks see the column's transconductance, which is 0.964 of M1's own gm because M2 and M1's output conductance take a share. For today's pixel the lone devices add up to 1.227 e-, and each term lies within 0.001 e- of the noise bench.
+`make attempts` runs benches/attempts.py, outside CI. It runs benches/lone_device.sp once for each transistor, or series stack of equal transistors, at the pixel's bias. The deck finds the gate level that carries the target current with the drain held, measures gm and the gate capacitance in an AC run, and writes the drain current noise from .noise. The script refers that noise to FD through the pixel's gm, weights it by the CDS sinc of two 14 us windows 16 us apart (model/noise.py), and converts it to electrons on C_FD,eff, taken as 2.90 fF for the rest of FD plus the device's own gate. The bias is the noise bench's held operating point at tt: M1 carries 144.4 nA at a V_SD of 0.138 V, and M4 carries 131 nA at a V_DS of 0.554 V, for which the deck finds M4's gate at 0.764 V, the noise bench's held G4. The sink, the chains' kT/C and the bias blocks see the column's transconductance, which is 0.964 of M1's own gm because M2 and M1's output conductance take a share. For today's pixel the lone devices add up to 1.229 e-, and each term lies within 0.001 e- of the noise bench.
 
 A full run is `signoff sim signoff/readout.toml noise cg dark range azloop power --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, on a copy of the tree with the change and after `make layout`. The pixel, comp, vbbuf, azsw and rowbias are schematics and the column core is extracted from its layout, with M4 redrawn where an attempt changes it. The margins at slow pMOS, fast nMOS, 1.62 V and -40 C come from `signoff sim benches/crossed.toml azloop --corner sf_cold --samples 0`. The same commands on the unchanged tree give the reference.
 
 | Reference (today) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG (uV/e-) | 705 | 731 | 566 | 710 |
-| Dark output, no mismatch (V) | 0.608 to 0.609 | 0.581 to 0.583 | 0.606 to 0.611 | 0.618 to 0.623 |
-| Linear range, 2% of the 10 e- step (e-) | 118 | 105 | 172 | 197 |
-| Auto-zero margin (deg) | 117.0 | 116.0 | 117.9 | 111.0 |
+| CG (uV/e-) | 702 | 729 | 565 | 706 |
+| Dark output, no mismatch (V) | 0.609 to 0.610 | 0.582 to 0.583 | 0.609 to 0.614 | 0.619 to 0.624 |
+| Linear range, 2% of the 10 e- step (e-) | 113 | 102 | 159 | 188 |
+| Auto-zero margin (deg) | 116.9 | 116.1 | 117.8 | 110.9 |
 | Replica margin (deg) | 80.1 | 88.2 | 81.1 | 91.5 |
-| Column power with its share of the shared blocks (uW) | 0.97 | 0.90 | 0.94 | 1.09 |
+| Column power with its share of the shared blocks (uW) | 1.20 | 1.13 | 1.18 | 1.31 |
 
-At sf_cold the margins are 64.3 deg (pixel loop) and 65.6 deg (replica loop), with FD at 0.555 V during auto-zero.
+At sf_cold the margins are 64.5 deg (pixel loop) and 65.6 deg (replica loop), with FD at 0.555 V during auto-zero.
 
 ### Attempt 1: M1's device and area
 
@@ -172,10 +172,10 @@ The lone runs cover pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, W from 0.42 to 2
 
 | M1 | M1 flicker (e-) | M1 thermal (e-) | Total (e-) | V_SG, sf_cold (V) | FD in auto-zero, sf_cold (V) | V_SG, ff_hot (V) |
 |---|---|---|---|---|---|---|
-| pfet_01v8 0.8/0.35 (today) | 0.889 | 0.468 | 1.227 | 1.065 | 0.555 | 0.703 |
-| pfet_01v8 1.0/0.35 | 0.859 | 0.477 | 1.224 | 1.053 | 0.567 | 0.700 |
-| pfet_01v8_lvt 1.4/0.35 | 0.776 | 0.439 | 1.124 | 0.564 | 1.056 | 0.031 |
-| pfet_01v8_hvt 0.8/0.35 | 0.742 | 0.351 | 1.069 | 1.141 | 0.479 | 0.782 |
+| pfet_01v8 0.8/0.35 (today) | 0.890 | 0.468 | 1.229 | 1.065 | 0.555 | 0.703 |
+| pfet_01v8 1.0/0.35 | 0.859 | 0.478 | 1.226 | 1.053 | 0.567 | 0.700 |
+| pfet_01v8_lvt 1.4/0.35 | 0.776 | 0.439 | 1.125 | 0.564 | 1.056 | 0.031 |
+| pfet_01v8_hvt 0.8/0.35 | 0.742 | 0.351 | 1.070 | 1.141 | 0.479 | 0.782 |
 
 The standard device's flicker term stays between 0.86 and 0.89 e- from 0.8/0.35 to 2.0/0.35 um, because its input-referred density falls more slowly than the gate grows. Where the gate equals the rest of FD (2.0/0.35 um) it is 0.892 e-, and the lower gm over C_FD,eff raises the total to 1.42 e-. The lowest flicker term of each device on the grid is 0.859 e- (standard), 0.649 e- (lvt, 1.0/1.0 um) and 0.693 e- (hvt, 2.0/0.35 um).
 
@@ -184,27 +184,27 @@ The hvt card has a twelfth of the standard device's noia. The lone runs take the
 | hvt card | Flicker density at 25 kHz, against pfet_01v8 | M1 flicker (e-) |
 |---|---|---|
 | as in the kit (noib 2e25, ef 0.88, lintnoi -0.06 um) | 0.760 | 0.742 |
-| noib 0 | 0.616 | 0.667 |
-| ef 1.0 | 0.226 | 0.411 |
-| lintnoi -0.2 um | 0.375 | 0.520 |
+| noib 0 | 0.615 | 0.667 |
+| ef 1.0 | 0.225 | 0.411 |
+| lintnoi -0.2 um | 0.374 | 0.521 |
 | all three | 0.086 | 0.254 |
 
 At 25 kHz, where the CDS weight on flicker noise peaks, ef gives back a factor of 3.4, lintnoi 2.0 and noib 1.2, so the hvt keeps 0.76 of the standard device's density and 0.742 e- of flicker.
 
-The hvt at today's size promised 1.069 e-, so it was run on the whole column, in the pixel and its 32 replicas. The lvt promised 1.124 e- at tt, but it needs only 0.031 V of V_SG at ff_hot, so it was run to record where it fails. The standard device's best size gains 0.003 e- and was not run.
+The hvt at today's size promised 1.070 e-, so it was run on the whole column, in the pixel and its 32 replicas. The lvt promised 1.125 e- at tt, but it needs only 0.031 V of V_SG at ff_hot, so it was run to record where it fails. The standard device's best size gains 0.003 e- and was not run.
 
 | pfet_01v8_hvt 0.8/0.35 | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG (uV/e-) | 718 | 717 | 601 | 757 |
-| Dark output, no mismatch (V) | 0.603 to 0.604 | 0.572 to 0.573 | 0.591 to 0.596 | 0.610 to 0.616 |
-| Linear range (e-) | 115 | 86 | 147 | 139 |
-| Auto-zero margin (deg) | 117.6 | 71.3 | 119.9 | 112.7 |
+| CG (uV/e-) | 715 | 715 | 600 | 753 |
+| Dark output, no mismatch (V) | 0.604 to 0.605 | 0.572 to 0.573 | 0.593 to 0.598 | 0.611 to 0.617 |
+| Linear range (e-) | 110 | 83 | 136 | 125 |
+| Auto-zero margin (deg) | 117.5 | 71.5 | 119.8 | 112.6 |
 | Replica margin (deg) | 77.5 | 69.1 | 74.9 | 84.7 |
-| Column power (uW) | 0.96 | 0.89 | 0.93 | 1.08 |
+| Column power (uW) | 1.19 | 1.13 | 1.17 | 1.30 |
 
-The read noise at tt is 1.075 e-: M1 flicker 0.745 e-, M4 thermal 0.594 e-, M1 thermal 0.353 e-, M4 flicker 0.334 e-, kT/C 0.097 e-. Every other locked row holds at the four locked corners too: startup, iir, model, readout, rowsel and vbline with no mismatch, and the dark row with 16 samples at each corner (0.537 to 0.942 V). The samples at ss_cold spread much more than the others, though, with the dark output at a sigma of 111 mV and the pixel's post-reset current from 123 to 189 nA, where FD auto-zeroes at 0.50 V. The same samples on today's pixel give a sigma of 2.4 mV at ss_cold and 0.575 to 0.626 V over every corner. At sf_cold FD auto-zeroes at 0.479 V, as the lone runs predicted, and the margins fall to 16.4 deg (pixel loop) and 16.3 deg (replica loop), against the 60 deg of the locked rows. The lead networks on AZL and COLR were sized for FD at 0.555 V there, and at 0.479 V the reset pMOS is weaker still.
+The read noise at tt is 1.076 e-: M1 flicker 0.745 e-, M4 thermal 0.596 e-, M1 thermal 0.354 e-, M4 flicker 0.334 e-, kT/C 0.097 e-. Every other locked row holds at the four locked corners too: startup, iir, model, readout, rowsel and vbline with no mismatch, and the dark row with 16 samples at each corner (0.537 to 0.938 V). The samples at ss_cold spread much more than the others, though, with the dark output at a sigma of 109 mV and the pixel's post-reset current from 123 to 188 nA, where FD auto-zeroes at 0.50 V. The same samples on today's pixel give a sigma of 2.4 mV at ss_cold and 0.576 to 0.627 V over every corner. At sf_cold FD auto-zeroes at 0.479 V, as the lone runs predicted, and the margins fall to 16.5 deg (pixel loop) and 16.3 deg (replica loop), against the 60 deg of the locked rows. The lead networks on AZL and COLR were sized for FD at 0.555 V there, and at 0.479 V the reset pMOS is weaker still.
 
-The lvt 1.4/0.35 um fails at every corner. It auto-zeroes FD at 1.54 V at tt, so M1 runs in triode, the dark output sits at 1.78 V and the CG is negative (-87 uV/e- at tt). The azloop bench finds no unity crossing at ff_hot.
+The lvt 1.4/0.35 um fails at every corner. It auto-zeroes FD at 1.54 V at tt, so M1 runs in triode, the dark output sits at 1.78 V and the CG is negative (-88 uV/e- at tt). The azloop bench finds no unity crossing at ff_hot.
 
 The hvt is the only device of the kit that lowers M1's flicker noise and still biases the pixel, and it gives 0.15 e- at tt. It is not adopted, because the auto-zero loops lose their margin at the sf crossing, and a wider or faster reset would cost conversion gain at ss_hot.
 
@@ -214,72 +214,72 @@ IBIAS sets the pixel current, the replicas and the select level. The lone runs s
 
 | Pixel current | W4 (um) | M1 flicker | M1 thermal | M4 thermal | M4 flicker | kT/C | Total (e-) | M4 current at V_DS 0.3 V |
 |---|---|---|---|---|---|---|---|---|
-| 1.00 x | 0.42 | 0.889 | 0.468 | 0.606 | 0.342 | 0.099 | 1.227 | 0.991 |
-| 1.25 x | 0.525 | 0.859 | 0.434 | 0.550 | 0.316 | 0.080 | 1.157 | 0.990 |
-| 1.50 x | 0.63 | 0.836 | 0.409 | 0.514 | 0.295 | 0.068 | 1.106 | 0.989 |
-| 1.75 x | 0.735 | 0.817 | 0.390 | 0.489 | 0.278 | 0.060 | 1.068 | 0.989 |
-| 2.00 x | 0.84 | 0.801 | 0.375 | 0.468 | 0.265 | 0.053 | 1.037 | 0.988 |
+| 1.00 x | 0.42 | 0.890 | 0.468 | 0.608 | 0.342 | 0.099 | 1.229 | 0.991 |
+| 1.25 x | 0.525 | 0.860 | 0.435 | 0.551 | 0.316 | 0.081 | 1.158 | 0.990 |
+| 1.50 x | 0.63 | 0.836 | 0.410 | 0.516 | 0.295 | 0.069 | 1.107 | 0.989 |
+| 1.75 x | 0.735 | 0.817 | 0.390 | 0.490 | 0.278 | 0.060 | 1.069 | 0.989 |
+| 2.00 x | 0.84 | 0.801 | 0.375 | 0.469 | 0.265 | 0.053 | 1.038 | 0.988 |
 
-The last column is M4's current at 0.3 V of V_DS against its current at the mid-window COL level. M1's flicker term falls with current as well in the kit's model, from 0.889 to 0.801 e-.
+The last column is M4's current at 0.3 V of V_DS against its current at the mid-window COL level. M1's flicker term falls with current as well in the kit's model, from 0.890 to 0.801 e-.
 
 The full run is at 2x: ibias_a of 300 nA for comp and rowbias, every sink copy 0.84/18 um (M4 redrawn 0.84 um wide, the 32 replica sinks, the three extra fingers, MREF, the VB1 driver's eight diodes and two reference copies in comp, and rowbias's two), and the line buffer on its own 150 nA bias. The pMOS branches carry the doubled current at their own sizes, as M1 and M2 do.
 
 | 2x current, W4 0.84 um | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG (uV/e-) | 1292 | 1307 | 1014 | 1310 |
-| Dark output, no mismatch (V) | 0.688 to 0.689 | 0.651 to 0.652 | 0.650 to 0.657 | 0.704 to 0.711 |
-| Linear range (e-) | 119 | 110 | 154 | 140 |
-| Auto-zero margin (deg) | 112.9 | 84.0 | 113.7 | 115.4 |
+| CG (uV/e-) | 1287 | 1303 | 1011 | 1302 |
+| Dark output, no mismatch (V) | 0.690 | 0.653 | 0.653 to 0.660 | 0.706 to 0.714 |
+| Linear range (e-) | 108 | 102 | 130 | 111 |
+| Auto-zero margin (deg) | 113.0 | 84.3 | 113.8 | 115.5 |
 | Replica margin (deg) | 55.0 | 81.0 | 57.6 | 60.7 |
-| Column power (uW) | 1.36 | 1.22 | 1.29 | 1.53 |
+| Column power (uW) | 1.60 | 1.46 | 1.52 | 1.76 |
 
-The read noise at tt is 1.050 e-: M1 flicker 0.824 e-, M4 thermal 0.462 e-, M1 thermal 0.373 e-, M4 flicker 0.262 e-, kT/C 0.053 e-. The column power at tt is 1.36 uW, of which 0.84 uW is its share of comp, the line buffer and rowbias. The CG nearly doubles with the current, so the full well in FIR mode halves. The replica loop, whose lead network (31 kohm in series with 9.2 pF on COLR) was set for today's current, falls to 55.0 deg at tt and 57.6 deg at ss_hot, and at sf_cold both loops fall to 37.3 deg (pixel) and 46.2 deg (replica), with FD at 0.523 V. The attempt gains 0.18 e- but breaks replica_stability at two locked corners, so it is not adopted. A replica network retuned for the higher current would be a new design, and M1's flicker term would still be 0.82 e-.
+The read noise at tt is 1.052 e-: M1 flicker 0.824 e-, M4 thermal 0.463 e-, M1 thermal 0.373 e-, M4 flicker 0.262 e-, kT/C 0.053 e-. The column power at tt is 1.60 uW, of which 1.07 uW is its share of comp, the line buffer and rowbias, against 0.92 uW of 1.20 uW today. The CG nearly doubles with the current, so the full well in FIR mode halves. The replica loop, whose lead network (31 kohm in series with 9.2 pF on COLR) was set for today's current, falls to 55.0 deg at tt and 57.6 deg at ss_hot, and at sf_cold both loops fall to 37.4 deg (pixel) and 46.2 deg (replica), with FD at 0.524 V. The attempt gains 0.18 e- but breaks replica_stability at two locked corners, so it is not adopted. A replica network retuned for the higher current would be a new design, and M1's flicker term would still be 0.82 e-.
 
 ### Attempt 3: the sink
 
-M4 is already at the longest nfet_01v8 that passes the model's check at ss and -40 C (18 um), so a larger area with a lower gm4/I is a series stack of 18 um devices. The lone runs give M4's terms at today's pixel, gm4/I, and M4's current at 0.3 V of V_DS against its current at the mid-window COL level, at tt and ss_hot (today 0.991 and 0.983).
+M4 is already at the longest nfet_01v8 that passes the model's check at ss and -40 C (18 um), so a larger area with a lower gm4/I is a series stack of 18 um devices. The lone runs give M4's terms at today's pixel, gm4/I, and M4's current at 0.3 V of V_DS against its current at the mid-window COL level, at tt and ss_hot (today 0.991 and 0.984).
 
 | M4 | M4 thermal (e-) | M4 flicker (e-) | Total (e-) | gm4/I (1/V) | At 0.3 V, tt | At 0.3 V, ss_hot | Gate (fF) |
 |---|---|---|---|---|---|---|---|
-| 0.42/18 (today) | 0.606 | 0.342 | 1.227 | 8.07 | 0.991 | 0.983 | 42 |
-| 0.84/18 | 0.724 | 0.315 | 1.283 | 11.41 | 0.990 | 0.990 | 80 |
-| 0.63/18, two in series | 0.453 | 0.172 | 1.121 | 7.03 | 0.991 | 0.980 | 121 |
-| 0.84/18, two in series | 0.489 | 0.166 | 1.135 | 8.20 | 0.992 | 0.989 | 159 |
-| 0.42/18, two in series | 0.406 | 0.177 | 1.104 | 5.67 | 0.978 | 0.942 | 83 |
-| 0.84/18, three in series | 0.405 | 0.114 | 1.095 | 6.70 | 0.991 | 0.979 | 240 |
-| 1.26/18, four in series | 0.400 | 0.084 | 1.091 | 7.22 | 0.994 | 0.988 | 479 |
-| 0.42/18, four in series | 0.297 | 0.091 | 1.058 | 3.95 | 0.899 | 0.821 | 167 |
+| 0.42/18 (today) | 0.608 | 0.342 | 1.229 | 8.09 | 0.991 | 0.984 | 42 |
+| 0.84/18 | 0.726 | 0.315 | 1.285 | 11.44 | 0.990 | 0.990 | 80 |
+| 0.63/18, two in series | 0.454 | 0.172 | 1.122 | 7.05 | 0.991 | 0.980 | 121 |
+| 0.84/18, two in series | 0.490 | 0.166 | 1.136 | 8.22 | 0.992 | 0.989 | 159 |
+| 0.42/18, two in series | 0.407 | 0.177 | 1.105 | 5.68 | 0.978 | 0.942 | 83 |
+| 0.84/18, three in series | 0.406 | 0.114 | 1.096 | 6.72 | 0.991 | 0.979 | 240 |
+| 1.26/18, four in series | 0.401 | 0.084 | 1.092 | 7.24 | 0.994 | 0.988 | 479 |
+| 0.42/18, four in series | 0.298 | 0.091 | 1.059 | 3.96 | 0.900 | 0.823 | 167 |
 
-A wider single device raises gm4/I and the thermal term. Stacks with a lower gm4/I lose current at 0.3 V, which COL reaches when the dark level sits low in its window, so only stacks that keep at least 0.98 of their current there at ss_hot were taken further. Note that part of the stacks' thermal gain belongs to the kit's thermal noise model rather than to gm4/I. Two 0.42/9 um devices in series, with the same W/L and area as one 0.42/18 um device and gm4/I of 7.96 against 8.07, give 0.482 e- of M4 thermal noise against 0.606 e-, because each device takes its noise from its own V_DS. That part should not be counted on in silicon, where a long channel split in two is the same channel.
+A wider single device raises gm4/I and the thermal term. Stacks with a lower gm4/I lose current at 0.3 V, which COL reaches when the dark level sits low in its window, so only stacks that keep at least 0.98 of their current there at ss_hot were taken further. Note that part of the stacks' thermal gain belongs to the kit's thermal noise model rather than to gm4/I. Two 0.42/9 um devices in series, with the same W/L and area as one 0.42/18 um device and gm4/I of 7.98 against 8.09, give 0.483 e- of M4 thermal noise against 0.608 e-, because each device takes its noise from its own V_DS. That part should not be counted on in silicon, where a long channel split in two is the same channel.
 
 The full run puts four 1.26/18 um devices in series for M4, drawn upright one above the other with a substrate tie beside each, and the same stack for all 46 sink copies in comp. Magic's DRC finds no error in the redrawn core and netgen matches it to the schematic, and KLayout's DRC was not run on it. The line buffer and rowbias mirror their own bias inputs and are left alone.
 
 | M4 four 1.26/18 in series | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG (uV/e-) | 597 | 613 | 466 | 597 |
-| Dark output, no mismatch (V) | 0.449 to 0.459 | 0.395 to 0.405 | 0.412 to 0.417 | 0.461 to 0.470 |
-| Linear range (e-) | 11 | 11 | 11 | 11 |
-| Auto-zero margin (deg) | 116.2 | 115.8 | 117.2 | 110.2 |
+| CG (uV/e-) | 595 | 609 | 463 | 593 |
+| Dark output, no mismatch (V) | 0.450 to 0.460 | 0.395 to 0.405 | 0.411 to 0.416 | 0.462 to 0.471 |
+| Linear range (e-) | 11 | 11 | 10 | 11 |
+| Auto-zero margin (deg) | 116.2 | 115.9 | 117.1 | 110.1 |
 | Replica margin (deg) | 82.0 | 85.5 | 83.1 | 93.1 |
-| Column power (uW) | 0.96 | 0.90 | 0.94 | 1.08 |
+| Column power (uW) | 1.20 | 1.14 | 1.18 | 1.31 |
 
-The read noise at tt is 1.097 e-: M1 flicker 0.890 e-, M1 thermal 0.468 e-, M4 thermal 0.415 e-, M4 flicker 0.090 e-, kT/C 0.100 e-. The sink noise falls as the lone runs predicted, but the window current does not hold. The stack's gate is 0.48 pF, half of C_CS, and comp hangs 46 such gates on VB. The dark bench finds G4 held at 0.832 V at tt, 18 mV above the 0.814 V at which the lone stack carries the window current, so the net current turns negative (-3 to -13 nA) and the dark output falls below VREF to 0.39 to 0.47 V. The CG falls to 466 uV/e- at ss_hot, and the range bench's linear range to 11 e- at every corner. The vbline bench finds G4 at the second slot differing by 1.3 to 4.5 mV from one row to the next at every corner, so neither VB line row can be measured.
+The read noise at tt is 1.099 e-: M1 flicker 0.890 e-, M1 thermal 0.469 e-, M4 thermal 0.416 e-, M4 flicker 0.090 e-, kT/C 0.100 e-. The sink noise falls as the lone runs predicted, but the window current does not hold. The stack's gate is 0.48 pF, half of C_CS, and comp hangs 46 such gates on VB. The dark bench finds G4 held at 0.831 V at tt, 18 mV above the 0.813 V at which the lone stack carries the window current, so the net current turns negative (-3 to -13 nA) and the dark output falls below VREF to 0.39 to 0.47 V. The CG falls to 463 uV/e- at ss_hot, and the range bench's linear range to 10 or 11 e- at every corner. The vbline bench finds G4 at the second slot differing by 1.5 to 4.6 mV from one row to the next at every corner, so neither VB line row can be measured.
 
 A smaller stack, two 0.84/18 um devices in series with 0.16 pF of gate, was run the same way.
 
 | M4 two 0.84/18 in series | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG (uV/e-) | 693 | 714 | 556 | 698 |
-| Dark output, no mismatch (V) | 0.602 to 0.603 | 0.574 | 0.597 to 0.601 | 0.613 to 0.616 |
-| Linear range (e-) | 182 | 77 | 96 | 200 |
-| Auto-zero margin (deg) | 116.8 | 116.0 | 117.7 | 110.8 |
+| CG (uV/e-) | 690 | 712 | 554 | 694 |
+| Dark output, no mismatch (V) | 0.604 | 0.575 | 0.600 to 0.603 | 0.615 to 0.618 |
+| Linear range (e-) | 168 | 70 | 78 | 179 |
+| Auto-zero margin (deg) | 116.7 | 116.1 | 117.6 | 110.7 |
 | Replica margin (deg) | 80.9 | 87.0 | 82.0 | 92.0 |
-| Column power (uW) | 0.97 | 0.90 | 0.94 | 1.09 |
+| Column power (uW) | 1.20 | 1.13 | 1.18 | 1.31 |
 
-Its read noise at tt is 1.135 e-: M1 flicker 0.889 e-, M4 thermal 0.489 e-, M1 thermal 0.468 e-, M4 flicker 0.166 e-, kT/C 0.099 e-. The rows of these benches hold, but the vbline bench finds the second slot's G4 differing by 0.35 mV (ss_hot) and 0.13 mV (ff_hot) from one row to the next, above its 0.1 mV check, so vb_line_stability cannot be measured at those corners. The linear range moves both ways because the range bench interpolates between its 100 e- and 300 e- rows, and the 100 e- step sits near 2% at every corner.
+Its read noise at tt is 1.137 e-: M1 flicker 0.890 e-, M4 thermal 0.490 e-, M1 thermal 0.468 e-, M4 flicker 0.166 e-, kT/C 0.099 e-. The rows of these benches hold, but the vbline bench finds the second slot's G4 differing by 0.37 mV (ss_hot) and 0.14 mV (ff_hot) from one row to the next, above its 0.1 mV check, so vb_line_stability cannot be measured at those corners. The linear range moves both ways because the range bench interpolates between its 100 e- and 300 e- rows, and the 100 e- step sits near 2% at every corner.
 
-The sink gains at most 0.13 e- (1.097 e-), and only with a gate so large that the sampled sink no longer settles. Its area is bounded by its gate against C_CS and the VB line's slot, and the smaller stack gains 0.09 e- at the cost of the line's settling at the hot corners. Neither is adopted.
+The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that the sampled sink no longer settles. Its area is bounded by its gate against C_CS and the VB line's slot, and the smaller stack gains 0.09 e- at the cost of the line's settling at the hot corners. Neither is adopted.
 
 ### What remains
 
-Every attempt leaves M1's flicker noise as the largest term. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um, lone runs), and that device also breaks the auto-zero at the sf crossing. The lowest full-run figure is 1.050 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.075 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.353 e-, the four-device stack's M4 terms of 0.415 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
+Every attempt leaves M1's flicker noise as the largest term. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um, lone runs), and that device also breaks the auto-zero at the sf crossing. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.353 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
