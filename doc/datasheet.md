@@ -219,7 +219,7 @@ The stretch read noise of 0.6 e- rms at tt is not met, and neither is photon cou
 | 3 | M4 four 1.26/18 um in series | 1.099 | 0.890 | conversion_gain (463 uV/e- at ss_hot) and vb_line_stability, with the dark output below VREF |
 | 3 | M4 two 0.84/18 um in series | 1.137 | 0.890 | vb_line_stability at ss_hot and ff_hot, where G4 does not repeat |
 
-M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.69 e- rms (lone runs), so 0.6 e- rms is out of reach with a 2.5 fF FD and 14 us windows.
+M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.69 e- rms (lone runs, W 0.42 to 2.8 um, L 0.35 to 1.0 um), so 0.6 e- rms is out of reach with a 2.5 fF FD and 14 us windows.
 
 ## Limits of use
 

@@ -282,4 +282,4 @@ The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that th
 
 ### What remains
 
-Every attempt leaves M1's flicker noise as the largest term. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um, lone runs), and that device also breaks the auto-zero at the sf crossing. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.353 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
+Every attempt leaves M1's flicker noise as the largest term. On the lone runs' grid the lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um), and the hvt already breaks the auto-zero at the sf crossing at today's size. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.354 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
