@@ -193,3 +193,15 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - Belongs to the window-comparator search, which is not built.
      - cg, readout and range at the searched code, with the search
      - not built
+   * - 31
+     - The same plan: an hvt M1 gains little, because its smaller noia comes back through noib, lintnoi and ef, and its higher threshold lowers FD during auto-zero to about 0.47 V at sf_cold, where the reset pMOS's pole falls below the loops' crossover.
+     - misleads, and breaks the auto-zero at sf_cold
+     - The first stretch-noise attempt starts from a lone-device .noise bench of pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at the pixel's bias and over W and L (benches/lone_device.sp and benches/attempts.py), and runs the whole column only where it promises a gain.
+     - ``make attempts`` (outside CI); the hvt on the whole column at the four locked corners and azloop at sf_cold (design notes)
+     - confirmed: the hvt keeps 0.76 of the standard device's flicker density at 25 kHz and reads 1.076 e- at tt, and FD auto-zeroes at 0.479 V at sf_cold with 16.5 and 16.3 deg of margin; not adopted
+   * - 32
+     - The same plan: four times the pixel current pushes M4's V_DS,sat above VREF and M2's V_SG into M1's headroom, gains only 1.24 to 1.11 e-, and costs 1.1 to 1.3 uW a column in the scaled branches; the VB line buffer must settle a shared error.
+     - misleads, and breaks column_power and M4's headroom at 4x
+     - The second attempt stops at 2x, with every sink copy 0.84/18 um so that M4 keeps its gm/I, and counts comp, the buffer and rowbias in power. The VB line settles to 1 mV at every slot, held by a project row.
+     - 2x on the whole column at the four locked corners and azloop at sf_cold (design notes); vbline at every corner (project row vb_line_settling) and in ``make crossed``
+     - 2x reads 1.052 e- at tt for 1.60 uW a column, and loses replica_stability (55.0 deg at tt, 57.6 deg at ss_hot), so it is not adopted. G4 ends each slot within 0.20 mV of its final value at the locked corners and 0.23 mV at the crossings

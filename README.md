@@ -40,7 +40,7 @@ The project adds rows of its own, judged in the same run.
 | vb_line_settling | at most 1 mV | 0.20 mV | vbline, ff_hot, a column's held sink gate against its final value at the end of each PHI_CS slot | schematic pixel, extracted core |
 | column_power_array | at most 2 uW | 1.20 uW | power, tt, the column with 1/128 of comp, the VB line buffer and rowbias | schematic pixel, extracted core |
 
-At tt the read noise splits into M1 flicker 0.89 e-, M4 thermal 0.61 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met stand in `signoff/pending`, which CI prints.
+At tt the read noise splits into M1 flicker 0.89 e-, M4 thermal 0.61 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, the chain resets' kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e- (noise bench). M4 is found in the extracted core as the core's channel noise, because only M4 conducts into COL at the held bias point. Items that are not met stand in `signoff/pending`, which CI prints. The stretch rows stay open after three recorded attempts (an hvt M1, twice the pixel current, a larger sink), whose figures are in the design notes and summed up in the datasheet: none reaches 0.6 e-, because M1's flicker noise alone floors near 0.69 e- with the kit's cards.
 
 The comp_settling figure can only take the instants at which PHI_CS samples VB (VB1 at 2 + 44k us, VB2 at 11 + 44k us). The bench reports 55 us because the second row's VB2 sample is the first within 1% at every corner, so the true settling lies between 11 and 55 us.
 
@@ -79,13 +79,13 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
     make          # the column core layout, then a typical readout (dark, 10 e- and 40 e- rows at tt), with its figures
     make check    # what CI runs: the clocks, the layout, the tests, then signoff run on signoff/colcore.toml and signoff/readout.toml
 
-`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`. `make crossed` runs the crossed corners, and `make plots` redraws the layout plot and the datasheet's curves from the last `make signoff` run, neither of them in CI.
+`.ci/run` installs what the project needs (make, patch, and the Python packages in `requirements.txt`) and then calls `make check`. While designing, run one bench at one corner, for example `signoff sim signoff/readout.toml cg --corner tt`. `make crossed` runs the crossed corners, `make attempts` runs the lone-device noise analysis of the stretch-noise attempts, and `make plots` redraws the layout plot and the datasheet's curves from the last `make signoff` run, none of them in CI.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | the Magic script that draws the column core |
-| benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, the block benches with their templates, the row clocks and times, and the crossed-corner configuration |
+| benches/ | one ngspice deck a bench, the top `column.sp` and `array.sp`, the block benches with their templates, the row clocks and times, the crossed-corner configuration, and the lone-device noise deck with its driver for `make attempts` |
 | model/ | the Python model: closed-form gain, the noise fit and integral, mismatch, the photon-counting histogram, and records against T_int |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest for the model and every measurement, with the stand-in inputs in `tests/cases/`, and the planted faults |

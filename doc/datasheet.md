@@ -216,8 +216,8 @@ The stretch read noise of 0.6 e- rms at tt is not met, and neither is photon cou
 | 1 | pfet_01v8_hvt M1, same size | 1.076 | 0.745 | auto-zero and replica margins of 16 deg at sf, 1.62 V, -40 C |
 | 1 | pfet_01v8_lvt M1, 1.4/0.35 um | 22.8 | 0.774 | every row at every corner: FD auto-zeroes near VDD |
 | 2 | 300 nA, every sink copy 0.84/18 um | 1.052 | 0.824 | replica_stability at tt (55.0 deg) and ss_hot (57.6 deg) |
-| 3 | M4 four 1.26/18 um in series | 1.099 | 0.890 | conversion_gain (463 uV/e- at ss_hot) and vb_line_stability, with the dark output below VREF |
-| 3 | M4 two 0.84/18 um in series | 1.137 | 0.890 | vb_line_stability at ss_hot and ff_hot, where G4 does not repeat |
+| 3 | M4 four 1.26/18 um in series | 1.099 | 0.890 | conversion_gain (463 uV/e- at ss_hot), with the dark output below VREF; vbline gives no figure, because G4 does not repeat from row to row |
+| 3 | M4 two 0.84/18 um in series | 1.137 | 0.890 | vbline gives no figure at ss_hot and ff_hot, because G4 does not repeat from row to row |
 
 M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that biases the pixel is 0.69 e- rms (lone runs, W 0.42 to 2.8 um, L 0.35 to 1.0 um), so 0.6 e- rms is out of reach with a 2.5 fF FD and 14 us windows.
 

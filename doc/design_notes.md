@@ -206,7 +206,7 @@ The read noise at tt is 1.076 e-: M1 flicker 0.745 e-, M4 thermal 0.596 e-, M1 t
 
 The lvt 1.4/0.35 um fails at every corner. It auto-zeroes FD at 1.54 V at tt, so M1 runs in triode, the dark output sits at 1.78 V and the CG is negative (-88 uV/e- at tt). The azloop bench finds no unity crossing at ff_hot.
 
-The hvt is the only device of the kit that lowers M1's flicker noise and still biases the pixel, and it gives 0.15 e- at tt. It is not adopted, because the auto-zero loops lose their margin at the sf crossing, and a wider or faster reset would cost conversion gain at ss_hot.
+The hvt is the only device of the kit that lowers M1's flicker noise and still biases the pixel, and it gains 0.15 e- at tt. It is not adopted, because the auto-zero loops lose their margin at the sf crossing, and a wider or faster reset would cost conversion gain at ss_hot.
 
 ### Attempt 2: pixel current
 
@@ -276,7 +276,7 @@ A smaller stack, two 0.84/18 um devices in series with 0.16 pF of gate, was run 
 | Replica margin (deg) | 80.9 | 87.0 | 82.0 | 92.0 |
 | Column power (uW) | 1.20 | 1.13 | 1.18 | 1.31 |
 
-Its read noise at tt is 1.137 e-: M1 flicker 0.890 e-, M4 thermal 0.490 e-, M1 thermal 0.468 e-, M4 flicker 0.166 e-, kT/C 0.099 e-. The rows of these benches hold, but the vbline bench finds the second slot's G4 differing by 0.37 mV (ss_hot) and 0.14 mV (ff_hot) from one row to the next, above its 0.1 mV check, so vb_line_stability cannot be measured at those corners. The linear range moves both ways because the range bench interpolates between its 100 e- and 300 e- rows, and the 100 e- step sits near 2% at every corner.
+Its read noise at tt is 1.137 e-: M1 flicker 0.890 e-, M4 thermal 0.490 e-, M1 thermal 0.468 e-, M4 flicker 0.166 e-, kT/C 0.099 e-. The rows of these benches hold, but the vbline bench finds the second slot's G4 differing by 0.37 mV (ss_hot) and 0.14 mV (ff_hot) from one row to the next, above its 0.1 mV check, so the vbline bench gives neither of its rows at those corners. The linear range moves both ways because the range bench interpolates between its 100 e- and 300 e- rows, and the 100 e- step sits near 2% at every corner.
 
 The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that the sampled sink no longer settles. Its area is bounded by its gate against C_CS and the VB line's slot, and the smaller stack gains 0.09 e- at the cost of the line's settling at the hot corners. Neither is adopted.
 
