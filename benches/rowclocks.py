@@ -125,7 +125,7 @@ def timing_params():
         "t_read": window_s[1] + READ_DELAY_US,
         "t_charge": charge, "t_charge_len": CHARGE_LENGTH_US, "t_charge_edge": CHARGE_EDGE_US,
         "t_lead": PROBE_LEAD_US, "t_az": FIR["t_reset"][1] - PROBE_LEAD_US,
-        "t_cs1": FIR["t_cs1"][1], "t_cs2": FIR["t_cs2"][1], "t_release": release("fir"),
+        "t_cs1": FIR["t_cs1"][1], "t_cs2_start": FIR["t_cs2"][0], "t_cs2": FIR["t_cs2"][1], "t_release": release("fir"),
     }
     lines = [f".param {name}={value:.4f}u" for name, value in params.items()]
     lines.append(f".param qe={ELECTRON_CHARGE:.9e}")

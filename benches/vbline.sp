@@ -44,7 +44,7 @@ meas tran vbs_rest find v(vbs) at=$&instant
 meas tran g4_start1 find v(xcore.g4) at=$&instant
 let instant = t_row + t_cs1 - t_lead
 meas tran g4_end1 find v(xcore.g4) at=$&instant
-let instant = t_row + t_cs2 - 2u - t_lead
+let instant = t_row + t_cs2_start - t_lead
 meas tran g4_start2 find v(xcore.g4) at=$&instant
 let instant = t_row + t_cs2 - t_lead
 meas tran g4_end2 find v(xcore.g4) at=$&instant

@@ -81,7 +81,7 @@ XRZR COLRS COLRZ VSS sky130_fd_pr__res_high_po w=0.35 l=30
 * lead network cut
 * the replica loop is open while CB2 is high, so the network is let go and the diode takes only COLR's wiring
 * from the auto-zero level down to VB2; with the 9.2 pF on, G4 ended the slot 2.3 to 5.0 mV from its final value
-* wide lvt pair, a few kohm beside R_Z while the loop runs
+* wide lvt pair, so that it adds little to R_Z while the loop runs
 XLN COLR CB2_N COLRS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLP COLR CB2 COLRS VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -152,7 +152,7 @@ XMBS VBD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 nf=1 ad=0.122 as=0.12
 
 * VB1 driver
 * eight copies of the reference branch feed eight sink copies, so VB1 is still M4's gate at IBIAS
-* the eightfold current brings VB back from VB2 within 1 us of CB2 falling, and from 0 V soon after power-up
+* the eightfold current returns VB to within 1 mV of VB1 0.3 us after CB2 falls, and speeds VB1's rise at power-up
 XMAD1 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD2 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAD3 YD VBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

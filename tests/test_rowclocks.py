@@ -242,6 +242,10 @@ def test_row_times_sit_where_the_clocks_put_them():
         assert level(waves["phi_cs"], us[name]) == pytest.approx(1.8)
         assert level(waves["phi_cs"], us[name] + 0.01) == 0
 
+    # and closes for the second sample at t_cs2_start
+    assert level(waves["phi_cs"], us["t_cs2_start"] - 0.01) == 0
+    assert level(waves["phi_cs"], us["t_cs2_start"] + 0.01) == pytest.approx(1.8)
+
     # outputs read after the signal window, before the next row resets the chains
     assert level(waves["sel_s"], us["t_read"]) == 0
     assert level(waves["park"], us["t_read"]) == pytest.approx(1.8)
