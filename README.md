@@ -93,4 +93,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In a clean clone on 8 cores, with another simulation job of three ngspice runs sharing the machine, `make check` took 696 s of wall time. `make crossed` took 8 min 14 s under the same load, and `make plots` about 1 minute.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In two runs in a clean clone on 8 cores, `make check` took 578 s of wall time on an otherwise idle machine and 696 s with another simulation job of three ngspice runs sharing it. `make crossed` took 8 min 14 s under that load, and `make plots` about 1 minute.
