@@ -13,8 +13,8 @@ import numpy as np
 
 from benches.noise_post import NoiseDataError, read_bias, read_spectra
 from benches.timing import T_INT_US, T_SEP_US
-from model.constants import ELECTRON_CHARGE
-from model.noise import cds_variance, reset_variance, volts_to_electrons
+from model import readout
+from model.noise import density_electrons, reset_variance
 
 T_INT = T_INT_US * 1e-6
 T_SEP = T_SEP_US * 1e-6
@@ -211,13 +211,12 @@ def fd_electrons(freq, drain_density, gm, c_fd):
     """A drain current density referred to FD through gm, through the CDS weight, in e- rms."""
     if not (gm > 0 and c_fd > 0):
         raise ValueError("gm and C_FD must be positive")
-    variance = cds_variance(freq, np.asarray(drain_density) / gm ** 2, T_INT, T_SEP)
-    return volts_to_electrons(math.sqrt(variance), c_fd)
+    return density_electrons(freq, np.asarray(drain_density) / gm ** 2, c_fd, T_INT, T_SEP)
 
 
 def ktc_electrons(gm, c_fd, c_fir=C_FIR_EFF, kelvin=KELVIN):
     """Both chains' reset kT/C through CG = q gm T_int / (C_FD,eff C_FIR,eff), in e- rms."""
-    conversion_gain = ELECTRON_CHARGE * gm * T_INT / (c_fd * c_fir)
+    conversion_gain = readout.conversion_gain(readout.fir_gain(gm, T_INT, c_fir), c_fd)
     return math.sqrt(reset_variance(c_fir, kelvin)) / conversion_gain
 
 

@@ -6,9 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from benches.timing import T_INT_US, T_SEP_US
-from model.constants import ELECTRON_CHARGE
-from model.noise import (cds_variance, fit_density, read_noise_electrons, reset_variance, transistor_electrons,
-                         volts_to_electrons)
+from model import readout
+from model.noise import density_electrons, fit_density, read_noise_electrons, reset_variance, transistor_electrons
 
 T_INT = T_INT_US * 1e-6
 T_SEP = T_SEP_US * 1e-6
@@ -147,13 +146,12 @@ def read_noise(run_dir, t_int=T_INT, t_sep=T_SEP):
     # integrate each contributor through the CDS weight
     densities = input_densities(spectra)
     c_fd = bias["c_fd_eff_f"]
-    electrons = {name: volts_to_electrons(math.sqrt(cds_variance(freq, density, t_int, t_sep)), c_fd)
-                 for name, density in densities.items()}
+    electrons = {name: density_electrons(freq, density, c_fd, t_int, t_sep) for name, density in densities.items()}
 
     # add both chains' reset kT/C through CG = q gm T_int / (C_FD,eff C_FIR,eff)
     kelvin = bias["temp_c"] + 273.15
     c_fir = bias["c_fir_eff_f"]
-    conversion_gain = ELECTRON_CHARGE * bias["gm_s"] * t_int / (c_fd * c_fir)
+    conversion_gain = readout.conversion_gain(readout.fir_gain(bias["gm_s"], t_int, c_fir), c_fd)
     chains = reset_variance(c_fir, kelvin)
     electrons["ktc"] = math.sqrt(chains) / conversion_gain
     electrons["read_noise"] = read_noise_electrons(electrons.pop("total"), chains, conversion_gain)

@@ -184,6 +184,11 @@ def volts_to_electrons(volts, c_fd):
     return volts * c_fd / ELECTRON_CHARGE
 
 
+def density_electrons(freq, density, c_fd, t_int, t_sep, weights=(1.0,)):
+    """An FD-referred density in V^2/Hz through the CDS weight, in e- rms."""
+    return volts_to_electrons(math.sqrt(cds_variance(freq, density, t_int, t_sep, weights)), c_fd)
+
+
 def transistor_electrons(fit, c_fd, t_int, t_sep, weights=(1.0,)):
     """The fitted FD-referred density through the CDS weight, in e- rms.
 
@@ -192,8 +197,7 @@ def transistor_electrons(fit, c_fd, t_int, t_sep, weights=(1.0,)):
     """
     s_white, k_flicker, alpha = fit[:3]
     freq = np.logspace(-3, 8, 1101)
-    variance = cds_variance(freq, density(freq, s_white, k_flicker, alpha), t_int, t_sep, weights)
-    return volts_to_electrons(math.sqrt(variance), c_fd)
+    return density_electrons(freq, density(freq, s_white, k_flicker, alpha), c_fd, t_int, t_sep, weights)
 
 
 def read_noise_electrons(transistors, chain_variance, conversion_gain):
