@@ -4,7 +4,7 @@ CONFIG := signoff/readout.toml
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all readout clocks layout plots crossed attempts test check signoff clean
+.PHONY: all readout clocks layout plots crossed attempts logic flow test check signoff clean
 
 all: readout
 
@@ -38,6 +38,13 @@ crossed: layout
 # stretch read-noise attempts, outside CI: lone devices at the pixel's bias through the CDS weight
 attempts:
 	$(PYTHON) -m benches.attempts build/attempts
+
+# V_b1 search logic: the Icarus bench, and the stock OpenROAD flow into build/flow with its derated timing
+logic:
+	$(PYTHON) -m benches.logic_bench
+
+flow:
+	$(PYTHON) -m benches.flow_bench
 
 test:
 	$(PYTHON) -m pytest -q tests

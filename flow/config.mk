@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEARCH_ROOT)/flow/vb1_search.sdc
 export SEARCH_SDC = $(SEARCH_ROOT)/flow/vb1_search.sdc
 
-# ABC's mapping on sky130hd leaves cells the later steps cannot size
+# skip synth's generic ABC pass; the flow's own ABC script still maps to cells
 export SYNTH_ARGS = -noabc
 
 export CORE_UTILIZATION = 35
