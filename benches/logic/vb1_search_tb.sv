@@ -516,6 +516,8 @@ module vb1_search_tb;
 
         // statistical run over fixed seeds
         scenario = "seeds";
+        clean_array(DARK_MV);
+        $display("offset-free array: ideal code %0d", ideal_code());
         near = 0;
         errors = 0;
         longest = 0;
