@@ -5,6 +5,8 @@ cd "$(dirname "$0")/.."
 root=$(pwd)
 work=build/flow
 cores=${NUM_CORES:-2}
+: "${FLOW_HOME:?FLOW_HOME must point to the OpenROAD flow}"
+: "${PDK_ROOT:?PDK_ROOT must point to the kit}"
 
 # start from an empty work folder
 rm -rf "$work"

@@ -283,3 +283,11 @@ The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that th
 ### What remains
 
 Every attempt leaves M1's flicker noise as the largest term. On the lone runs' grid the lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um), and the hvt already breaks the auto-zero at the sf crossing at today's size. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.354 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
+
+## The search logic's testbench and flow
+
+The testbench's clock first started low, so its rising edges fell 50 ns off the 100 ns grid on which the strobe generator places 43.6 us. No strobe reached the logic, the settle count never ended and no search started. The clock now starts high, so its rising edges lie on the grid.
+
+Icarus 13's `$isunknown` on the concatenated outputs reported unknown bits from the first search row on, while every bit printed as 0 or 1. The reset test instead compares the XOR reduction of the outputs with x, which an x or z on any one bit still makes x.
+
+The OpenROAD on this machine has no `sta::worst_slack_corner`, so the flow's timing script asks `sta::worst_slack` for each corner with `-corner`. `SYNTH_ARGS = -noabc` removes only the generic ABC pass of Yosys's synth; the flow's own ABC script still maps the logic to cells.
