@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+from benches import logic_bench
+
 RUN = Path("flow/run.sh")
 STA = Path("flow/sta.tcl")
 SDC = Path("flow/vb1_search.sdc")
@@ -15,6 +17,9 @@ RESULTS = WORK / "results/sky130hd/vb1_search/base"
 ROUTE_LOG = WORK / "logs/sky130hd/vb1_search/base/5_2_route.log"
 DRC_REPORT = WORK / "reports/sky130hd/vb1_search/base/5_route_drc.rpt"
 TIMEOUT_S = 1800
+
+# the directed checks and a few seeds; the statistics come from the RTL run
+GATE_SEEDS = 20
 
 CORNERS = ("slow", "fast")
 STA_FIGURES = tuple(f"{kind}_slack_ns_{corner}" for corner in CORNERS for kind in ("setup", "hold")) + (
@@ -105,6 +110,14 @@ def run(build=True):
         print(timing.stdout[-3000:] + timing.stderr[-3000:])
         raise FlowReportError(f"openroad exit {timing.returncode}")
     figures = summary(parse_sta(timing.stdout), parse_route(ROUTE_LOG.read_text(), DRC_REPORT.read_text()))
+
+    # the logic bench's checks and reset test on the routed netlist
+    print("flow: logic bench on the routed netlist", flush=True)
+    try:
+        gates = logic_bench.run(seeds=GATE_SEEDS, netlist=RESULTS / "6_final.v")
+    except logic_bench.LogicBenchError as problem:
+        raise FlowReportError(f"gate-level run: {problem}") from None
+    figures["gate_failures"] = gates["failures"]
     if seconds is not None:
         figures["flow_s"] = round(seconds)
     return figures

@@ -1,5 +1,6 @@
 """Icarus bench of the V_b1 search logic"""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -59,19 +60,31 @@ def check_includes():
             raise LogicBenchError(f"{path} is stale: run python3 -m benches.search_model")
 
 
-def run(seeds=None):
+def run(seeds=None, netlist=None):
+    """Run the testbench on the RTL, or on a routed netlist with the kit's cell models."""
     check_includes()
     BUILD.mkdir(parents=True, exist_ok=True)
-    image = BUILD / "vb1_search_tb.vvp"
+    image = BUILD / ("vb1_search_gates.vvp" if netlist else "vb1_search_tb.vvp")
 
     # compile
-    print(f"logic: compiling {RTL} and {TESTBENCH}", flush=True)
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(RTL.parent), "-I", str(TESTBENCH.parent),
-               "-s", "vb1_search_tb", "-o", str(image), str(RTL), str(TESTBENCH)]
+    design = [str(RTL)]
+    options = ["-Wall", "-Wno-timescale", "-I", str(RTL.parent)]
+    if netlist:
+        models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+        design = [str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v"), str(netlist)]
+        options = ["-DGATE_NETLIST", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+        for path in design:
+            if not Path(path).exists():
+                raise LogicBenchError(f"missing {path}")
+    print(f"logic: compiling {design[-1]} and {TESTBENCH}", flush=True)
+    command = ["iverilog", "-g2012", *options, "-I", str(TESTBENCH.parent), "-s", "vb1_search_tb", "-o", str(image),
+               *design, str(TESTBENCH)]
     compiled = subprocess.run(command, capture_output=True, text=True)
-    if compiled.stderr.strip():
+    if compiled.stderr.strip() and not netlist:
         print(compiled.stderr.rstrip(), flush=True)
     if compiled.returncode != 0:
+        if netlist:
+            print(compiled.stderr[-3000:], flush=True)
         raise LogicBenchError(f"iverilog exit {compiled.returncode}")
 
     # simulate

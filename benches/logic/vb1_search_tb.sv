@@ -15,17 +15,10 @@ module vb1_search_tb;
     // statistical run: seeds 1 to STAT_SEEDS, overridden with +seeds=N
     localparam int STAT_SEEDS = 200;
 
-    // clock and the search row, in ns
     localparam int CLOCK_NS = 100;
-    localparam int ROW_NS = 44000;
-    localparam int STROBE_NS = 43600;
-    localparam int CB2_START_NS = 8500;
-    localparam int CB2_END_NS = 11200;
-    localparam int WCLK_RISE_NS = 41700;
-    localparam int WCLK_FALL_NS = 43900;
 
-    // flags settle at 43.0 us, off the clock grid, as the receivers answer asynchronously
-    localparam int FLAGS_NS = 43037;
+    // drive the flags 37 ns after they are due, off the clock grid, as the receivers answer asynchronously
+    localparam int FLAGS_NS = FLAGS_VALID_NS + 37;
 
     // aborts land mid-row, away from the CB2 slot and WCLK
     localparam int ABORT_NS = 20030;
@@ -43,10 +36,15 @@ module vb1_search_tb;
     logic done, error, comp_en;
     logic [COLUMNS-1:0] mask;
 
-    vb1_search #(
+    // a routed netlist carries the parameters it was built with
+    vb1_search
+`ifndef GATE_NETLIST
+    #(
         .COLUMNS(COLUMNS), .CODE_BITS(CODE_BITS), .VOTE_ROWS(VOTE_ROWS),
         .MARGIN_CODES(MARGIN_CODES), .SETTLE_ROWS(SETTLE_ROWS)
-    ) dut (
+    )
+`endif
+    dut (
         .clk(clk), .rst_n(rst_n), .row_strobe(row_strobe), .lo(lo), .hi(hi), .start(start), .mode(mode),
         .mask_shift(mask_shift), .mask_data(mask_data), .code(code), .done(done), .error(error),
         .comp_en(comp_en), .mask(mask)
@@ -181,9 +179,9 @@ module vb1_search_tb;
     // check outputs for unknowns at every clock once reset has been asserted
     always @(negedge rst_n) begin
         reset_seen = 1'b1;
-        #1;
+        #(CLOCK_NS / 5);
         if ({code, done, error, comp_en} !== '0 || mask !== '0)
-            fail("outputs not cleared at once by the reset");
+            fail("outputs not cleared within a fifth of a clock by the reset");
     end
     always @(negedge clk)
         if (reset_seen && (^{code, done, error, comp_en, mask}) === 1'bx)
@@ -196,7 +194,7 @@ module vb1_search_tb;
         previous = code;
         strobe_edge = row_strobe;
         mode_edge = mode;
-        #1;
+        #(CLOCK_NS / 2 - 1);
         if (rst_n && code !== previous && !strobe_edge && !(mode_edge && code === '0))
             fail($sformatf("code moved from %0d to %0d between strobes", previous, code));
     end
