@@ -165,7 +165,7 @@ module vb1_search #(
                                 searching <= 1'b0;
                             end else if (kept == '0) begin
                                 state <= ZERO;
-                                                    code <= '0;
+                                code <= '0;
                             end else begin
                                 state <= IDLE;
                                 code <= margined;

@@ -434,6 +434,22 @@ module vb1_search_tb;
         check_search(first, clean_final, 1'b0);
         $display("stuck column: error unmasked, code %0d masked", final_found);
 
+        // a column stuck at HI, as a hot pixel is: LO and HI win one vote once LO appears
+        scenario = "hot column";
+        clean_array(DARK_MV);
+        stuck_hi[100] = 1'b1;
+        load_mask('0);
+        restart(first);
+        check_search(first, 0, 1'b1);
+        if (rows_found != 2 * VOTE_ROWS)
+            fail($sformatf("hot column: %0d search rows, expected %0d", rows_found, 2 * VOTE_ROWS));
+        pattern = '0;
+        pattern[100] = 1'b1;
+        load_mask(pattern);
+        restart(first);
+        check_search(first, clean_final, 1'b0);
+        $display("hot column: error unmasked, code %0d masked", final_found);
+
         // mask order: the last bit shifted in lands in mask[0]
         scenario = "mask order";
         pattern = {{(COLUMNS / 4){4'b0011}}};
