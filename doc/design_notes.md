@@ -291,3 +291,5 @@ The testbench's clock first started low, so its rising edges fell 50 ns off the 
 Icarus 13's `$isunknown` on the concatenated outputs reported unknown bits from the first search row on, while every bit printed as 0 or 1. The reset test instead compares the XOR reduction of the outputs with x, which an x or z on any one bit still makes x.
 
 The OpenROAD on this machine has no `sta::worst_slack_corner`, so the flow's timing script asks `sta::worst_slack` for each corner with `-corner`. `SYNTH_ARGS = -noabc` removes only the generic ABC pass of Yosys's synth; the flow's own ABC script still maps the logic to cells.
+
+Bash reads a script while it runs it. Editing flow/run.sh during a flow made bash take the second half of a continued line as a command of its own (`finish: command not found`), and the flow bench failed. Leave the script alone while a flow runs.
