@@ -22,8 +22,13 @@ AC_FREQUENCY = 10e3
 # FD sweep below the mid-window bias, about 10000 e- at 4 fF: finely over the linear range, coarsely beyond
 SWEEP_SPAN = 0.4
 SWEEP_NEAR = 0.012
-SWEEP_FINE = 0.1e-3
-SWEEP_COARSE = 2e-3
+SWEEP_FINE = 0.2e-3
+SWEEP_COARSE = 4e-3
+# COL levels of the sweep, from below VREF to above the output's 1.5 V top
+# the current is near linear in COL, so 0.2 V steps give the linear range and full well of 0.05 V steps within 1 e-
+COL_LOW = 0.4
+COL_HIGH = 1.6
+COL_STEP = 0.2
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -233,20 +238,41 @@ def copy_deck(corner, deck, name):
     return path
 
 
-def run_rows(corner, name, clocks, electrons, charge_window, probes):
-    """One transient over every row of a clocks file, with charge before the given signal window.
+def charge_source(charges):
+    """PWL line of the charge transfer: electrons into FD ahead of each given signal window."""
+    points = ["0 0"]
+    last = 0.0
+    for window, electrons in charges:
+        if electrons < 0:
+            raise BenchError(f"a row cannot take {electrons!r} electrons")
+        start = window[0] - CHARGE_LEAD - CHARGE_LENGTH
+        if start <= last:
+            raise BenchError(f"the charge before the window at {window[0]:.4g} s overlaps the one before it")
+        current = f"{{{electrons:.6g}*qe/t_charge_len}}"
+        points += [f"{start:.6g} 0", f"{{{start:.6g}+t_charge_edge}} {current}",
+                   f"{{{start:.6g}+t_charge_len}} {current}", f"{{{start:.6g}+t_charge_len+t_charge_edge}} 0"]
+        last = start + CHARGE_LENGTH
+    return "ITX fd 0 PWL(" + " ".join(points) + ")"
+
+
+def run_charged_rows(corner, name, clocks, charges, probes):
+    """One transient over every row of a clocks file, with charges given as (signal window, electrons) pairs.
 
     probes maps a figure name to (node, time in s); the run stops just after the last one.
     """
-    charge_start = charge_window[0] - CHARGE_LEAD - CHARGE_LENGTH
     measures = "\n".join(f".meas tran {figure} find v({node}) at={time:.6g}"
                          for figure, (node, time) in probes.items())
     deck = write_deck(
         "row.sp", corner.workdir / f"{name}.sp",
         header=corner.header, netlist=corner.netlist, root=ROOT, clocks=clocks, timing=TIMING,
-        electrons=electrons, charge_start=f"{charge_start:.6g}",
+        charge=charge_source(charges),
         stop=f"{max(time for _, time in probes.values()) + PROBE_LEAD:.6g}", measures=measures)
     return read_figures(run_ngspice(deck), probes)
+
+
+def run_rows(corner, name, clocks, electrons, charge_window, probes):
+    """One transient over every row of a clocks file, with charge before the given signal window."""
+    return run_charged_rows(corner, name, clocks, [(charge_window, electrons)], probes)
 
 
 @dataclass
@@ -257,7 +283,9 @@ class Blocks:
     c_iir: float
     i_col: float
     fd_levels: list
+    col_levels: list
     currents: list
+    capacitances: list
 
 
 def read_transfer(path):
@@ -283,30 +311,75 @@ def read_transfer(path):
     return levels, currents
 
 
-def sweep_lines(fd, name):
-    """Control lines that sweep FD from below its bias to just above it, as charge moves it."""
+def col_levels(low=COL_LOW, high=COL_HIGH, step=COL_STEP):
+    """COL levels of the sweep, low to high in equal steps."""
+    count = round((high - low) / step)
+    return [round(low + step * k, 6) for k in range(count + 1)]
+
+
+def sweep_lines(fd, col, levels, name, frequency=AC_FREQUENCY):
+    """Control lines that sweep FD from below its bias to just above it, as charge moves it, at each COL level.
+
+    At each level the COL capacitance is measured too. The lines leave COL at col and the AC drive on FD.
+    """
     near = fd - SWEEP_NEAR
-    return "\n".join([
-        "* sweep FD finely near its bias and coarsely below, as charge moves it",
-        f"dc vfd {near:.6f} {fd + 4 * SWEEP_FINE:.6f} {SWEEP_FINE:.6g}",
-        f"wrdata {name}_near.txt i(vcol)",
-        f"dc vfd {fd - SWEEP_SPAN:.6f} {near - SWEEP_COARSE / 2:.6f} {SWEEP_COARSE:.6g}",
-        f"wrdata {name}_far.txt i(vcol)", ""])
+    lines = ["* sweep FD finely near its bias and coarsely below, as charge moves it, at each COL level",
+             "* the windows integrate on COL, so the output carries COL with it",
+             "* CB2 stays high through the sweep, so comp's replica loop has DC paths. Without them nearly every",
+             "* point at ss_cold needed gmin stepping, ten times slower. PHI_CS is open, so COL's current is the same.",
+             "let supply = @vdd[dc]",
+             "alter vcb2 dc = supply"]
+    for index, level in enumerate(levels):
+        lines += [
+            f"alter vcol dc = {level:.6f}",
+            f"dc vfd {near:.6f} {fd + 4 * SWEEP_FINE:.6f} {SWEEP_FINE:.6g}",
+            f"wrdata {name}_near_{index}.txt i(vcol)",
+            f"dc vfd {fd - SWEEP_SPAN:.6f} {near - SWEEP_COARSE / 2:.6f} {SWEEP_COARSE:.6g}",
+            f"wrdata {name}_far_{index}.txt i(vcol)",
+            "alter @vfd[acmag] = 0",
+            "alter @vcol[acmag] = 1",
+            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+            f"let c_col_{index} = -imag(i(vcol))/(2*pi*{frequency:.6g})",
+            f'echo "c_col_{index} = $&c_col_{index}"',
+            "alter @vfd[acmag] = 1",
+            "alter @vcol[acmag] = 0"]
+    lines += [f"alter vcol dc = {col:.6f}", "alter vcb2 dc = 0", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(workdir, name, levels):
+    """FD levels and the COL current at each COL level (one row a level) of the sweep's files."""
+    fd_levels, currents = None, []
+    for index in range(len(levels)):
+        far = read_transfer(workdir / f"{name}_far_{index}.txt")
+        near = read_transfer(workdir / f"{name}_near_{index}.txt")
+        if far[0][-1] >= near[0][0]:
+            raise BenchError(f"{name}: the coarse FD sweep overlaps the fine one")
+        found = far[0] + near[0]
+        if fd_levels is None:
+            fd_levels = found
+        elif len(found) != len(fd_levels) or any(abs(a - b) > 1e-9 for a, b in zip(found, fd_levels)):
+            raise BenchError(f"{name}: the FD sweep at COL = {levels[index]} V has other FD levels")
+        currents.append(far[1] + near[1])
+    return fd_levels, currents
 
 
 def run_blocks(corner, name, bias, mode_high, sweep=False):
     """gm, C_FD,eff, C_FIR,eff and C_IIR,eff at a mid-window bias point (fd, g4, col in V).
 
-    With sweep, also the COL current against FD from SWEEP_SPAN below the bias.
+    With sweep, also the COL current against FD from SWEEP_SPAN below the bias, and the COL capacitance,
+    at each of the COL levels.
     """
+    levels = col_levels() if sweep else []
     deck = write_deck(
         "bias.sp", corner.workdir / f"{name}.sp",
         header=corner.header, netlist=corner.netlist, root=ROOT,
         mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
         fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}",
-        sweep=sweep_lines(bias["fd"], name) if sweep else "")
-    figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared"))
-    for figure in ("gm", "c_fd", "c_fir", "c_shared"):
+        sweep=sweep_lines(bias["fd"], bias["col"], levels, name) if sweep else "")
+    capacitances = [f"c_col_{index}" for index in range(len(levels))]
+    figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared", *capacitances))
+    for figure in ("gm", "c_fd", "c_fir", "c_shared", *capacitances):
         if figures[figure] <= 0:
             raise BenchError(f"{figure} is {figures[figure]:.4g}, not positive")
 
@@ -315,12 +388,6 @@ def run_blocks(corner, name, bias, mode_high, sweep=False):
     if figures["c_shared"] - figures["c_fir"] <= 1e-3 * figures["c_fir"]:
         raise BenchError(f"C_IIR,eff is {figures['c_shared'] - figures['c_fir']:.4g} F against a C_FIR,eff of "
                          f"{figures['c_fir']:.4g} F: the share reaches no capacitor")
-    levels, currents = [], []
-    if sweep:
-        far = read_transfer(corner.workdir / f"{name}_far.txt")
-        near = read_transfer(corner.workdir / f"{name}_near.txt")
-        if far[0][-1] >= near[0][0]:
-            raise BenchError(f"{name}: the coarse FD sweep overlaps the fine one")
-        levels, currents = far[0] + near[0], far[1] + near[1]
-    return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"],
-                  figures["c_shared"] - figures["c_fir"], figures["i_col"], levels, currents)
+    fd_levels, currents = read_sweep(corner.workdir, name, levels) if sweep else ([], [])
+    return Blocks(figures["gm"], figures["c_fd"], figures["c_fir"], figures["c_shared"] - figures["c_fir"],
+                  figures["i_col"], fd_levels, levels, currents, [figures[figure] for figure in capacitances])

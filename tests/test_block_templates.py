@@ -59,12 +59,25 @@ def test_blocks_follow_the_held_bias(corner):
 def test_blocks_sweep_follows_the_pixel(corner):
     found = run_blocks(corner(), "blocks_sweep", BIAS, mode_high=False, sweep=True)
     levels, currents = found.fd_levels, found.currents
-    print(f"{len(levels)} FD levels from {levels[0]:.4f} to {levels[-1]:.4f} V")
+    print(f"{len(levels)} FD levels from {levels[0]:.4f} to {levels[-1]:.4f} V at {len(found.col_levels)} COL levels")
     assert levels == sorted(levels) and len(set(levels)) == len(levels)
     assert levels[0] == pytest.approx(BIAS["fd"] - blocks.SWEEP_SPAN, abs=1e-6)
     assert levels[-1] > BIAS["fd"]
-    slope = (currents[-1] - currents[0]) / (levels[-1] - levels[0])
-    assert slope * 1e6 == pytest.approx(-VALUES["gm"] * 1e6, rel=1e-3)
+    assert found.col_levels == blocks.col_levels() and len(currents) == len(found.col_levels)
+    for row in currents:
+        slope = (row[-1] - row[0]) / (levels[-1] - levels[0])
+        assert slope * 1e6 == pytest.approx(-VALUES["gm"] * 1e6, rel=1e-3)
+    assert found.i_col * 1e9 == pytest.approx(expected_current() * 1e9, rel=1e-4)
+
+
+def test_blocks_sweep_follows_col(corner):
+    # the stand-in's COL rest resistor takes 1 uA for each volt of COL, and C_A with the wire is 1.4 pF at every level
+    found = run_blocks(corner(), "blocks_col", BIAS, mode_high=False, sweep=True)
+    at_bias = [row[-1] for row in found.currents]
+    slope = (at_bias[-1] - at_bias[0]) / (found.col_levels[-1] - found.col_levels[0])
+    print(f"COL slope {slope * 1e6:.4f} uA/V, capacitances {found.capacitances}")
+    assert slope * 1e6 == pytest.approx(-1.0, rel=1e-4)
+    assert found.capacitances == [pytest.approx(1.4e-12, rel=1e-4)] * len(found.col_levels)
     assert found.i_col * 1e9 == pytest.approx(expected_current() * 1e9, rel=1e-4)
 
 
@@ -110,6 +123,19 @@ def test_rows_charge_lands_before_the_window(corner):
     assert rows["before"] == pytest.approx(VALUES["fd_rest"], abs=1e-7)
     assert rows["first_window"] == pytest.approx(VALUES["fd_rest"], abs=1e-7)
     assert VALUES["fd_rest"] - rows["after"] == pytest.approx(50 * ELECTRON / VALUES["c_fd"], rel=3e-3)
+
+
+def test_rows_take_a_charge_before_each_window(corner):
+    # FD holds in the stand-in, so each row's charge adds to the ones before it
+    windows = signal_windows("fir6.sp")
+    charges = [0, 0, 10, 100, 300, 1000]
+    probes = {f"fd{row}": ("fd", window[0]) for row, window in enumerate(windows)}
+    rows = blocks.run_charged_rows(corner(), "rows_charges", blocks.CLOCKS / "fir6.sp", list(zip(windows, charges)),
+                                   probes)
+    print(rows)
+    for row in range(1, len(windows)):
+        drop = rows[f"fd{row - 1}"] - rows[f"fd{row}"]
+        assert drop == pytest.approx(charges[row] * ELECTRON / VALUES["c_fd"], rel=3e-3, abs=1e-7)
 
 
 def test_rows_missing_probe_fails(corner):

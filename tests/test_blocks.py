@@ -195,8 +195,8 @@ def test_error_without_a_model_value_fails(transistor, model):
 
 @pytest.mark.parametrize("template", ["row.sp", "bias.sp"])
 def test_templates_fill_every_field(template):
-    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "timing", "electrons", "charge_start",
-                                     "stop", "measures", "mode", "frequency", "fd", "g4", "col", "sweep")}
+    fields = {name: "1" for name in ("header", "netlist", "root", "clocks", "timing", "charge", "stop", "measures",
+                                     "mode", "frequency", "fd", "g4", "col", "sweep")}
     text = Template((blocks.TEMPLATES / template).read_text()).substitute(fields)
     assert "${" not in text
     with pytest.raises(KeyError):
@@ -204,11 +204,60 @@ def test_templates_fill_every_field(template):
 
 
 def test_sweep_lines_reach_past_the_bias_and_meet():
-    lines = blocks.sweep_lines(0.95, "run").splitlines()
+    lines = blocks.sweep_lines(0.95, 0.55, [0.4, 0.6], "run").splitlines()
     sweeps = [[float(word) for word in line.split()[2:5]] for line in lines if line.startswith("dc ")]
     print(sweeps)
+    assert len(sweeps) == 4 and sweeps[0:2] == sweeps[2:4]
     assert sweeps[0][1] > 0.95 and sweeps[1][0] == pytest.approx(0.95 - blocks.SWEEP_SPAN)
     assert sweeps[1][1] < sweeps[0][0] < sweeps[1][1] + blocks.SWEEP_COARSE
+
+
+def test_sweep_lines_step_col_and_leave_it_at_the_bias():
+    lines = blocks.sweep_lines(0.95, 0.55, [0.4, 0.6], "run").splitlines()
+    cols = [float(line.split("=")[1]) for line in lines if line.startswith("alter vcol dc")]
+    files = [line.split()[1] for line in lines if line.startswith("wrdata")]
+    print(cols, files)
+    assert cols == [0.4, 0.6, 0.55]
+    assert files == ["run_near_0.txt", "run_far_0.txt", "run_near_1.txt", "run_far_1.txt"]
+    assert sum(line.startswith("ac ") for line in lines) == 2
+    assert lines.index("alter @vfd[acmag] = 1") > lines.index("alter @vfd[acmag] = 0")
+    first_sweep = next(index for index, line in enumerate(lines) if line.startswith("dc "))
+    assert lines.index("alter vcb2 dc = supply") < first_sweep
+    assert lines[-1] == "alter vcb2 dc = 0"
+
+
+def test_col_levels_cover_the_output_window():
+    levels = blocks.col_levels()
+    print(levels)
+    assert levels[0] == pytest.approx(blocks.COL_LOW) and levels[-1] == pytest.approx(blocks.COL_HIGH)
+    assert levels[0] < 0.5 and levels[-1] > 1.5
+    assert all(later - earlier == pytest.approx(blocks.COL_STEP) for earlier, later in zip(levels, levels[1:]))
+
+
+def sweep_files(folder, count, fd_steps=(0.85, 0.855, 0.86), near=(0.9, 0.905, 0.91)):
+    for index in range(count):
+        (folder / f"run_far_{index}.txt").write_text("".join(f"{level} {1e-7 * (1 + index)}\n" for level in fd_steps))
+        (folder / f"run_near_{index}.txt").write_text("".join(f"{level} {2e-7 * (1 + index)}\n" for level in near))
+
+
+def test_sweep_files_known_answer(tmp_path):
+    sweep_files(tmp_path, 2)
+    levels, currents = blocks.read_sweep(tmp_path, "run", [0.4, 0.6])
+    assert levels == pytest.approx([0.85, 0.855, 0.86, 0.9, 0.905, 0.91])
+    assert currents[1] == pytest.approx([2e-7, 2e-7, 2e-7, 4e-7, 4e-7, 4e-7])
+
+
+def test_sweep_files_that_differ_or_overlap_fail(tmp_path):
+    sweep_files(tmp_path, 1)
+    (tmp_path / "run_far_1.txt").write_text("0.85 1e-7\n0.856 1e-7\n0.86 1e-7\n")
+    (tmp_path / "run_near_1.txt").write_text("0.9 1e-7\n0.905 1e-7\n0.91 1e-7\n")
+    with pytest.raises(BenchError, match="other FD levels"):
+        blocks.read_sweep(tmp_path, "run", [0.4, 0.6])
+    (tmp_path / "run_far_1.txt").write_text("0.85 1e-7\n0.855 1e-7\n0.95 1e-7\n")
+    with pytest.raises(BenchError, match="overlaps"):
+        blocks.read_sweep(tmp_path, "run", [0.4, 0.6])
+    with pytest.raises(BenchError):
+        blocks.read_sweep(tmp_path, "run", [0.4, 0.6, 0.8])
 
 
 def test_transfer_file_known_answer(tmp_path):
@@ -286,3 +335,19 @@ def test_ngspice_bad_deck_fails(tmp_path):
     deck.write_text("* broken\nV1 a 0 PWL(0 0 1u 1)\nX1 a 0 nosuchcell\n.tran 10n 1u\n.end\n")
     with pytest.raises(BenchError):
         run_ngspice(deck)
+
+
+def test_charge_source_places_each_pulse_before_its_window():
+    line = blocks.charge_source([((10e-6, 20e-6), 0), ((54e-6, 64e-6), 100)])
+    print(line)
+    start = 54e-6 - blocks.CHARGE_LEAD - blocks.CHARGE_LENGTH
+    assert line.startswith("ITX fd 0 PWL(0 0 ")
+    assert f"{start:.6g} 0 {{{start:.6g}+t_charge_edge}} {{100*qe/t_charge_len}}" in line
+    assert "{0*qe/t_charge_len}" in line
+
+
+@pytest.mark.parametrize("charges", [[((10e-6, 20e-6), -5)], [((10e-6, 20e-6), 5), ((10.5e-6, 20e-6), 5)],
+                                     [((1e-6, 5e-6), 5)]])
+def test_charge_source_bad_pulses_fail(charges):
+    with pytest.raises(BenchError):
+        blocks.charge_source(charges)
