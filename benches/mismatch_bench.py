@@ -15,6 +15,9 @@ ARRAY = ROOT / "benches" / "array.sp"
 
 COLUMNS = 64
 DRIVERS = 32
+BUFFERS = 32
+# a buffer output this far from its input is not following it
+BUFFER_LIMIT = 0.05
 AZ_LEAD = 0.1e-6
 EDGE = EDGE_US * 1e-6
 GATE_STEP = 1e-3
@@ -139,6 +142,14 @@ def driver_lines():
     return "\n".join(lines)
 
 
+def buffer_lines(count, ibias):
+    """Separate VB line buffers in unity gain, each on its own bias current."""
+    lines = []
+    for k in range(1, count + 1):
+        lines += [f"IIBIAS{k} vdd ibias{k} {ibias:.6g}", f"XBUF{k} out{k} inp out{k} ibias{k} vdd 0 vbbuf"]
+    return "\n".join(lines)
+
+
 def block_lines(count, ibias):
     lines = []
     for k in range(1, count + 1):
@@ -192,6 +203,15 @@ def read_drivers(text, count, step):
     return Drivers([figures[f"vb1_{k}"] for k in range(1, count + 1)], math.log(high / low) / step)
 
 
+def read_buffers(text, count):
+    """Offset of each VB line buffer in V; one that does not follow its input fails."""
+    figures = read_figures(text, [f"offset_{k}" for k in range(1, count + 1)])
+    offsets = [figures[f"offset_{k}"] for k in range(1, count + 1)]
+    if any(abs(offset) >= BUFFER_LIMIT for offset in offsets):
+        raise BenchError(f"a buffer output lies {max(map(abs, offsets)) * 1e3:.1f} mV from its input")
+    return offsets
+
+
 def level_slope(base, raised, log_step):
     """Window current change for each unit of relative current level, from a run with both sink gates raised.
 
@@ -206,6 +226,26 @@ def level_slope(base, raised, log_step):
     net = statistics.fmean(p - s for p, s in zip(pixel, sink))
     net_raised = statistics.fmean(p - s for p, s in zip(pixel_raised, sink_raised))
     return (net_raised - net) / log_step
+
+
+def proportional_level_slope(base, raised):
+    """Window current change for each unit of relative current level, with both sink currents raised in proportion.
+
+    base and raised are (pixel currents, sink auto-zero currents, sink window currents) of the same columns in one
+    window, from a run with both sink gates raised by one step. A compensation block's VB1 offset reaches VB2
+    through its replica loop, which sets VB2 for the same relative rise of the window current as of the auto-zero
+    current, so each column's window sink current is scaled by its own auto-zero rise. The pixel's current does not
+    depend on VB2, because the run holds COL through the windows.
+    """
+    (pixel, sink_az, sink_window), (pixel_raised, sink_az_raised, sink_window_raised) = base, raised
+    if not len(pixel) == len(sink_az) == len(sink_window) == len(pixel_raised) == len(sink_az_raised) > 0:
+        raise BenchError("the level runs hold different columns")
+    rises = [high / low for low, high in zip(sink_az, sink_az_raised)]
+    if any(rise <= 1 for rise in rises):
+        raise BenchError("a sink's auto-zero current did not rise in the raised run")
+    net = statistics.fmean(p - s for p, s in zip(pixel, sink_window))
+    net_raised = statistics.fmean(p - s * rise for p, s, rise in zip(pixel_raised, sink_window, rises))
+    return (net_raised - net) / statistics.fmean(math.log(rise) for rise in rises)
 
 
 def spread(values):
@@ -253,6 +293,15 @@ def run_drivers(corner, name, bias, count=DRIVERS):
     return read_drivers(run_ngspice(deck), count, GATE_STEP)
 
 
+def run_buffers(corner, name, bias, count=BUFFERS):
+    """Offsets of separate VB line buffers with mismatch, at the held VB1."""
+    deck = write_deck(
+        "vbbuf.sp", corner.workdir / f"{name}.sp",
+        header=mismatch_header(corner.header, corner.workdir / f"{name}_header.spice"), root=ROOT,
+        vb=f"{bias['vb1']:.6f}", count=count, buffers=buffer_lines(count, array_values()["ibias"]))
+    return read_buffers(run_ngspice(deck), count)
+
+
 def run_coupling(corner, name, bias, v_dark):
     """Fraction of the signal chain's held swing that reaches the held reset chain in the column core."""
     deck = write_deck(
@@ -288,10 +337,15 @@ class Offsets:
     sigma_c: float
     sigma_vb1: float
     sigma_level: float
+    sigma_buffer: float
+    sigma_level_buffer: float
 
 
-def column_offsets(columns, drivers, c_fir):
+def column_offsets(columns, drivers, buffers, c_fir):
     """Means and spreads of the block benches' samples, with C_FIR's spread relative to C_FIR,eff.
+
+    sigma_level is the relative spread of the current level from the compensation block's VB1, and
+    sigma_level_buffer that of the sinks alone from the VB line buffer's offset (buffers, in V).
 
     step_level is the step's growth for each unit of relative level, from its regression on the log of each
     pixel's auto-zero current, which varies from column to column with its sink copy.
@@ -306,9 +360,11 @@ def column_offsets(columns, drivers, c_fir):
     step_level = statistics.linear_regression([math.log(az) for az in columns.pixel_az], steps).slope
     _, sigma_cap = spread(columns.cap)
     _, sigma_vb1 = spread(drivers.vb1)
+    _, sigma_buffer = spread(buffers)
     return Offsets(ratio_r, ratio_s, sigma_ratio, i_az, i_cs1, i_cs2, sigma_cs1 / i_cs1, sigma_cs2 / i_cs2,
                    statistics.correlation(columns.sink_az, columns.sink_window), sigma_step, step_level,
-                   sigma_cap / c_fir, sigma_vb1, level_sigma(drivers.gm_over_i, sigma_vb1))
+                   sigma_cap / c_fir, sigma_vb1, level_sigma(drivers.gm_over_i, sigma_vb1), sigma_buffer,
+                   level_sigma(drivers.gm_over_i, sigma_buffer))
 
 
 def comp_counts():
@@ -329,12 +385,13 @@ class Chain:
     sigma: float
 
 
-def predict_chain(offsets, ratio, net_level, replicas, copies, vref, t_int, c_fir):
+def predict_chain(offsets, ratio, levels, replicas, copies, vref, t_int, c_fir):
     """Dark output of one chain, its spread apart from the current level, and its whole spread.
 
     The pixel leaves its reset at its own auto-zero current, which the lead network on the auto-zero
-    line keeps slightly above I_CS1, and the window current follows from that. net_level is the window
-    current's change for each unit of relative current level.
+    line keeps slightly above I_CS1, and the window current follows from that. levels holds a
+    (window current change for each unit of relative level, relative spread of the level) pair for each
+    independent source of the level.
     """
     i_net = net_current(ratio, offsets.i_az, offsets.i_cs2)
     v_dark = dark_output(vref, i_net, t_int, c_fir)
@@ -342,7 +399,7 @@ def predict_chain(offsets, ratio, net_level, replicas, copies, vref, t_int, c_fi
         ratio_current_sigma(offsets.sigma_ratio, ratio, offsets.i_cs1, offsets.i_cs2, replicas),
         sink_current_sigma(ratio * offsets.i_az, offsets.i_cs2, offsets.sigma_az, offsets.sigma_window,
                            offsets.correlation, replicas, copies))
-    level = level_current_sigma(net_level, offsets.sigma_level)
+    level = combined_sigma(*(level_current_sigma(slope, sigma) for slope, sigma in levels))
     return Chain(i_net, v_dark, dark_output_sigma(current, t_int, c_fir, offsets.sigma_c, v_dark, vref),
                  dark_output_sigma(combined_sigma(current, level), t_int, c_fir, offsets.sigma_c, v_dark, vref))
 
@@ -352,20 +409,33 @@ def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
     bias = {"vb1": rows["vb1_bias"], "col_az": rows["col_az_bias"], "vb2": rows["g4_bias"], "col": rows["col_bias"]}
     columns = run_columns(corner, "mismatch_columns", clocks, bias)
     drivers = run_drivers(corner, "mismatch_vb1", bias)
-    offsets = column_offsets(columns, drivers, c_fir)
+    buffers = run_buffers(corner, "mismatch_vbbuf", bias)
+    offsets = column_offsets(columns, drivers, buffers, c_fir)
     replicas, copies = comp_counts()
     vref = array_values()["vref"]
 
-    # raise the current level of the same columns, as a higher VB1 does through the replicas
+    # raise both sink gates of the same columns
     raised = run_columns(corner, "mismatch_level", clocks,
                          {**bias, "vb1": bias["vb1"] + LEVEL_STEP, "vb2": bias["vb2"] + LEVEL_STEP})
+
+    # scale both sink currents in proportion, as comp's VB1 does through its replica loop
+    sinks = (columns.sink_az, columns.sink_window)
+    raised_sinks = (raised.sink_az, raised.sink_window)
+    level_r = proportional_level_slope((columns.pixel_r, *sinks), (raised.pixel_r, *raised_sinks))
+    level_s = proportional_level_slope((columns.pixel_s, *sinks), (raised.pixel_s, *raised_sinks))
+
+    # raise both sink gates by one voltage, as the VB line buffer's offset does
     log_step = drivers.gm_over_i * LEVEL_STEP
-    level_r = level_slope((columns.pixel_r, columns.sink_window), (raised.pixel_r, raised.sink_window), log_step)
-    level_s = level_slope((columns.pixel_s, columns.sink_window), (raised.pixel_s, raised.sink_window), log_step)
+    buffer_r = level_slope((columns.pixel_r, columns.sink_window), (raised.pixel_r, raised.sink_window), log_step)
+    buffer_s = level_slope((columns.pixel_s, columns.sink_window), (raised.pixel_s, raised.sink_window), log_step)
 
     # predict each chain from its own window's ratio
-    reset = predict_chain(offsets, offsets.ratio_r, level_r, replicas, copies, vref, t_int, c_fir)
-    signal = predict_chain(offsets, offsets.ratio_s, level_s, replicas, copies, vref, t_int, c_fir)
+    reset = predict_chain(offsets, offsets.ratio_r, [(level_r, offsets.sigma_level),
+                                                     (buffer_r, offsets.sigma_level_buffer)],
+                          replicas, copies, vref, t_int, c_fir)
+    signal = predict_chain(offsets, offsets.ratio_s, [(level_s, offsets.sigma_level),
+                                                      (buffer_s, offsets.sigma_level_buffer)],
+                           replicas, copies, vref, t_int, c_fir)
 
     # add what the held reset chain picks up from the signal chain
     kappa = run_coupling(corner, "mismatch_coupling", bias, signal.v_dark)
@@ -389,8 +459,11 @@ def print_dark_prediction(corner, clocks, rows, c_fir, t_int):
     print(f"model_c_fir_sigma_pct = {offsets.sigma_c * 100:.4f}")
     print(f"model_vb1_sigma_mv = {offsets.sigma_vb1 * 1e3:.3f}")
     print(f"model_chain_coupling_pct = {kappa * 100:.3f}")
+    print(f"model_vb_buffer_sigma_mv = {offsets.sigma_buffer * 1e3:.3f}")
     print(f"model_level_slope_r_na = {level_r * 1e9:.3f}")
     print(f"model_level_slope_s_na = {level_s * 1e9:.3f}")
+    print(f"model_buffer_slope_r_na = {buffer_r * 1e9:.3f}")
+    print(f"model_buffer_slope_s_na = {buffer_s * 1e9:.3f}")
     return {"model_dark_out_r_v": reset.v_dark + coupling, "model_dark_out_s_v": signal.v_dark,
             "model_dark_sigma_r_v": reset.sigma, "model_dark_sigma_s_v": signal.sigma,
             "model_dark_cds_sigma_v": sigma_cds}

@@ -192,7 +192,8 @@ def columns(**changes):
 
 
 def test_column_offsets_known_answer():
-    offsets = bench.column_offsets(columns(), bench.Drivers([0.779, 0.780, 0.781], 7.5), 1.6e-12)
+    offsets = bench.column_offsets(columns(), bench.Drivers([0.779, 0.780, 0.781], 7.5), [-2e-3, 0.0, 2e-3],
+                                   1.6e-12)
     assert offsets.ratio_r == pytest.approx(0.91, rel=1e-9)
     assert offsets.ratio_s == pytest.approx(0.91 - 0.4e-9 / 100e-9, rel=1e-4)
     assert offsets.sigma_ratio == pytest.approx(0.01, rel=1e-9)
@@ -206,13 +207,15 @@ def test_column_offsets_known_answer():
     assert offsets.sigma_c == pytest.approx(1e-15 / 1.6e-12, rel=1e-6)
     assert offsets.sigma_vb1 == pytest.approx(1e-3, rel=1e-6)
     assert offsets.sigma_level == pytest.approx(7.5e-3, rel=1e-6)
+    assert offsets.sigma_buffer == pytest.approx(2e-3, rel=1e-6)
+    assert offsets.sigma_level_buffer == pytest.approx(15e-3, rel=1e-6)
 
 
 def test_column_offsets_take_the_pixel_ratio_not_the_sink():
     # the pixel's own auto-zero current divides its post-reset current
     own = [90e-9, 91e-9, 92e-9]
     offsets = bench.column_offsets(columns(pixel_az=own, pixel_r=own, pixel_s=own),
-                                   bench.Drivers([0.78, 0.78, 0.78], 7.5), 1.6e-12)
+                                   bench.Drivers([0.78, 0.78, 0.78], 7.5), [0.0, 1e-3, 2e-3], 1.6e-12)
     assert offsets.ratio_r == pytest.approx(1.0, rel=1e-9)
     assert offsets.sigma_ratio == pytest.approx(0.0, abs=1e-12)
 
@@ -425,14 +428,14 @@ def offsets(**changes):
     values = {"ratio_r": 0.9, "ratio_s": 0.9, "sigma_ratio": 0.0, "i_az": 150e-9, "i_cs1": 150e-9, "i_cs2": 123e-9,
               "sigma_az": 0.0,
               "sigma_window": 0.0, "correlation": 1.0, "sigma_step": 0.0, "step_level": 0.0, "sigma_c": 0.0,
-              "sigma_vb1": 0.004, "sigma_level": 0.03}
+              "sigma_vb1": 0.004, "sigma_level": 0.03, "sigma_buffer": 0.001, "sigma_level_buffer": 0.0075}
     values.update(changes)
     return bench.Offsets(**values)
 
 
 def test_chain_prediction_known_answer():
     # 0.9 x 150 - 123 = 12 nA for 14 us on 1.68 pF: 0.1 V above VREF, 3% of it from the level alone
-    chain = bench.predict_chain(offsets(), 0.9, 12e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(), 0.9, [(12e-9, 0.03)], 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.i_net == pytest.approx(12e-9, rel=1e-9)
     assert chain.v_dark == pytest.approx(0.6, rel=1e-9)
     assert chain.sigma == pytest.approx(3e-3, rel=1e-9)
@@ -441,15 +444,47 @@ def test_chain_prediction_known_answer():
 
 def test_chain_prediction_starts_from_the_pixel_auto_zero_current():
     # a pixel that leaves its reset 2% above I_CS1 carries 0.9 x 153 - 123 = 14.7 nA in the window
-    chain = bench.predict_chain(offsets(i_az=153e-9), 0.9, 14.7e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(i_az=153e-9), 0.9, [(14.7e-9, 0.03)], 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.i_net == pytest.approx(14.7e-9, rel=1e-9)
     assert chain.v_dark == pytest.approx(0.5 + 14.7e-9 * 14e-6 / 1.68e-12, rel=1e-9)
 
 
 def test_chain_level_spread_follows_the_measured_slope():
     # a window current that moves by 3 nA for each unit of level spreads by 3% of 3 nA: 0.025 V/nA x 0.09 nA
-    chain = bench.predict_chain(offsets(), 0.9, 3e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(), 0.9, [(3e-9, 0.03)], 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.sigma == pytest.approx(0.09e-9 * 14e-6 / 1.68e-12, rel=1e-9)
+
+
+def test_chain_level_spreads_add_in_quadrature():
+    # the comp's level moves 12 nA a unit by 3%, the buffer's 16 nA a unit by 2.25%: 0.36 and 0.36 nA
+    chain = bench.predict_chain(offsets(), 0.9, [(12e-9, 0.03), (-16e-9, 0.0225)], 32, 35, 0.5, 14e-6, 1.68e-12)
+    assert chain.sigma == pytest.approx(math.hypot(0.36e-9, 0.36e-9) * 14e-6 / 1.68e-12, rel=1e-9)
+    assert chain.sigma_other == pytest.approx(0.0, abs=1e-15)
+
+
+def test_proportional_level_known_answer():
+    # both sinks rise 3% at their auto-zero current: the window sinks 90 and 91 nA become 92.7 and 93.73 nA,
+    # the pixels rise by 3 nA, so the net current rises by 0.285 nA over ln(1.03)
+    base = ([100e-9, 102e-9], [150e-9, 151e-9], [90e-9, 91e-9])
+    raised = ([103e-9, 105e-9], [154.5e-9, 155.53e-9], [95e-9, 96e-9])
+    expected = (3e-9 - 0.03 * 90.5e-9) / math.log(1.03)
+    assert bench.proportional_level_slope(base, raised) == pytest.approx(expected, rel=1e-9)
+
+
+def test_proportional_level_ignores_the_raised_window_sink():
+    # the raised run's window sink moved by the gate step, not in proportion, and must not count
+    base = ([100e-9, 102e-9], [150e-9, 151e-9], [90e-9, 91e-9])
+    raised = ([103e-9, 105e-9], [154.5e-9, 155.53e-9], [1e-6, 1e-6])
+    assert bench.proportional_level_slope(base, raised) == pytest.approx((3e-9 - 0.03 * 90.5e-9) / math.log(1.03),
+                                                                         rel=1e-9)
+
+
+@pytest.mark.parametrize("raised", [([103e-9], [154.5e-9], [95e-9]),
+                                    ([103e-9, 105e-9], [150e-9, 151e-9], [95e-9, 96e-9]),
+                                    ([103e-9, 105e-9], [149e-9, 155e-9], [95e-9, 96e-9])])
+def test_proportional_level_bad_runs_fail(raised):
+    with pytest.raises(BenchError):
+        bench.proportional_level_slope(([100e-9, 102e-9], [150e-9, 151e-9], [90e-9, 91e-9]), raised)
 
 
 def test_level_slope_known_answer():
@@ -468,6 +503,42 @@ def test_level_slope_bad_runs_fail(raised, step):
 
 def test_chain_prediction_keeps_the_level_apart():
     # C_FIR's 0.1% of 0.1 V is spread apart from the level; the level adds 3 mV to it in quadrature
-    chain = bench.predict_chain(offsets(sigma_c=0.001), 0.9, 12e-9, 32, 35, 0.5, 14e-6, 1.68e-12)
+    chain = bench.predict_chain(offsets(sigma_c=0.001), 0.9, [(12e-9, 0.03)], 32, 35, 0.5, 14e-6, 1.68e-12)
     assert chain.sigma_other == pytest.approx(1e-4, rel=1e-9)
     assert chain.sigma == pytest.approx(math.hypot(3e-3, 1e-4), rel=1e-9)
+
+
+def run_buffers_check(tmp_path, offsets):
+    """Stand-in buffers: output k sits offsets[k] from the shared input."""
+    control = filled_control(tmp_path, "vbbuf.sp", count=len(offsets))
+    lines = ["* buffer check", "VIN inp 0 0.78"]
+    lines += [f"VO{k} out{k} 0 {0.78 + offset:.6f}" for k, offset in enumerate(offsets, start=1)]
+    deck = tmp_path / "vbbuf_check.sp"
+    deck.write_text("\n".join(lines + [".control", "set num_threads=1", control.rstrip("\n"), ".endc", ".end"]) + "\n")
+    return bench.read_buffers(run_ngspice(deck), len(offsets))
+
+
+def test_buffers_known_answer(tmp_path):
+    found = run_buffers_check(tmp_path, [-2e-3, 1e-3, 3e-3])
+    print(f"stand-in buffer offsets {found}")
+    assert found == [pytest.approx(-2e-3, abs=1e-9), pytest.approx(1e-3, abs=1e-9), pytest.approx(3e-3, abs=1e-9)]
+
+
+def test_buffer_that_does_not_follow_fails(tmp_path):
+    with pytest.raises(BenchError, match="from its input"):
+        run_buffers_check(tmp_path, [1e-3, -0.2])
+
+
+@pytest.mark.parametrize("text", ["offset_1 = 1e-3\n", "offset_1 = 1e-3\noffset_2 = x\n",
+                                  "offset_1 = 1e-3\noffset_2 = 2e-3\noffset_2 = 2e-3\n"])
+def test_buffer_reader_rejects_missing_or_garbled_text(text):
+    with pytest.raises(BenchError):
+        bench.read_buffers(text, 2)
+
+
+def test_buffer_lines_wire_unity_gain():
+    lines = bench.buffer_lines(2, 150e-9).splitlines()
+    assert lines == ["IIBIAS1 vdd ibias1 1.5e-07", "XBUF1 out1 inp out1 ibias1 vdd 0 vbbuf",
+                     "IIBIAS2 vdd ibias2 1.5e-07", "XBUF2 out2 inp out2 ibias2 vdd 0 vbbuf"]
+    ports = next(line for line in (bench.CELLS / "vbbuf.sp").read_text().splitlines() if line.startswith(".subckt"))
+    assert ports.split()[2:5] == ["OUT", "INP", "INN"]
