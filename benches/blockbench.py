@@ -317,18 +317,21 @@ def col_levels(low=COL_LOW, high=COL_HIGH, step=COL_STEP):
     return [round(low + step * k, 6) for k in range(count + 1)]
 
 
-def sweep_lines(fd, col, levels, name, frequency=AC_FREQUENCY):
+def sweep_lines(fd, levels, name, frequency=AC_FREQUENCY):
     """Control lines that sweep FD from below its bias to just above it, as charge moves it, at each COL level.
 
-    At each level the COL capacitance is measured too. The lines leave COL at col and the AC drive on FD.
+    At each level the COL capacitance is measured too, with the signal chain selected and C_IIR apart. The lines
+    come last in the deck, because their shunts stay in the circuit.
     """
     near = fd - SWEEP_NEAR
     lines = ["* sweep FD finely near its bias and coarsely below, as charge moves it, at each COL level",
              "* the windows integrate on COL, so the output carries COL with it",
-             "* CB2 stays high through the sweep, so comp's replica loop has DC paths. Without them nearly every",
-             "* point at ss_cold needed gmin stepping, ten times slower. PHI_CS is open, so COL's current is the same.",
-             "let supply = @vdd[dc]",
-             "alter vcb2 dc = supply"]
+             "* 1 Tohm from every node gives the held nodes (replica FDs, C_IIR, the C_B plates) a DC path. Without",
+             "* it most points at ss needed gmin stepping, ten times slower. COL's current moves by 25 pA at most.",
+             "option rshunt=1e12",
+             "alter viirsh_s dc = 0",
+             "alter @vfd[acmag] = 0",
+             "alter @vcol[acmag] = 1"]
     for index, level in enumerate(levels):
         lines += [
             f"alter vcol dc = {level:.6f}",
@@ -336,15 +339,10 @@ def sweep_lines(fd, col, levels, name, frequency=AC_FREQUENCY):
             f"wrdata {name}_near_{index}.txt i(vcol)",
             f"dc vfd {fd - SWEEP_SPAN:.6f} {near - SWEEP_COARSE / 2:.6f} {SWEEP_COARSE:.6g}",
             f"wrdata {name}_far_{index}.txt i(vcol)",
-            "alter @vfd[acmag] = 0",
-            "alter @vcol[acmag] = 1",
             f"ac lin 1 {frequency:.6g} {frequency:.6g}",
             f"let c_col_{index} = -imag(i(vcol))/(2*pi*{frequency:.6g})",
-            f'echo "c_col_{index} = $&c_col_{index}"',
-            "alter @vfd[acmag] = 1",
-            "alter @vcol[acmag] = 0"]
-    lines += [f"alter vcol dc = {col:.6f}", "alter vcb2 dc = 0", ""]
-    return "\n".join(lines)
+            f'echo "c_col_{index} = $&c_col_{index}"']
+    return "\n".join(lines) + "\n"
 
 
 def read_sweep(workdir, name, levels):
@@ -376,7 +374,7 @@ def run_blocks(corner, name, bias, mode_high, sweep=False):
         header=corner.header, netlist=corner.netlist, root=ROOT,
         mode="{vdd}" if mode_high else "0", frequency=f"{AC_FREQUENCY:.6g}",
         fd=f"{bias['fd']:.6f}", g4=f"{bias['g4']:.6f}", col=f"{bias['col']:.6f}",
-        sweep=sweep_lines(bias["fd"], bias["col"], levels, name) if sweep else "")
+        sweep=sweep_lines(bias["fd"], levels, name) if sweep else "")
     capacitances = [f"c_col_{index}" for index in range(len(levels))]
     figures = read_figures(run_ngspice(deck), ("i_col", "gm", "c_fd", "c_fir", "c_shared", *capacitances))
     for figure in ("gm", "c_fd", "c_fir", "c_shared", *capacitances):

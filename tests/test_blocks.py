@@ -204,7 +204,7 @@ def test_templates_fill_every_field(template):
 
 
 def test_sweep_lines_reach_past_the_bias_and_meet():
-    lines = blocks.sweep_lines(0.95, 0.55, [0.4, 0.6], "run").splitlines()
+    lines = blocks.sweep_lines(0.95, [0.4, 0.6], "run").splitlines()
     sweeps = [[float(word) for word in line.split()[2:5]] for line in lines if line.startswith("dc ")]
     print(sweeps)
     assert len(sweeps) == 4 and sweeps[0:2] == sweeps[2:4]
@@ -212,18 +212,17 @@ def test_sweep_lines_reach_past_the_bias_and_meet():
     assert sweeps[1][1] < sweeps[0][0] < sweeps[1][1] + blocks.SWEEP_COARSE
 
 
-def test_sweep_lines_step_col_and_leave_it_at_the_bias():
-    lines = blocks.sweep_lines(0.95, 0.55, [0.4, 0.6], "run").splitlines()
+def test_sweep_lines_step_col_with_the_chain_alone_on_it():
+    lines = blocks.sweep_lines(0.95, [0.4, 0.6], "run").splitlines()
     cols = [float(line.split("=")[1]) for line in lines if line.startswith("alter vcol dc")]
     files = [line.split()[1] for line in lines if line.startswith("wrdata")]
     print(cols, files)
-    assert cols == [0.4, 0.6, 0.55]
+    assert cols == [0.4, 0.6]
     assert files == ["run_near_0.txt", "run_far_0.txt", "run_near_1.txt", "run_far_1.txt"]
     assert sum(line.startswith("ac ") for line in lines) == 2
-    assert lines.index("alter @vfd[acmag] = 1") > lines.index("alter @vfd[acmag] = 0")
     first_sweep = next(index for index, line in enumerate(lines) if line.startswith("dc "))
-    assert lines.index("alter vcb2 dc = supply") < first_sweep
-    assert lines[-1] == "alter vcb2 dc = 0"
+    for line in ("alter viirsh_s dc = 0", "alter @vfd[acmag] = 0", "alter @vcol[acmag] = 1", "option rshunt=1e12"):
+        assert lines.index(line) < first_sweep
 
 
 def test_col_levels_cover_the_output_window():

@@ -34,7 +34,6 @@ VCOL col 0 dc ${col} ac 0
 op
 let i_col = i(vcol)
 echo "i_col = $$&i_col"
-${sweep}
 * pixel transconductance and FD capacitance, FD driven
 ac lin 1 ${frequency} ${frequency}
 let gm = -real(i(vcol))
@@ -55,5 +54,6 @@ alter viirsh_s dc = level
 ac lin 1 ${frequency} ${frequency}
 let c_shared = -imag(i(vcol))/(2*pi*${frequency})
 echo "c_shared = $$&c_shared"
+${sweep}
 .endc
 .end
