@@ -283,3 +283,29 @@ The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that th
 ### What remains
 
 Every attempt leaves M1's flicker noise as the largest term. On the lone runs' grid the lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um), and the hvt already breaks the auto-zero at the sf crossing at today's size. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.354 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
+
+## The model's linear range and dark spread against the transistors
+The model took its linear range from a DC sweep of FD with COL held at its mid-window level, while in a window COL rides on the integrating output together with the sink, the chain's select and C_FIR. The bias bench now sweeps FD at seven COL levels from 0.4 to 1.6 V, measures COL's capacitance at each, and the model integrates the window from VREF with COL following the output. This moved the model's range by only -1 to +3 e- (model bench at the four corners), far less than the gap to the range bench.
+
+The gap came from the range bench's rows. Its dark row is the first row after start-up, and the second row's dark CDS sits 0.036 mV (tt), 0.044 mV (ss_cold), 0.076 mV (ss_hot) and 0.131 mV (ff_hot) above the first one's, while every later row repeats the second within 1 uV (a hand run of the range deck at tt with four dark rows). That shift is 0.5 to 1.9% of the 10 e- step, which the range bench takes as its reference, so its 2% crossing moved out to 102 to 188 e-. The model bench now runs rows of 10, 100, 300 and 1000 e- after a start-up row and a dark row, and takes each step against the dark row. The table gives the model bench's figures, schematic pixel with the extracted core.
+
+| Linear range (e-) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model, COL held | 83 | 73 | 93 | 93 |
+| model, COL following | 86 | 72 | 92 | 96 |
+| transistors, settled dark row | 89.3 | 78.7 | 96.8 | 101.4 |
+| range bench | 113 | 102 | 159 | 188 |
+
+With COL following, the model's full well at 14 us is 1000, 1048, 1326 and 1002 e- (COL held: 976, 957, 1184 and 978 e-).
+
+The sweep at seven COL levels first took 200 s at ss_cold, because under the kit's HSPICE compatibility mode nearly every DC point needed gmin stepping. Holding CB2 high through the sweep fixed ss_cold but slowed tt to 95 s. A 1 Tohm shunt from every node (`option rshunt`) gives the held nodes a DC path and brings the sweep to 15 to 115 s a corner. It moves COL's current by 17 to 25 pA, so the sweep runs last, after the small-signal figures.
+
+The model's dark spread of OUT_R was 0.50 to 0.62 of the dark bench's 16 samples. Across the samples the window current follows the replicas' auto-zero current, the current level that comp's VB1 driver sets, at 10.4 nA for each unit of relative level at tt (9.4, 7.5 and 11.5 nA at ss_cold, ss_hot and ff_hot), while the model's level run gave -0.05 nA. The level run raised VB1 and VB2 of the block bench's columns by the same 4 mV, but comp's replica loop sets VB2 for the same relative current as at VB1, and the same voltage step raises the smaller window current by more (3.26 against 3.02% at tt). Scaling each column's window sink current by its own auto-zero rise gives 10.6, 11.2, 6.1 and 11.8 nA for each unit of level. The equal voltage step remains right for the VB line buffer's offset, which moves both gates of every column alike. Its spread over 32 buffers is 1.06 to 1.08 mV, and it moves the window current by -3.8 to 1.1 nA for each unit of level, 0.003 to 0.23 mV of output spread (the most at ss_hot), which the model adds. The chain switches' charge injection spreads OUT by 8 uV with no window current and by 35 to 39 uV at 13 nA (a hand-run deck of 32 chains with mismatch at tt), so the model leaves it out.
+
+| Dark spread of OUT_R (mV) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| model before | 1.28 | 1.27 | 1.26 | 1.73 |
+| model | 2.79 | 2.97 | 1.55 | 3.29 |
+| 16 samples | 2.56 | 2.42 | 2.02 | 2.93 |
+
+The model figures come from the model bench and the samples from the dark bench, both in `signoff sim` at each corner. A spread of 16 samples is itself uncertain by about 18%. At ss_hot the part of the samples' window current that does not follow the level is 0.23 nA against the model's 0.17 nA, so some of the spread at 85 C is still not accounted for.
