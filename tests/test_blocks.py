@@ -233,9 +233,9 @@ def test_col_levels_cover_the_output_window():
     assert all(later - earlier == pytest.approx(blocks.COL_STEP) for earlier, later in zip(levels, levels[1:]))
 
 
-def sweep_files(folder, count, fd_steps=(0.85, 0.855, 0.86), near=(0.9, 0.905, 0.91)):
+def sweep_files(folder, count, far=(0.85, 0.855, 0.86), near=(0.9, 0.905, 0.91)):
     for index in range(count):
-        (folder / f"run_far_{index}.txt").write_text("".join(f"{level} {1e-7 * (1 + index)}\n" for level in fd_steps))
+        (folder / f"run_far_{index}.txt").write_text("".join(f"{level} {1e-7 * (1 + index)}\n" for level in far))
         (folder / f"run_near_{index}.txt").write_text("".join(f"{level} {2e-7 * (1 + index)}\n" for level in near))
 
 
