@@ -3,6 +3,7 @@
 .include ../cells/azsw.sp
 .include ../cells/vbbuf.sp
 .include ../cells/csrc.sp
+.include ../cells/trimdac.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
@@ -91,6 +92,26 @@ IIBIASBUF vdd_comp ck_ibias_buf {ibias_a}
 RIBIASBUF ck_ibias_buf ibias_buf 1k
 XVBBUF vbo vbs vbn ibias_buf vdd_comp 0 vbbuf
 RVBN vbn vbo 1
+
+* trim DAC on the buffer's input
+* its code sources stand at code 0, the untrimmed bias of every locked row; the trimdac bench alters them
+IIBIASDAC vdd_comp ck_ibias_dac {ibias_a}
+RIBIASDAC ck_ibias_dac ibias_dac 1k
+VCODE6 ck_d6 0 0
+VCODE5 ck_d5 0 0
+VCODE4 ck_d4 0 0
+VCODE3 ck_d3 0 0
+VCODE2 ck_d2 0 0
+VCODE1 ck_d1 0 0
+VCODE0 ck_d0 0 0
+RCODE6 ck_d6 d6 1k
+RCODE5 ck_d5 d5 1k
+RCODE4 ck_d4 d4 1k
+RCODE3 ck_d3 d3 1k
+RCODE2 ck_d2 d2 1k
+RCODE1 ck_d1 d1 1k
+RCODE0 ck_d0 d0 1k
+XTRIM vbs d6 d5 d4 d3 d2 d1 d0 cb2 ibias_dac vdd_comp 0 trimdac
 
 * VB line
 * 1.3 mm of 1 um metal2 across 128 columns, as a pi section, with the selected column at the far end
