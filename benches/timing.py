@@ -17,7 +17,12 @@ FIR = {
     "window_r": (11.5, 25.5),
     "transfer": (25.5, 27.5),
     "window_s": (27.5, 41.5),
+    "wclk": (41.7, 43.9),
 }
+
+# search rows: LO and HI must be valid at the logic's input by this time, and the logic takes them at its row strobe
+FLAGS_VALID_US = 43.0
+ROW_STROBE_US = 43.6
 
 # FIR windows
 T_INT_US = FIR["window_r"][1] - FIR["window_r"][0]
