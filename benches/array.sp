@@ -4,6 +4,8 @@
 .include ../cells/vbbuf.sp
 .include ../cells/csrc.sp
 .include ../cells/trimdac.sp
+.include ../cells/wcomp.sp
+.include ../cells/flagline.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
@@ -134,3 +136,39 @@ XCSROWP vb xcsrow.phi_cs_n g4row vdd_cols sky130_fd_pr__pfet_01v8_lvt w=52.92 l=
 * next-stage loads
 COUTR out_r 0 50f
 COUTS out_s 0 50f
+
+* window comparators, idle
+* WCLK stays low in image rows, so the column's comparator only loads OUT_R and OUT_S, with a matched input each
+VWCLK ck_wclk 0 0
+RWCLK ck_wclk wclk 1k
+RMASK 0 mask 1k
+XWCOMP out_r out_s vth_lo vth_hi wclk mask lo_n hi_n vdd 0 wcomp
+
+* threshold pins
+* 1 kohm each, then 1.3 mm of line across the array as a pi section
+VTHLO ck_vth_lo 0 0.45
+RTHLO ck_vth_lo vth_lo_pin 1k
+CWLOA vth_lo_pin 0 150f
+RWLO vth_lo_pin vth_lo 170
+CWLOB vth_lo 0 150f
+VTHHI ck_vth_hi 0 1.0
+RTHHI ck_vth_hi vth_hi_pin 1k
+CWHIA vth_hi_pin 0 150f
+RWHI vth_hi_pin vth_hi 170
+CWHIB vth_hi 0 150f
+
+* other 127 columns' comparators
+* one instance scaled by m on the same lines, its inputs on a held dark level; its supply is kept apart
+VOUTROW ck_outrow 0 0.6
+ROUTROW ck_outrow outrow 1k
+XWCOMPROW outrow outrow vth_lo vth_hi wclk mask lo_n hi_n vdd_cols 0 wcomp m=127
+
+* flag lines and their receivers
+* one for the array on the shared supply, each receiver loaded by a sky130_fd_sc_hd inv_1 input's two devices
+CWLON lo_n 0 300f
+CWHIN hi_n 0 300f
+XFLAGS lo_n hi_n wclk lo hi vdd_comp 0 flagline
+XLOADLN lo_load lo 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.169 as=0.169 pd=1.82 ps=1.82
+XLOADLP lo_load lo vdd_comp vdd_comp sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XLOADHN hi_load hi 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.169 as=0.169 pd=1.82 ps=1.82
+XLOADHP hi_load hi vdd_comp vdd_comp sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.26 as=0.26 pd=2.52 ps=2.52

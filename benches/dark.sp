@@ -2,10 +2,15 @@
 .include ../cells/comp.sp
 .include ../cells/colcore.sp
 .include column.sp
-.include clocks/fir1.sp
+.include clocks/fir2.sp
 .include clocks/timing.sp
 
 VDD vdd 0 {vdd}
+
+* charge transfer into FD in the second row, for the conversion gain that puts the dark CDS in electrons
+.param nelec=50 t_tx={t_row+t_charge} i_tx={nelec*qe/t_charge_len}
+.csparam nelec={nelec}
+ITX fd 0 PWL(0 0 {t_tx} 0 {t_tx+t_charge_edge} {i_tx} {t_tx+t_charge_len} {i_tx} {t_tx+t_charge_len+t_charge_edge} 0)
 
 * hold FD, M4's gate and COL
 * 1e30 ohm leaves them free in the transient, and the control block closes the holds to 1 ohm
@@ -27,7 +32,8 @@ while k le replicas
   save @m.xcomp.xr{$&k}.xm1.msky130_fd_pr__pfet_01v8[id]
   let k = k + 1
 end
-tran 20n $&t_read
+let stop = t_row + t_read
+tran 20n $&stop
 
 * sum the replica pixels' currents
 let k = 1
@@ -54,6 +60,8 @@ let i_pix_post = -1e3
 let i_rep_az = -1e3
 let i_rep_post = -1e3
 let leak = -1e3
+let out_r_charged = -1e3
+let out_s_charged = -1e3
 let held = t_read - t_lead
 meas tran out_r_end find v(out_r) at=$&held
 meas tran out_s_end find v(out_s) at=$&held
@@ -80,12 +88,19 @@ meas tran i_rep_az find i_rep at=$&t_az
 let instant = t_cs2 - t_lead
 meas tran i_rep_post find i_rep at=$&instant
 meas tran leak find @m.xdesel.xm2.msky130_fd_pr__pfet_01v8[id] at=$&t_mid_r
+let instant = t_row + held
+meas tran out_r_charged find v(out_r) at=$&instant
+meas tran out_s_charged find v(out_s) at=$&instant
 if out_r_end < -100 or out_s_end < -100 or out_r_a < -100 or out_r_b < -100 or out_s_a < -100 or out_s_b < -100
   echo "error: an output sample is missing"
   quit 1
 end
 if fd_reset_mid_v < -100 or fd_signal_mid_v < -100 or g4_bias_v < -100 or col_bias_v < -100
   echo "error: a bias sample is missing"
+  quit 1
+end
+if out_r_charged < -100 or out_s_charged < -100
+  echo "error: the charged row's sample is missing"
   quit 1
 end
 if i_pix_az < -100 or i_pix_post < -100 or i_rep_az < -100 or i_rep_post < -100 or leak < -100
@@ -107,6 +122,15 @@ let dark_out_v = out_s_end
 print dark_out_v
 let dark_cds_mv = (out_s_end - out_r_end)*1e3
 print dark_cds_mv
+
+* put the dark CDS in electrons at the second row's conversion gain
+let cg_uv_per_e = (out_s_charged - out_r_charged - dark_cds_mv*1e-3)/nelec*1e6
+if cg_uv_per_e < 100
+  echo "error: the charged row gives $&cg_uv_per_e uV/e-"
+  quit 1
+end
+let dark_cds_e = dark_cds_mv*1e3/cg_uv_per_e
+print cg_uv_per_e dark_cds_e
 
 * compare the post-reset currents
 * the pixel integrates in the reset window; the replicas are sampled for I_CS2 just before PHI_CS opens
