@@ -124,12 +124,19 @@ let dark_cds_mv = (out_s_end - out_r_end)*1e3
 print dark_cds_mv
 
 * put the dark CDS in electrons at the second row's conversion gain
+* a failed let leaves the -1e3 placed before it
+let cg_uv_per_e = -1e3
+let dark_cds_e = -1e3
 let cg_uv_per_e = (out_s_charged - out_r_charged - dark_cds_mv*1e-3)/nelec*1e6
 if cg_uv_per_e < 100
   echo "error: the charged row gives $&cg_uv_per_e uV/e-"
   quit 1
 end
 let dark_cds_e = dark_cds_mv*1e3/cg_uv_per_e
+if dark_cds_e < -100
+  echo "error: the dark CDS in electrons is missing"
+  quit 1
+end
 print cg_uv_per_e dark_cds_e
 
 * compare the post-reset currents

@@ -135,7 +135,7 @@ if lo_line_top < -100 or lo_line_bottom < -100 or hi_line_top < -100 or hi_line_
   quit 1
 end
 if lo_rise < 0
-  echo "error: LO never rose in the slot for an output $&overdrive V below VTH_LO"
+  echo "error: LO never rose in the slot for an output below VTH_LO"
   quit 1
 end
 if hi_flags < -100 or hi_flags > half
