@@ -10,6 +10,12 @@ XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1
 XRO RB WCLKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPO PB WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* idle clamps
+* the mirror gates go to their rails while WCLK is low; left to leakage, the pairs' nodes made the array's
+* operating point fail at ss_cold
+XAO AL WCLKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHO AH WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * low comparator
 * pMOS pair for the 0.45 V threshold, OUT_R on the mirror's diode side, so the output's swing stays off OUT_R.
 * 12 um^2 a device for about 3.8 mV of offset sigma; 1.5 um long, so the channel holds little charge in weak inversion
