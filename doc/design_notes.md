@@ -283,3 +283,34 @@ The sink gains at most 0.13 e- (1.099 e-), and only with a gate so large that th
 ### What remains
 
 Every attempt leaves M1's flicker noise as the largest term. On the lone runs' grid the lowest M1 flicker term of any kit pMOS that biases the pixel is 0.693 e- (pfet_01v8_hvt 2.0/0.35 um), and the hvt already breaks the auto-zero at the sf crossing at today's size. The lowest full-run figure is 1.052 e- (attempt 2), and the lowest that holds its locked rows at the four locked corners is 1.076 e- (attempt 1, hvt). Taken together, the best term of each attempt (hvt M1 flicker 0.745 e- and thermal 0.354 e-, the four-device stack's M4 terms of 0.416 and 0.090 e-, kT/C 0.10 e- and the rest 0.06 e-) add in root sum square to about 0.93 e-, though no design holds all of them at once. 0.6 e- needs M1's flicker term below 0.6 e- before any other term is added, so with the kit's flicker cards, a 2.5 fF FD and 14 us windows the stretch rows are out of reach. The figures in this section come from the lone-device runs of `make attempts` and from the full runs named above, schematic pixel and comp with the extracted column core, no mismatch unless stated.
+
+## The search's parts
+
+The trim DAC, the window comparator and the flag lines met the failures below. Figures come from `signoff sim` on signoff/readout.toml at the locked corners, schematic cells with the extracted column core.
+
+### The array's operating point failed at ss_cold
+With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes were held by leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Each comparator now pulls its LO mirror gate to VSS and its HI mirror gate to VDD while WCLK is low. The trimdac bench showed it first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) takes tens of microseconds to come down from the rail, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias, and after power-up it settles within about 8 us at ss_cold, inside comp's own settling.
+
+### WCLK-gated tails kicked the tail nodes
+The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on 50 to 80 ns after WCLK.
+
+### The flag lines glitched at every WCLK rise
+Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines for the first 100 to 300 ns of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs now wait for a flag enable, a tail copy that charges a 3.5 x 3.5 um MIM and fires 0.2 to 0.5 us after WCLK.
+
+### The first mirror loads were too slow at ss_cold
+2/8 um mirror loads put 270 fF on the LO mirror's diode, which the tail's tens of nA charged in about 2 us at ss_cold, past the 43.0 us at which the flags must be valid. 1/4 um loads settle within 1 us at every corner.
+
+### Kickback against offset
+The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV, 8/1.5 um 2.2 to 3.1 mV and 8/3 um 6.2 mV at tt. The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt, and 8/1.5 um with 1/4 um loads gives 3.6 mV. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.12 to 0.77 mV for an output 20 mV below VTH_LO, 2 um wide devices leave 1.1 to 2.1 mV, 9 um 0.52 to 0.73 mV and 10 um 0.54 to 0.99 mV. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there at 0.77 mV and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs, so the dark CDS of a search row moves by less than either output.
+
+### Sampled inputs lost the decision
+Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to -1.3 mV at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
+
+### The held OUT_R of the wcomp bench took a false operating point
+Held through 1e12 ohm from its source, OUT_R settled at 0.03 V instead of 0.43 V at ss_cold once the HI pair was widened. The bench now lets OUT_R go through a select gate at the signal window's end, as the chain does.
+
+### CG lost 2% to the comparator inputs
+The comparator's inputs on OUT_R and their dummies on OUT_S add about 100 fF of gate to each chain, most of it the LO pair's. CG fell from 702 to 689 uV/e- at tt and from 565 to 554 uV/e- at ss_hot (cg), and the readout's worst step error rose from 0.84% to 1.09% at ff_hot, because the idle gates' capacitance changes with the output level. The dark CDS moved by less than 0.2 mV at every corner.
+
+### The dark bench passed a missing conversion gain
+In its stand-in test the dark bench's charged-row figures were computed from an undefined parameter, the `let` failed, and the check on the missing vector passed. The conversion gain and the dark CDS in electrons now start at -1e3, as the deck's other measures do, and the deck stops when either is missing.
