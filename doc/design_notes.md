@@ -289,22 +289,22 @@ Every attempt leaves M1's flicker noise as the largest term. On the lone runs' g
 The trim DAC, the window comparator and the flag lines met the failures below. Figures come from `signoff sim` on signoff/readout.toml at the locked corners, schematic cells with the extracted column core.
 
 ### The array's operating point failed at ss_cold
-With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes were held by leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Each comparator now pulls its LO mirror gate to VSS and its HI mirror gate to VDD while WCLK is low. The trimdac bench showed it first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) takes tens of microseconds to come down from the rail, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias, and after power-up it settles within about 8 us at ss_cold, inside comp's own settling.
+With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes were held by leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Each comparator now pulls its LO mirror gate to VSS and its HI mirror gate to VDD while WCLK is low. The trimdac bench showed it first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) is pulled down from the rail by IBIAS/4 alone, more than 100 us at ss_cold, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias. After power-up it rises from VSS through its own diode, and its time constant at the bias is about 8 us at ss_cold by hand, inside comp's own settling.
 
 ### WCLK-gated tails kicked the tail nodes
-The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on 50 to 80 ns after WCLK.
+The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on within 0.2 us of WCLK.
 
 ### The flag lines glitched at every WCLK rise
-Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines for the first 100 to 300 ns of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs now wait for a flag enable, a tail copy that charges a 3.5 x 3.5 um MIM and fires 0.2 to 0.5 us after WCLK.
+Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines at the start of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs now wait for a flag enable, a tail copy that charges a 3.5 x 3.5 um MIM and fires 0.2 to 0.5 us after WCLK.
 
 ### The first mirror loads were too slow at ss_cold
 2/8 um mirror loads put 270 fF on the LO mirror's diode, which the tail's tens of nA charged in about 2 us at ss_cold, past the 43.0 us at which the flags must be valid. 1/4 um loads settle within 1 us at every corner.
 
 ### Kickback against offset
-The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV, 8/1.5 um 2.2 to 3.1 mV and 8/3 um 6.2 mV at tt. The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt, and 8/1.5 um with 1/4 um loads gives 3.6 mV. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.12 to 0.77 mV for an output 20 mV below VTH_LO, 2 um wide devices leave 1.1 to 2.1 mV, 9 um 0.52 to 0.73 mV and 10 um 0.54 to 0.99 mV. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there at 0.77 mV and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs, so the dark CDS of a search row moves by less than either output.
+The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt, and 8/1.5 um with 1/4 um loads gives 3.6 mV. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.12 to 0.77 mV for an output 20 mV below VTH_LO, 2 um wide devices leave 1.1 to 2.1 mV, 9 um 0.52 to 0.73 mV and 10 um 0.54 to 0.99 mV. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there at 0.77 mV and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
 
 ### Sampled inputs lost the decision
-Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to -1.3 mV at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
+Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to 1.4 mV of the other sign at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
 
 ### The held OUT_R of the wcomp bench took a false operating point
 Held through 1e12 ohm from its source, OUT_R settled at 0.03 V instead of 0.43 V at ss_cold once the HI pair was widened. The bench now lets OUT_R go through a select gate at the signal window's end, as the chain does.
