@@ -289,7 +289,10 @@ Every attempt leaves M1's flicker noise as the largest term. On the lone runs' g
 The trim DAC, the window comparator and the flag lines met the failures below. Figures come from `signoff sim` on signoff/readout.toml at the locked corners, schematic cells with the extracted column core.
 
 ### The array's operating point failed at ss_cold
-With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes were held by leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Each comparator now pulls its LO mirror gate to VSS and its HI mirror gate to VDD while WCLK is low. The trimdac bench showed it first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) is pulled down from the rail by IBIAS/4 alone, more than 100 us at ss_cold, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias. After power-up it rises from VSS through its own diode, and its time constant at the bias is about 8 us at ss_cold by hand, inside comp's own settling.
+With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes rest on leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Clamping both mirror gates to their rails while WCLK is low cleared most benches but left power and flags failing, and a clamp on the LO output cleared those but pulled the flag lines at every WCLK fall. The configuration now adds 1e16 ohm from every node to ground (ngspice's rshunt), far below any junction's leakage, and the operating point converges in every bench at every locked corner. The trimdac figures moved by at most 4 pA of I_net with it. The trimdac bench showed the failure first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) is pulled down from the rail by IBIAS/4 alone, more than 100 us at ss_cold, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias. After power-up it rises from VSS through its own diode, and its time constant at the bias is about 8 us at ss_cold by hand, inside comp's own settling.
+
+### A resting BH drew 131 nA at ff_hot
+The HI pair's output rests between the rails while WCLK is low, and it drove an inverter, which conducted 131 nA through both devices at ff_hot (the column's comparator on a supply of its own in the power bench). The HI flag gate is now a NAND of BH, the enable and the inverted mask, whose series nMOS stack is cut by the enable, and the idle comparator draws 0.04 nA at tt and 10 nA at ff_hot.
 
 ### WCLK-gated tails kicked the tail nodes
 The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on within 0.2 us of WCLK.
