@@ -17,12 +17,17 @@ XHO AH WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 
 * low comparator
 * pMOS pair for the 0.45 V threshold, OUT_R on the mirror's diode side, so the output's swing stays off OUT_R.
-* 12 um^2 a device for about 3.8 mV of offset sigma; 1.5 um long, so the channel holds little charge in weak inversion
+* 12 um^2 a device; its gate charge on OUT_R grows with the area, so the pair is no larger than the offset needs
+* the tail runs four times stronger until the flags are enabled, so the mirror settles in time at ss_cold;
+* the gate charge on OUT_R depends only on the final current
 XTL SL PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLB SLB PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=3
+XTLS SL EN SLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long, narrow mirror loads run near strong inversion, so their threshold spread reaches the input at a fraction
 XM1L AL OUT_R SL VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2L BL VTH_LO SL VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNL1 AL AL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNL2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNL1 AL AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNL2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * high comparator
 * nMOS pair for the 1.0 V threshold. Its source falls as the LO pair's rises at turn-on, and 8 um of width
