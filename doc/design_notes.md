@@ -304,7 +304,7 @@ Both pairs' outputs start at the asserting level, because their mirrors are off,
 2/8 um mirror loads put 270 fF on the LO mirror's diode, which the tail's tens of nA charged in about 2 us at ss_cold, past the 43.0 us at which the flags must be valid. 1/4 um loads settle within 1 us at every corner.
 
 ### Kickback against offset
-The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt. With 8/1.5 um the pair alone gives 2.5 mV (loads of 4/16 um, whose spread is negligible), and the loads decide the rest. 1/4 um loads gave 3.6 and 4.8 mV in two runs of 16 samples, because they run in weak inversion like the pair. Long, narrow 0.42/16 um loads run near strong inversion and give 2.6 mV, but their gates made LO reach the logic at 42.99 us at ss_cold, so the LO tail now runs four times stronger until the flags are enabled, which brings it to 42.3 us. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.12 to 0.77 mV for an output 20 mV below VTH_LO, 2 um wide devices leave 1.1 to 2.1 mV, 9 um 0.52 to 0.73 mV and 10 um 0.54 to 0.99 mV. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there at 0.77 mV and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
+The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt. With 8/1.5 um the pair alone gives 2.5 mV (loads of 4/16 um, whose spread is negligible), and the loads decide the rest. 1/4 um loads gave 3.6 and 4.8 mV in two runs of 16 samples, because they run in weak inversion like the pair. Long, narrow 0.42/16 um loads run near strong inversion and give 2.6 mV, but their gates made LO reach the logic at 42.99 us at ss_cold, so the LO tail now runs four times stronger until the flags are enabled, which brings it to 42.3 us. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.05 to 0.81 mV for an output 20 mV below VTH_LO (0.14 at tt, 0.81 at ss_cold, 0.42 at ss_hot, 0.05 at ff_hot). 2 um wide devices left 1.1 to 2.1 mV, and 9 and 10 um devices 0.45 to 0.69 and 0.58 to 0.95 mV, because the residual falls below zero at the other corners while it stays above 0.5 mV at ss_cold. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
 
 ### Sampled inputs lost the decision
 Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to 1.4 mV of the other sign at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
