@@ -45,7 +45,7 @@ XDH SH OUT_S SH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 
 * flag enable
 * both pairs' outputs start at the asserting level, so the pull-downs wait until a tail copy has charged C_E:
-* 0.2 to 0.5 us after WCLK, behind the pairs' own settling at every corner, and the lines never glitch
+* 0.2 to 0.5 us after WCLK, behind the pairs' own settling at every corner, so the lines do not glitch
 XEC EC PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XECR EC WCLKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCE EC VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -79,7 +79,7 @@ XGH7 GH GHN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 XGH8 GH GHN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPDH HI_N GH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* local inverter
+* local inverters
 XWN WCLKN WCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP WCLKN WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends wcomp
