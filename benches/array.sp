@@ -3,6 +3,9 @@
 .include ../cells/azsw.sp
 .include ../cells/vbbuf.sp
 .include ../cells/csrc.sp
+.include ../cells/trimdac.sp
+.include ../cells/wcomp.sp
+.include ../cells/flagline.sp
 .param ibias_a=150n vref_v=0.5 cfd=2.5f
 
 * bench sources
@@ -92,6 +95,26 @@ RIBIASBUF ck_ibias_buf ibias_buf 1k
 XVBBUF vbo vbs vbn ibias_buf vdd_comp 0 vbbuf
 RVBN vbn vbo 1
 
+* trim DAC on the buffer's input
+* its code sources stand at code 0, the untrimmed bias of every locked row; the trimdac bench alters them
+IIBIASDAC vdd_comp ck_ibias_dac {ibias_a}
+RIBIASDAC ck_ibias_dac ibias_dac 1k
+VCODE6 ck_d6 0 0
+VCODE5 ck_d5 0 0
+VCODE4 ck_d4 0 0
+VCODE3 ck_d3 0 0
+VCODE2 ck_d2 0 0
+VCODE1 ck_d1 0 0
+VCODE0 ck_d0 0 0
+RCODE6 ck_d6 d6 1k
+RCODE5 ck_d5 d5 1k
+RCODE4 ck_d4 d4 1k
+RCODE3 ck_d3 d3 1k
+RCODE2 ck_d2 d2 1k
+RCODE1 ck_d1 d1 1k
+RCODE0 ck_d0 d0 1k
+XTRIM vbs d6 d5 d4 d3 d2 d1 d0 cb2 ibias_dac vdd_comp 0 trimdac
+
 * VB line
 * 1.3 mm of 1 um metal2 across 128 columns, as a pi section, with the selected column at the far end
 RWVB vbo vb 170
@@ -113,3 +136,39 @@ XCSROWP vb xcsrow.phi_cs_n g4row vdd_cols sky130_fd_pr__pfet_01v8_lvt w=52.92 l=
 * next-stage loads
 COUTR out_r 0 50f
 COUTS out_s 0 50f
+
+* window comparators, idle
+* WCLK stays low in image rows, so the column's comparator only loads OUT_R and OUT_S, with a matched input each
+VWCLK ck_wclk 0 0
+RWCLK ck_wclk wclk 1k
+RMASK 0 mask 1k
+XWCOMP out_r out_s vth_lo vth_hi wclk mask lo_n hi_n vdd 0 wcomp
+
+* threshold pins
+* 1 kohm each, then 1.3 mm of line across the array as a pi section
+VTHLO ck_vth_lo 0 0.45
+RTHLO ck_vth_lo vth_lo_pin 1k
+CWLOA vth_lo_pin 0 150f
+RWLO vth_lo_pin vth_lo 170
+CWLOB vth_lo 0 150f
+VTHHI ck_vth_hi 0 1.0
+RTHHI ck_vth_hi vth_hi_pin 1k
+CWHIA vth_hi_pin 0 150f
+RWHI vth_hi_pin vth_hi 170
+CWHIB vth_hi 0 150f
+
+* other 127 columns' comparators
+* one instance scaled by m on the same lines, its inputs on a held dark level; its supply is kept apart
+VOUTROW ck_outrow 0 0.6
+ROUTROW ck_outrow outrow 1k
+XWCOMPROW outrow outrow vth_lo vth_hi wclk mask lo_n hi_n vdd_cols 0 wcomp m=127
+
+* flag lines and their receivers
+* one for the array on the shared supply, each receiver loaded by a sky130_fd_sc_hd inv_1 input's two devices
+CWLON lo_n 0 300f
+CWHIN hi_n 0 300f
+XFLAGS lo_n hi_n wclk lo hi vdd_comp 0 flagline
+XLOADLN lo_load lo 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.169 as=0.169 pd=1.82 ps=1.82
+XLOADLP lo_load lo vdd_comp vdd_comp sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XLOADHN hi_load hi 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.169 as=0.169 pd=1.82 ps=1.82
+XLOADHP hi_load hi vdd_comp vdd_comp sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.26 as=0.26 pd=2.52 ps=2.52

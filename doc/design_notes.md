@@ -319,3 +319,37 @@ The model's dark spread of OUT_R was 0.50 to 0.62 of the dark bench's 16 samples
 | 16 samples | 2.56 | 2.42 | 2.02 | 2.93 |
 
 The model figures come from the model bench and the samples from the dark bench, both in `signoff sim` at each corner. A spread of 16 samples is itself uncertain by about 18%. At ss_hot the part of the samples' window current that does not follow the level is 0.23 nA against the model's 0.17 nA, so some of the spread at 85 C is still not accounted for.
+
+## The search's parts
+
+The trim DAC, the window comparator and the flag lines met the failures below. Figures come from `signoff sim` on signoff/readout.toml at the locked corners, schematic cells with the extracted column core.
+
+### The array's operating point failed at ss_cold
+With the column's comparator and the other 127 as one m instance in the array, the operating point failed at ss_cold in the cg, readout, rowsel, vbline, power, azloop and trimdac benches, and ngspice fell back to a transient start. The idle comparator's tail and mirror nodes rest on leakage alone, which leaves them nearly undefined at -40 C, and a 1 Gohm test resistor on any one of them removed the failure. Clamping both mirror gates to their rails while WCLK is low cleared most benches but left power and flags failing, and a clamp on the LO output cleared those but pulled the flag lines at every WCLK fall. The configuration now adds 1e16 ohm from every node to ground (ngspice's rshunt), far below any junction's leakage, and the operating point converges in every bench at every locked corner. The trimdac figures moved by at most 4 pA of I_net with it. The trimdac bench showed the failure first, because the DAC's unit gate node (146 units of 8 um^2 fed by IBIAS/4) is pulled down from the rail by IBIAS/4 alone, more than 100 us at ss_cold, so after the fallback the full-scale row moved VB2 by 0.1 uV. Once the operating point converges the node starts at its bias. After power-up it rises from VSS through its own diode, and its time constant at the bias is about 8 us at ss_cold by hand, inside comp's own settling.
+
+### A resting BH drew 131 nA at ff_hot
+The HI pair's output rests between the rails while WCLK is low, and it drove an inverter, which conducted 131 nA through both devices at ff_hot (the column's comparator on a supply of its own in the power bench). The HI flag gate is now a NAND of BH, the enable and the inverted mask, whose series nMOS stack is cut by the enable, and the idle comparator draws 0.04 nA at tt and 10 nA at ff_hot.
+
+### WCLK-gated tails kicked the tail nodes
+The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on within 0.2 us of WCLK.
+
+### The flag lines glitched at every WCLK rise
+Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines at the start of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs now wait for a flag enable, a tail copy that charges a 3.5 x 3.5 um MIM and fires 0.2 to 0.5 us after WCLK.
+
+### The first mirror loads were too slow at ss_cold
+2/8 um mirror loads put 270 fF on the LO mirror's diode, which the tail's tens of nA charged in about 2 us at ss_cold, past the 43.0 us at which the flags must be valid. 1/4 um loads settle within 1 us at every corner.
+
+### Kickback against offset
+The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt. With 8/1.5 um the pair alone gives 2.5 mV (loads of 4/16 um, whose spread is negligible), and the loads decide the rest. 1/4 um loads gave 3.6 and 4.8 mV in two runs of 16 samples, because they run in weak inversion like the pair. Long, narrow 0.42/16 um loads run near strong inversion and give 2.6 mV, but their gates made LO reach the logic at 42.99 us at ss_cold, so the LO tail now runs four times stronger until the flags are enabled, which brings it to 42.3 us. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.05 to 0.81 mV for an output 20 mV below VTH_LO (0.14 at tt, 0.81 at ss_cold, 0.42 at ss_hot, 0.05 at ff_hot). 2 um wide devices left 1.1 to 2.1 mV, and 9 and 10 um devices 0.45 to 0.69 and 0.58 to 0.95 mV, because the residual falls below zero at the other corners while it stays above 0.5 mV at ss_cold. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r misses there and stands in signoff/pending. OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
+
+### Sampled inputs lost the decision
+Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to 1.4 mV of the other sign at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
+
+### The held OUT_R of the wcomp bench took a false operating point
+Held through 1e12 ohm from its source, OUT_R settled at 0.03 V instead of 0.43 V at ss_cold once the HI pair was widened. The bench now lets OUT_R go through a select gate at the signal window's end, as the chain does.
+
+### CG lost 2% to the comparator inputs
+The comparator's inputs on OUT_R and their dummies on OUT_S add about 100 fF of gate to each chain, most of it the LO pair's. CG fell from 702 to 689 uV/e- at tt and from 565 to 554 uV/e- at ss_hot (cg), and the readout's worst step error rose from 0.84% to 1.09% at ff_hot, because the idle gates' capacitance changes with the output level. The dark CDS moved by less than 0.2 mV at every corner.
+
+### The dark bench passed a missing conversion gain
+In its stand-in test the dark bench's charged-row figures were computed from an undefined parameter, the `let` failed, and the check on the missing vector passed. The conversion gain and the dark CDS in electrons now start at -1e3, as the deck's other measures do, and the deck stops when either is missing.
