@@ -18,22 +18,19 @@ GM = 2.246e-6
 # read noise at tt, CDS of two outputs (noise bench, .noise estimate); each output carries half its power
 READ_NOISE_E = 1.229
 
-# conversion gain at tt, transistors (cg bench, schematic pixel, extracted core)
-CG_V_PER_E = 702e-6
+# conversion gain at tt, transistors, with the idle comparators on both chains (cg bench, schematic pixel, extracted core)
+CG_V_PER_E = 689e-6
 
 # dark level and spread of OUT_R at tt and code 0: dark bench mean and sigma over 16 samples
 DARK_V = 0.610
 OFFSET_SIGMA_V = 2.56e-3
 
-# VB2 per nA into VBS at tt (vbline bench with an ideal current while CB2 is high), and the window sink's
-# move per mV of VB2 (gm4/I of 8.1 at 131 nA)
-VB2_PER_A = 12.6e-3 / 100e-9
-SINK_PER_V = 1.06e-9 / 1e-3
+# net charging current of the reset window in a dark row at code 0 and at full scale, at tt
+# (trimdac bench, schematic comp, DAC and pixel, extracted core)
+I_NET_CODE0_A = 13.23e-9
+I_NET_FULL_A = -21.54e-9
 
-# provisional until the DAC bench: about 250 nA of trim in 7 bits
-DAC_FULL_SCALE_A = 250e-9
-
-# provisional until the comparator bench: M4's V_DS,sat at ss_hot plus margin, and near the dark window's top
+# thresholds to apply: M4's V_DS,sat at ss_hot plus the margin, and above the highest untrimmed dark level
 VTH_LO_V = 0.45
 VTH_HI_V = 1.0
 
@@ -59,8 +56,8 @@ def output_noise():
 
 def step_per_code():
     """Fall of the dark output in V for one code of the DAC."""
-    current = DAC_FULL_SCALE_A / (2 ** CODE_BITS - 1)
-    return current * VB2_PER_A * SINK_PER_V * T_INT / C_FIR_EFF
+    current = (I_NET_CODE0_A - I_NET_FULL_A) / (2 ** CODE_BITS - 1)
+    return current * T_INT / C_FIR_EFF
 
 
 def margin_codes(noise=None, step=None):

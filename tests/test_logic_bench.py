@@ -54,9 +54,9 @@ def test_parse_empty_fails():
 def test_model_figures():
     # gain 2.246 uS x 14 us / 1.676 pF = 18.76 on FD's 0.989 mV of reset noise
     assert search_model.output_noise() == pytest.approx(18.57e-3, rel=0.005)
-    # 250 nA / 127 x 0.126 mV/nA x 1.06 nA/mV x 14 us / 1.676 pF
-    assert search_model.step_per_code() == pytest.approx(2.196e-3, rel=0.005)
-    assert search_model.margin_codes() == 34
+    # (13.23 + 21.54) nA / 127 x 14 us / 1.676 pF
+    assert search_model.step_per_code() == pytest.approx(2.287e-3, rel=0.005)
+    assert search_model.margin_codes() == 33
 
 
 def test_margin_rounds_up():
@@ -103,5 +103,5 @@ def test_bench_ideal_code(capsys):
     assert found, "the bench printed no offset-free ideal code"
     expected = offset_free_ideal()
     print(f"ideal code {found.group(1)}, expected {expected}")
-    assert expected == 17
+    assert expected == 16
     assert int(found.group(1)) == expected
