@@ -112,16 +112,22 @@ meas tran out_r_before find v(out_r) at=$&before
 meas tran out_s_before find v(out_s) at=$&before
 meas tran lo_line_before find v(vth_lo) at=$&before
 meas tran hi_line_before find v(vth_hi) at=$&before
-meas tran out_r_flags find v(out_r) at=$&t_flags
-meas tran out_s_flags find v(out_s) at=$&t_flags
-meas tran lo_line_flags find v(vth_lo) at=$&t_flags
-meas tran hi_line_flags find v(vth_hi) at=$&t_flags
 meas tran hi_flags find v(hi) at=$&t_flags
 meas tran lo_line_top max v(vth_lo) from=$&t_wclk_on to=$&t_wclk_off
 meas tran lo_line_bottom min v(vth_lo) from=$&t_wclk_on to=$&t_wclk_off
 meas tran hi_line_top max v(vth_hi) from=$&t_wclk_on to=$&t_wclk_off
 meas tran hi_line_bottom min v(vth_hi) from=$&t_wclk_on to=$&t_wclk_off
 meas tran lo_rise when v(lo)=$&half rise=1 from=$&t_wclk_on to=$&t_wclk_off
+if lo_rise < 0
+  echo "error: LO never rose in the slot for an output below VTH_LO"
+  quit 1
+end
+
+* sample the held outputs and the lines at the decision, when LO reaches the logic's input
+meas tran out_r_flags find v(out_r) at=$&lo_rise
+meas tran out_s_flags find v(out_s) at=$&lo_rise
+meas tran lo_line_flags find v(vth_lo) at=$&lo_rise
+meas tran hi_line_flags find v(vth_hi) at=$&lo_rise
 if out_r_before < -100 or out_r_flags < -100 or out_s_before < -100 or out_s_flags < -100
   echo "error: a held output sample is missing"
   quit 1
@@ -134,16 +140,12 @@ if lo_line_top < -100 or lo_line_bottom < -100 or hi_line_top < -100 or hi_line_
   echo "error: a threshold line extreme is missing"
   quit 1
 end
-if lo_rise < 0
-  echo "error: LO never rose in the slot for an output below VTH_LO"
-  quit 1
-end
 if hi_flags < -100 or hi_flags > half
   echo "error: HI was asserted in the slot for a dark output"
   quit 1
 end
 
-* report the kickback at the time the flags are valid
+* report the kickback at the decision
 let kick_out_r_mv = abs(out_r_flags - out_r_before)*1e3
 let kick_out_s_mv = abs(out_s_flags - out_s_before)*1e3
 let kick_vth_lo_mv = abs(lo_line_flags - lo_line_before)*1e3
