@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from benches.attempts import C_FD_EFF, C_FIR_EFF, KELVIN
-from benches.timing import FIR, ROW_US, T_INT_US
+from benches.timing import FIR, FLAGS_VALID_US, ROW_STROBE_US, ROW_US, T_INT_US
 from model import readout
 from model.constants import BOLTZMANN
 from model.noise import reset_variance
@@ -35,11 +35,6 @@ VTH_LO_V = 0.45
 VTH_HI_V = 1.0
 
 MARGIN_SIGMAS = 4.0
-
-# search row, in us from the row start: WCLK, the flags valid at the logic's input, and the row strobe
-WCLK_US = (41.7, 43.9)
-FLAGS_VALID_US = 43.0
-STROBE_US = 43.6
 
 RTL_INCLUDE = Path("rtl/search_margin.svh")
 BENCH_INCLUDE = Path("benches/logic/array_model.svh")
@@ -97,10 +92,10 @@ def bench_text(values):
             f"localparam int ROW_NS = {round(ROW_US * 1000)};\n"
             f"localparam int CB2_START_NS = {round(FIR['t_cb2'][0] * 1000)};\n"
             f"localparam int CB2_END_NS = {round(FIR['t_cb2'][1] * 1000)};\n"
-            f"localparam int WCLK_RISE_NS = {round(WCLK_US[0] * 1000)};\n"
-            f"localparam int WCLK_FALL_NS = {round(WCLK_US[1] * 1000)};\n"
+            f"localparam int WCLK_RISE_NS = {round(FIR['wclk'][0] * 1000)};\n"
+            f"localparam int WCLK_FALL_NS = {round(FIR['wclk'][1] * 1000)};\n"
             f"localparam int FLAGS_VALID_NS = {round(FLAGS_VALID_US * 1000)};\n"
-            f"localparam int STROBE_NS = {round(STROBE_US * 1000)};\n")
+            f"localparam int STROBE_NS = {round(ROW_STROBE_US * 1000)};\n")
 
 
 def main():
