@@ -2,16 +2,18 @@
 .include ../cells/comp.sp
 .include ../cells/colcore.sp
 .include column.sp
-.include clocks/fir6.sp
+.include clocks/fir7.sp
 .include clocks/timing.sp
 
 VDD vdd 0 {vdd}
 
-* charge transfer into FD: a dark row, then 10, 100, 300, 1000 and 3000 e-
+* charge transfer into FD: a start-up row and a dark row, then 10, 100, 300, 1000 and 3000 e-
+* the first row after start-up reads a dark CDS 0.04 to 0.13 mV off the settled one, 0.5 to 1.9% of the 10 e- step,
+* so the dark reference is the second row
 * 3000 e- lies well past saturation at every corner, where a leaking switch on COL once folded the output back
 .param i_e={qe/t_charge_len}
-.param t_tx1={t_row+t_charge} t_tx2={2*t_row+t_charge} t_tx3={3*t_row+t_charge} t_tx4={4*t_row+t_charge}
-+ t_tx5={5*t_row+t_charge}
+.param t_tx1={2*t_row+t_charge} t_tx2={3*t_row+t_charge} t_tx3={4*t_row+t_charge} t_tx4={5*t_row+t_charge}
++ t_tx5={6*t_row+t_charge}
 ITX fd 0 PWL(0 0
 + {t_tx1} 0 {t_tx1+t_charge_edge} {10*i_e} {t_tx1+t_charge_len} {10*i_e} {t_tx1+t_charge_len+t_charge_edge} 0
 + {t_tx2} 0 {t_tx2+t_charge_edge} {100*i_e} {t_tx2+t_charge_len} {100*i_e} {t_tx2+t_charge_len+t_charge_edge} 0
@@ -21,14 +23,14 @@ ITX fd 0 PWL(0 0
 
 .control
 save v(out_r) v(out_s)
-let stop = 5*t_row + t_read + t_lead
+let stop = 6*t_row + t_read + t_lead
 tran 20n $&stop
 
-* read the held CDS output of every row
+* read the held CDS output of every row after the start-up row
 compose charge values 0 10 100 300 1000 3000
 let cds = v(out_s) - v(out_r)
 foreach row 0 1 2 3 4 5
-  let instant = t_read + t_row*$row
+  let instant = t_read + t_row*($row + 1)
   let cds_$row = -1e3
   meas tran cds_$row find cds at=$&instant
   if cds_$row < -100
@@ -39,9 +41,10 @@ end
 let dark_r_v = -1e3
 let dark_s_v = -1e3
 let top_s_v = -1e3
-meas tran dark_r_v find v(out_r) at=$&t_read
-meas tran dark_s_v find v(out_s) at=$&t_read
-let instant = t_read + 5*t_row
+let instant = t_read + t_row
+meas tran dark_r_v find v(out_r) at=$&instant
+meas tran dark_s_v find v(out_s) at=$&instant
+let instant = t_read + 6*t_row
 meas tran top_s_v find v(out_s) at=$&instant
 if dark_r_v < -100 or dark_s_v < -100 or top_s_v < -100
   echo "error: an output level is missing"

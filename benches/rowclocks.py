@@ -140,8 +140,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for name, rows, mode, toggle, hold in (("fir1", 1, "fir", False, False), ("fir2", 2, "fir", False, False),
                                            ("fir3", 3, "fir", False, False), ("fir6", 6, "fir", False, False),
-                                           ("iir1", 1, "iir", False, False), ("fir2row", 2, "fir", True, False),
-                                           ("fir3hold", 3, "fir", True, True)):
+                                           ("fir7", 7, "fir", False, False), ("iir1", 1, "iir", False, False),
+                                           ("fir2row", 2, "fir", True, False), ("fir3hold", 3, "fir", True, True)):
         select = ", row let go between rows" if toggle else ""
         held = ", VB2 held in the last row" if hold else ""
         header = [f"* Row clocks, {rows} row(s), {mode} mode{select}{held}",

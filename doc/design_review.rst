@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw and rowbias, extracted column core, at tt, ss_cold, ss_hot and ff_hot) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
+Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. Stage C of the plan, read with the netlists as built and one calculation of the trim range, gave cases 33 to 37. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw and rowbias, extracted column core, at tt, ss_cold, ss_hot and ff_hot) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -178,21 +178,21 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
    * - 28
      - The plan for the next stages: a trim added to the VB1 driver also moves the replicas, so the charging current only scales and the search ends on its lowest code; a trim of the pixel's own auto-zero current costs CG at ss_hot.
      - breaks conversion_gain at ss_hot
-     - One comp serves the array, and its VB reaches the line buffer's input VBS through R_T (100 kohm of poly), so a trim current into VBS while CB2 is high moves VB2 and every window current, and leaves the replicas' sinks, VB1 and the pixels' auto-zero current alone. The window-comparator search and its trim bench are the next stage and are not built.
-     - vbline prints the line's settling and the buffer's offset at every corner; the trim bench follows with the search
-     - trim point built; no trim bench yet
+     - One comp serves the array, and its VB reaches the line buffer's input VBS through R_T (100 kohm of poly). The trim DAC (``cells/trimdac.sp``) sources its current into VBS only while CB2 is high, so it moves VB2 and every window current, and leaves the replicas' sinks, VB1 and the pixels' auto-zero current alone.
+     - trimdac prints VB1 at full scale against code 0 at every corner (project row trim_vb1_shift); the trim bench, which prints CG and the pixel's auto-zero current at the searched code, is not built
+     - part met: VB1 moves by at most 0.023 mV at full scale; CG at the searched code open until the trim bench
    * - 29
      - The same plan: the comparators see single outputs, which carry about 18 mV rms of FD reset noise, and a noiseless transient bench always converges.
      - hides a failure of the search
-     - Belongs to the window-comparator search, which is not built.
-     - trim bench with seeded reset steps and a stuck column, with the search
-     - not built
+     - The search logic votes each bit over three rows and takes a margin of 33 codes once, 4 sigma of the single-output noise (18.57 mV at tt from the model's kT/C and window gain), starts after three settle rows, and masks columns. Comparators are clocked only in search rows.
+     - logic bench: a behavioural array with seeded Gaussian noise on every output and row, stuck and masked columns, and many seeds; the trim bench with seeded reset steps on transistors is not built
+     - part met: the logic bench's checks pass (search_logic), and its seeds give the figures in the datasheet; the trim bench is open
    * - 30
      - The same plan: VTH_LO at 0.3 V puts the searched dark level near M4's saturation edge, and a code searched at 14 us doubles its excursion at 28 us.
      - breaks dark_output after a mode change
-     - Belongs to the window-comparator search, which is not built.
-     - cg, readout and range at the searched code, with the search
-     - not built
+     - VTH_LO is 0.45 V, M4's V_DS,sat at ss_hot plus the margin; the search runs in FIR mode and a mode change starts a new search, while FIR+IIR keeps code 0.
+     - logic bench (mode changes); cg, readout and range at the searched code need the trim bench, which is not built
+     - part met: the logic returns to code 0 in FIR+IIR mode and searches again on return to FIR; the rows at the searched code are open
    * - 31
      - The same plan: an hvt M1 gains little, because its smaller noia comes back through noib, lintnoi and ef, and its higher threshold lowers FD during auto-zero to about 0.47 V at sf_cold, where the reset pMOS's pole falls below the loops' crossover.
      - misleads, and breaks the auto-zero at sf_cold
@@ -205,3 +205,33 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - The second attempt stops at 2x, with every sink copy 0.84/18 um so that M4 keeps its gm/I, and counts comp, the buffer and rowbias in power. The VB line settles to 1 mV at every slot, held by a project row.
      - 2x on the whole column at the four locked corners and azloop at sf_cold (design notes); vbline at every corner (project row vb_line_settling) and in ``make crossed``
      - 2x reads 1.052 e- at tt for 1.60 uW a column, and loses replica_stability (55.0 deg at tt, 57.6 deg at ss_hot), so it is not adopted. G4 ends each slot within 0.20 mV of its final value at the locked corners and 0.23 mV at the crossings
+   * - 33
+     - The search's turn point: LO asserts only below VREF, so the trim must take I_net below zero, about -4 nA in a bench of three columns, and a 120 nA DAC falls short of the 16 to 21 nA needed at tt, ss_hot, ff_hot and the ff, hot, high-cap crossing.
+     - breaks the search: no LO at the top code
+     - The DAC's full scale is 127 units of IBIAS/76, about 250 nA, sized to the largest untrimmed I_net (20.2 nA at ff, 1.98 V, 85 C, cap high) plus the negative turn point. The search runs in FIR mode and FIR+IIR keeps code 0.
+     - trimdac at every corner: VB2's least step per code (trim_least_step) and I_net at full scale (trim_full_scale_net_current, at most -5 nA); trimdac at the ff_hot_highcap crossing in ``make crossed``; the code at which LO first wins on transistors needs the trim bench
+     - part met: I_net at full scale -18.3 (ff_hot) to -26.6 nA, and -20.6 nA at the crossing; least step 0.232 to 0.273 mV of VB2; the turn point on transistors is open until the trim bench
+   * - 34
+     - The search's length: a linear climb from code 0 needs 150 to 190 rows, 40 to 60 minutes of ngspice a corner.
+     - the search's only proof on transistors cannot run in CI
+     - Successive approximation from the top bit, three rows a bit, and the margin taken once: 3 settle rows and 21 search rows. The logic runs on a 10 MHz master clock with a row strobe.
+     - logic bench (rows of a search, known code sequences); the trim bench's rows to converge on transistors is not built
+     - part met: 21 search rows in every seed of the logic bench; open on transistors
+   * - 35
+     - The threshold lines: 128 comparators kick about 88 fC into a shared VTH_LO line of 0.7 to 1.5 pF, 60 to 120 mV at the decision, which a 1 kohm pin cannot answer in nanoseconds.
+     - hides a failure: a bench with a source per column shows none of it
+     - WCOMP_FIX_35
+     - wcomp at every corner with 126 more comparators as one scaled instance on the same lines, 1.3 mm of line and 1 kohm pins: the lines' kick and OUT_R's at the decision (wcomp_kickback_threshold, wcomp_kickback_out_r) and the flip level on a slow ramp (wcomp_flip_level)
+     - WCOMP_RESULT_35
+   * - 36
+     - The comparator's inputs load OUT_R alone, so the matched C_FIR pair loses its match and the dark CDS follows the code; its kickback stays on OUT_R when the ADC samples it.
+     - breaks the matched C_FIR pair
+     - Dummy inputs of the same devices on OUT_S; comparators clocked only in search rows, whose outputs are not image data.
+     - dark prints the dark CDS in electrons at every corner with the comparators in place and idle; wcomp prints the kick on OUT_R and OUT_S
+     - met: the dark CDS moved by less than 0.2 mV at every corner with the comparators in place (DARK_CDS_E); CG fell by about 2% on both chains and every row holds
+   * - 37
+     - cg, readout and range cannot take the trim bench's code, so the searched code reaches them only through a typed table, and the trim bench's error flag, lowest output and CG gate nothing.
+     - hides a failure, and leaves unproven that the circuit does its job with its logic
+     - Belongs to the trim bench: after converging it runs rows of 10 e-, 40 e- and a saturating charge at its code, with project rows on them. cg, readout and range stay at code 0, the locked rows without trim.
+     - trim bench at the four corners, not built
+     - open

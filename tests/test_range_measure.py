@@ -10,14 +10,14 @@ DARK_R = 0.6
 
 
 def output_sources(cds, with_out_s=True):
-    """PWL outputs that hold OUT_R at DARK_R and OUT_S at DARK_R + cds for 1 us around each read."""
+    """PWL outputs that hold OUT_R at DARK_R and OUT_S at DARK_R + cds for 1 us around each read after the start-up row."""
     lines = []
     for node, values in (("out_r", [DARK_R] * len(cds)), ("out_s", [DARK_R + value for value in cds])):
         if node == "out_s" and not with_out_s:
             continue
         points = [(0.0, values[0])]
         for row, value in enumerate(values):
-            instant = READ_US + ROW_US * row
+            instant = READ_US + ROW_US * (row + 1)
             points += [(instant - 0.5, value), (instant + 0.5, value)]
         text = " ".join(f"{time:.3f}u {value:.6f}" for time, value in points)
         lines.append(f"V{node} {node} 0 PWL({text})")

@@ -160,7 +160,7 @@ The model's own figures come from the model bench of the same run, at every corn
 
 The model fits S(f) = S_w + K_f/f^α to the noise deck's FD-referred density (at tt S_w = 1.27e-14 V²/Hz, K_f = 3.8e-10 V², α = 0.99), integrates it through the same CDS weight and adds the chains' kT/C. Its histogram is a Poisson mixture of Gaussians of that noise, and a peak counts as resolved where the valley on each side falls below 0.9 of it. Three peaks of a 3 e- mean need 0.379 e- rms or less.
 
-The mismatch part of the model takes the offsets of 64 separate pixels, sinks and C_A units and 32 VB1 drivers from block benches with mismatch, and the chains' coupling in the drawn core. Its dark level sits 6 to 10 mV above the dark bench's mean, and its spread is 0.50 to 0.62 of the samples'. The model does not hold the chain switches' charge injection, every effect of the auto-zero residue on the current level, or the VB line buffer's offset, which the dark bench's samples draw once for each array, so use the dark bench's spread for your ADC's range.
+The mismatch part of the model takes the offsets of 64 separate pixels, sinks and C_A units, 32 VB1 drivers and 32 VB line buffers from block benches with mismatch, and the chains' coupling in the drawn core. Across the samples the window current follows the current level that comp's VB1 driver sets, because the replica loop sets VB2 for the same relative current as at VB1. The model scales each column's window sink by its own auto-zero rise, which gives 10.6, 11.2, 6.1 and 11.8 nA of window current for each unit of relative level at tt, ss_cold, ss_hot and ff_hot, where a regression over the dark bench's samples gives 10.4, 9.4, 7.5 and 11.5 nA. The buffer's offset (1.06 to 1.08 mV sigma over 32 buffers) moves both gates of every column alike and adds at most 0.23 mV of output spread. The model leaves out the chain switches' charge injection, which spreads OUT by 35 to 39 uV at 13 nA in a hand-run deck of 32 chains at tt. A spread over 16 samples is itself uncertain by about 18%, so use the dark bench's spread for your ADC's range.
 
 ## Curves
 
@@ -231,7 +231,7 @@ Sharing. comp, vbbuf and rowbias each serve one array of up to 128 columns. The 
 
 Trim point. VBS, the buffer's input, follows comp's VB through R_T (100 kohm of high-resistance poly). A current that you draw from or push into VBS while CB2 is high moves VB2, and with it every column's window current, by about 0.1 mV per nA, and leaves VB1, the replicas and the pixels' auto-zero current alone. Leave VBS otherwise unloaded, and keep any trim current off while CB2 is low.
 
-Auto-zero residue. The auto-zero loops settle through lead networks (0.9 pF behind 500 kohm on AZL, and 31 kohm in series with COLR's MIM), which keep their phase margins above 60 deg at the locked corners and at every crossing of `make crossed`. AZL parks at VREF between rows, so in every reset the pixel loop must first carry that capacitor to its auto-zero level, and the pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% above it at ff, 1.98 V, 85 C with high capacitors (dark bench in `signoff sim`, no samples, measured while each column had its own comp; the AZL network has not changed since). The residue is set by the corner, about 8 nA per volt between the auto-zero level and VREF, and not by each pixel's threshold. It raises CG by up to 3.5% and moves the replica tracking by about -0.015. If you lengthen the reset, the residue falls with a time constant of about 0.8 us.
+Auto-zero residue. The auto-zero loops settle through lead networks (0.9 pF behind 500 kohm on AZL, and 31 kohm in series with COLR's MIM), which keep their phase margins above 60 deg at the locked corners and at every crossing of `make crossed`. AZL parks at VREF between rows, so in every reset the pixel loop must first carry that capacitor to its auto-zero level, and the pixel current ends the reset above the current that the column's sink draws at that instant: 2.5% at tt, 1.3% at ss_cold, 5.0% at ss_hot and 2.6% at ff_hot, and 10.9% at ff, 1.98 V, 85 C with high capacitors. Against the replicas' own current at the end of their reset it is 4.1%, -0.6%, 4.8%, 7.1% and 15.7%. These come from the dark bench in `signoff sim` at the four corners and from benches/crossed.toml at the crossing, no samples, with the shared compensation block before the window comparators joined the array, and the sink's current was probed in copies of those decks with one added measure. The residue is set by the corner, about 8 nA per volt between the auto-zero level and VREF, and not by each pixel's threshold. It raises CG by up to 3.5% and moves the replica tracking by about -0.015. If you lengthen the reset, the residue falls with a time constant of about 0.8 us.
 
 Crossed corners. `make crossed` runs azloop, cg, dark, rowsel, range, startup and vbline at ten crossings of process, supply, temperature and passives outside CI (doc/crossed_corners.txt), and every row holds at every crossing. The least margins are 64.5 deg (pixel loop) and 65.6 deg (replica loop) at slow pMOS, fast nMOS, 1.62 V and -40 C, and 67.1 deg for the line buffer at fs, 1.62 V, 85 C. G4 ends each slot within 0.23 mV of its final value, the lowest CG is 620 uV/e- (ff, 1.98 V, 85 C, high capacitors), and the linear range falls to 62 e- at the slow pMOS, fast nMOS and cold crossing.
 

@@ -353,3 +353,6 @@ The comparator's inputs on OUT_R and their dummies on OUT_S add about 100 fF of 
 
 ### The dark bench passed a missing conversion gain
 In its stand-in test the dark bench's charged-row figures were computed from an undefined parameter, the `let` failed, and the check on the missing vector passed. The conversion gain and the dark CDS in electrons now start at -1e3, as the deck's other measures do, and the deck stops when either is missing.
+
+## The range bench took its dark reference from the first row
+The range bench read its dark CDS in the first row after start-up, 0.04 to 0.13 mV off the settled value, which is 0.5 to 1.9% of the 10 e- step that every other step is held against. Its linear range read 112, 101, 169 and 198 e- at tt, ss_cold, ss_hot and ff_hot, against 91, 79, 99 and 103 e- from settled rows. The bench now runs a start-up row before its dark row (clock file fir7), and reads 95, 82, 104 and 108 e- (`signoff sim` at the four corners). Its smallest rise did not move.
