@@ -1,6 +1,6 @@
 # bison-readout datasheet
 
-bison-readout is a Gm-cell pixel and column readout for SKY130 (`sky130_fd_pr`, 1.8 V devices only). You get a pixel and a column core for each column, and one compensation block, one VB line buffer and one select-level block for the whole array of up to 128 columns. The pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window, T_int. A reset window and a signal window land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and cuts the flicker noise. The pixel auto-zeroes against the sampled column current, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range at every corner with no trim.
+bison-readout is a Gm-cell pixel and column readout for SKY130 (`sky130_fd_pr`, 1.8 V devices only). You get a pixel, a column core and a window comparator for each column, and one compensation block, one VB line buffer, one select-level block, one trim DAC, one pair of flag-line receivers and the V_b1 search logic for the whole array of up to 128 columns. The pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window, T_int. A reset window and a signal window land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and cuts the flicker noise. The pixel auto-zeroes against the sampled column current, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range at every corner with no trim.
 
 The conversion gain is CG = q·gm·T_int/(C_FD·C_FIR). With the 2.5 fF FD of the testbench, 150 nA of pixel current and T_int = 14 us, CG is 565 to 729 uV/e- over the corners, the read noise is 1.23 e- rms at tt, and a column draws 1.20 uW with its share of the blocks that the array shares.
 
@@ -25,9 +25,15 @@ The technique follows L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Tempo
                            |            |             |
                     PARK to VREF     chain R        chain S      csrc: PHI_CS switch from the VB line, C_CS 0.9 pF,
                                      OUT_R          OUT_S        M4 nfet_01v8 0.42/18 sink to VSS
+                                       |              |
+                         wcomp: OUT_R against VTH_LO and VTH_HI, dummy inputs on OUT_S, one a column
+                                       | LO_N, HI_N: wired-OR lines of 128 columns, MASK[j] per column
+                         flagline: precharge and receivers -> LO, HI
+                                       |
+                         vb1_search (rtl/): code[6:0] -> trimdac -> VBS while CB2 is high
 ```
 
-A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` holds the current sink, both chains and the park switch, and it is the drawn block. One comp serves the array, as in the original. Its VB node drives the replicas' sinks and, through R_T, the input VBS of the VB line buffer, which drives the VB line to every column's C_CS. At each PHI_CS edge all 128 C_CS (115 pF) join the line, carrying the 18 mV between VB1 and VB2, and the buffer brings the line back before the slot ends. The pixels' reset sources sit on a column line of their own, AZL, which meets COL only while the pixel auto-zeroes, because a bright pixel drives COL near VDD and a reset pMOS on that line would leak it back into FD.
+A chain is a transmission-gate select from COL to its output OUT, C_A (1.2 pF) on OUT, C_B (1.8 pF) switched in by MODE for FIR+IIR mode, a reset from OUT to VREF, and a passive IIR stage whose C_IIR (100 fF) is emptied to VREF and then shared with OUT once every T_IIR. The column core `colcore` holds the current sink, both chains and the park switch, and it is the drawn block. One comp serves the array, as in the original. Its VB node drives the replicas' sinks and, through R_T, the input VBS of the VB line buffer, which drives the VB line to every column's C_CS. At each PHI_CS edge all 128 C_CS (115 pF) join the line, carrying the 18 mV between VB1 and VB2, and the buffer brings the line back before the slot ends. The V_b1 search adds a trim current into VBS while CB2 is high, so every column's window sink draws more and the dark level falls, and it sets the current from the window comparators' flags (see V_b1 search). The pixels' reset sources sit on a column line of their own, AZL, which meets COL only while the pixel auto-zeroes, because a bright pixel drives COL near VDD and a reset pMOS on that line would leak it back into FD.
 
 ## Pins and ports
 
@@ -51,6 +57,9 @@ The other blocks are schematics.
 | `vbbuf` (cells/vbbuf.sp) | OUT INP INN IBIAS VDD VSS | one for the array; INN is wired to OUT, and OUT drives the VB line |
 | `azsw` (cells/azsw.sp) | AZL COL AZSW VREF VDD VSS | one a column, with the auto-zero line's lead network (0.9 pF of MIM, 436 um², behind a 0.35 x 500 um poly resistor) |
 | `rowbias` (cells/rowbias.sp) | VBP IBIAS VDD VSS | one for the array; VBP feeds the row drivers |
+| `trimdac` (cells/trimdac.sp) | OUT D6 D5 D4 D3 D2 D1 D0 CB2 IBIAS VDD VSS | one for the array; OUT to comp's VBS, D6..D0 from the logic's code, MSB first |
+| `wcomp` (cells/wcomp.sp) | OUT_R OUT_S VTH_LO VTH_HI WCLK MASK LO_N HI_N VDD VSS | one a column; LO_N and HI_N on the array's flag lines, MASK from the logic's mask[j] |
+| `flagline` (cells/flagline.sp) | LO_N HI_N WCLK LO HI VDD VSS | one for the array; LO and HI to the logic |
 | `csrc`, `chain` (cells/csrc.sp, cells/chain.sp) | COL VB PHI_CS G4 VDD VSS; COL OUT SEL RST IIR_SH IIR_RST MODE VREF VDD VSS | inside colcore |
 
 ## Supply and bias
@@ -63,9 +72,12 @@ The other blocks are schematics.
 | IBIAS of vbbuf | 150 nA into the pin, one for the array |
 | IBIAS of rowbias | 150 nA into the pin, one for the array |
 | VREF | 0.5 V; the column draws or returns a few nA |
+| IBIAS of trimdac | 150 nA into the pin, one for the array |
+| VTH_LO, VTH_HI | 0.45 V and 1.0 V, each through at most 1 kohm; the comparators draw no DC from them |
 | Column power at tt | 1.20 uW: the column's own 0.29 uW and 1/128 of the shared blocks (0.92 uW) |
 | comp and vbbuf at tt | 108 uW for the array, most of it the buffer's tail |
 | rowbias and the row driver at tt | 8.9 uW for the array (rowbias draws 4.9 uA) |
+| idle window comparator | 0.04 nA at tt, 10 nA at ff_hot (power bench) |
 
 Every clock and bias reaches the blocks through 1 kohm in the testbenches, and the clocks switch in 5 ns. RST_N ramps over 0.5 us at both edges.
 
@@ -90,6 +102,8 @@ A row lasts 44 us. Times are from the row start (t0).
 | 27.5 to 41.5 | PARK off, SEL_S on: signal window |
 | 41.6 | PARK on; OUT_R and OUT_S are held until 44.0, where your ADC samples them |
 | 41.7 | the row may be let go (SEL_N to VDD) |
+| 41.7 to 43.9 | search rows only: WCLK high, the comparators decide and pull the flag lines (see V_b1 search) |
+| 43.6 | row strobe of the search logic, one master-clock cycle |
 
 You must keep these timing requirements:
 - PARK must turn on at least 0.1 us after a chain select turns off. A select that is still on when PARK closes discharges the held output to VREF.
@@ -110,34 +124,157 @@ benches/timing.py holds these times once, and `python3 -m benches.rowclocks` wri
 
 In FIR mode CG grows in proportion to T_int. In FIR+IIR mode each share keeps C_FIR/(C_FIR + C_IIR) = 0.965 of the integrated charge, so CG levels off with a time constant of about 29 periods. The closed forms are equations (1) to (3) of the letter, section II, in model/readout.py, with the last share's tail counted. The row timing of benches/timing.py is built for T_int = 14 us. For another T_int you lengthen or shorten both windows alike and keep the rest of the sequence. The curves below give the model's CG, full well, dynamic range and read noise against T_int.
 
+## V_b1 search
+
+Untrimmed, the dark level sits where the replica's 32/35 ratio puts it, 0.58 to 0.65 V at 14 us, because the window sink carries 3/35 less than the pixel and the net current I_net (10.9 to 20.2 nA over the corners and crossings) charges both chains. The V_b1 search lowers I_net until the lowest column's reset-window output just stays above VTH_LO, and then backs off by a margin, so the signal keeps its swing to the top of the output window whatever the corner. It follows the letter's window-comparator loop on V_b1 (section III), with the trim applied to VB2 alone. The parts are one trim DAC for the array, one window comparator a column, two wired-OR flag lines with their receivers, and the search logic. The loop closed on transistors is not part of this release (see the limits of use), so every figure of this section comes from a bench of one part.
+
+### Search rows
+
+A search row is an ordinary FIR row whose outputs are not image data. The logic raises comp_en for the rows whose flags it takes, and you gate WCLK with it. In that row the comparators compare OUT_R, which carries no photo charge, with VTH_LO and VTH_HI while WCLK is high, and pull the flag lines. The logic takes LO and HI at its row strobe and sets the DAC code for the next row at the same strobe, so the code is steady through the next row's CB2 slot. Image rows leave WCLK low, and then the comparators draw only leakage.
+
+| Time in a search row (us) | Action |
+|---|---|
+| 41.7 | WCLK high: the comparators' tails turn on |
+| 41.9 to 42.3 | LO and HI reach the logic's input (flags bench, every corner) |
+| 43.0 | latest time at which LO and HI must be valid at the logic's input |
+| 43.6 | row strobe, one master-clock cycle: the logic takes the flags and may change the code |
+| 43.9 | WCLK low: the flag lines precharge again |
+
+### Trim DAC
+
+`trimdac` mirrors IBIAS/76 (about 2 nA) into 127 binary-weighted pMOS units. A set bit steers its units to the output and a clear bit dumps them to VSS, so every source stays saturated. The output passes to comp's VBS only while CB2 is high. While CB2 is low the sum is dumped to VSS, so VB1, the replicas and the pixels' auto-zero current do not see the code. A current into VBS flows through R_T into the replica diode and raises VB2, so the window sink carries more and I_net falls. Code 0 is no trim, and every locked row runs at code 0.
+
+The trimdac bench runs a dark row at code 0 and one at full scale, and takes the DAC's current at every code by DC from a copy held at the VB2 level, scaled by VB2's move per nA between the two rows. Schematic DAC, comp and pixel with the extracted core, `signoff run signoff/readout.toml`:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff, 1.98 V, 85 C, cap high |
+|---|---|---|---|---|---|
+| full scale (nA) | 251.0 | 246.8 | 250.6 | 254.0 | 254.0 |
+| VB2 per nA into VBS (mV) | 0.126 | 0.131 | 0.142 | 0.117 | 0.147 |
+| VB2 step, mean and least (mV) | 0.248, 0.241 | 0.254, 0.245 | 0.281, 0.273 | 0.235, 0.232 | 0.290 least |
+| VB1 moved at full scale (mV) | 0.008 | 0.000 | 0.023 | 0.020 | 0.000 |
+| I_net at code 0 and at full scale (nA) | 13.23, -21.54 | 10.94, -26.55 | 14.88, -19.02 | 13.49, -18.26 | 20.20, -20.59 |
+| dark OUT_R at code 0 and at full scale (V) | 0.609, 0.319 | 0.582, 0.297 | 0.612, 0.355 | 0.621, 0.334 | 0.652, 0.344 |
+
+The last column comes from `make crossed`. A step is about 2.3 mV of dark output at 14 us (2.0 mV at ss_hot). The DAC's monotonicity under mismatch was not simulated. Each unit is 8 um² of pMOS, and by hand the step into the MSB spreads by about 0.6 of a step, which the search's margin of 33 codes covers.
+
+### Window comparator and flag lines
+
+`wcomp` holds two continuous comparators biased only while WCLK is high: a pMOS pair (8/1.5 um) for OUT_R against VTH_LO and an nMOS pair (8/1 um) for OUT_R against VTH_HI. The same two input devices sit on OUT_S as dummies, so both chains carry the same load. Each output drives an open-drain pull-down on its flag line through a gate that the column's MASK bit closes. The flag enable waits until the comparators have settled after WCLK rises, so a line never glitches at the start of the slot. `flagline`, one for the array, precharges both lines while WCLK is low, holds them with weak keepers, and gives the logic active-high LO and HI.
+
+Apply these thresholds through a pin of at most 1 kohm each:
+
+| Pin | Value | Why |
+|---|---|---|
+| VTH_LO | 0.45 V | M4 leaves saturation near 0.31 to 0.35 V at ss_hot, so 0.45 V keeps the searched dark level, less its noise, above that edge |
+| VTH_HI | 1.0 V | above the highest untrimmed dark level (0.652 V at ff, 1.98 V, 85 C, cap high, and about 0.72 V at 28 us), and 0.5 V below the top of the output window |
+
+COMPARATOR_TABLE
+
+The idle comparators cost about 100 fF of gate on each chain output, which lowers CG by about 2% (702 to 689 uV/e- at tt, 565 to 554 uV/e- at ss_hot). Because the dummy inputs load OUT_S alike, the dark CDS moved by less than 0.2 mV at every corner. An idle comparator draws 0.04 nA at tt and 10 nA at ff_hot.
+
+### Search logic
+
+`vb1_search` (rtl/vb1_search.sv) is synthesisable SystemVerilog on one master clock of 10 MHz. The row sequencer will share that clock later.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk | input | 1 | master clock, 10 MHz |
+| rst_n | input | 1 | asynchronous reset, active low; released through a two-stage synchroniser |
+| row_strobe | input | 1 | one clock cycle at 43.6 us of every row |
+| lo, hi | input | 1 each | the flag receivers' outputs, asynchronous; two-stage synchronisers |
+| start | input | 1 | starts a new search |
+| mode | input | 1 | 0 FIR, 1 FIR+IIR |
+| mask_shift, mask_data | input | 1 each | serial load of the mask register: at each clock with mask_shift high, mask <= {mask, mask_data} |
+| code | output | 7 | the DAC code, MSB first to D6; changes only at a row strobe |
+| done | output | 1 | high once a search has ended, with or without error |
+| error | output | 1 | the search failed; the code is then 0 |
+| comp_en | output | 1 | high through the search rows; gate WCLK with it. It moves 0.4 us after the strobe, after WCLK has fallen |
+| mask | output | 128 | mask[j] to column j's MASK pin; cleared by reset |
+
+After reset the logic counts SETTLE_ROWS row strobes while comp settles (comp_settling is 55 us, the specification's limit 100 us), and then searches by itself in FIR mode. It decides the code by successive approximation from the top bit. Each bit is tried for VOTE_ROWS rows. LO in a majority of them means the trial code trims too far, and the bit is cleared. After the last bit it takes the margin once, code = result - MARGIN_CODES, clamped at 0. A start pulse, or a change of mode from FIR+IIR back to FIR, starts a new search. In FIR+IIR mode the search does not run and the code is 0, so the dark level there is the untrimmed one.
+
+| Parameter | Value | Set by |
+|---|---|---|
+| SETTLE_ROWS | 3 | 132 us, above the 100 us settling limit |
+| VOTE_ROWS | 3 | majority of three rows |
+| MARGIN_CODES | 33 | 4 sigma of 18.57 mV of single-output noise over a 2.287 mV step, rounded up (benches/search_model.py, which writes rtl/search_margin.svh) |
+| CODE_BITS | 7 | the DAC |
+| COLUMNS | 128 | the mask register |
+
+The single-output noise is mostly FD's reset sample, which only CDS removes: 0.99 mV of kT/C on C_FD,eff times the window gain gm·T_int/C_FIR,eff of 18.8 at tt, with the chain reset and the devices' share added. A search takes 3 settle rows and 21 search rows, 1.06 ms from reset at 44 us a row, and 3 more rows when the result is 0.
+
+| Error | Meaning | What to do |
+|---|---|---|
+| no LO at full scale | even the largest trim leaves every column above VTH_LO | check VTH_LO and the DAC's IBIAS |
+| LO at code 0 | a column is below VTH_LO untrimmed: a stuck or dark-shorted column, or VTH_LO too high | mask the column and start again |
+| LO and HI in one vote | the columns' spread spans the window | mask the outlying columns and start again |
+
+A column stuck at LO holds its flag line in every row, so unmasked it gives the code-0 error. Load the mask from your defect map before the search.
+
+The logic bench runs the RTL in Icarus around a behavioural model of the array: 128 columns with their own offsets (2.56 mV sigma, the dark bench's spread at tt), seeded Gaussian noise of 18.57 mV on every output of every row, the DAC's step of 2.287 mV (trimdac at tt), and the flags ORed through the mask bits as the flag lines do. Besides its directed checks and the reset test, it searches 200 fixed seeds. These are figures of the algorithm, from the last CI run:
+
+| Figure | Value |
+|---|---|
+| seeds that end within two codes of the ideal code | 0.87 |
+| search errors | 0 |
+| search rows | 21 in every seed |
+| lowest searched output above VTH_LO, worst seed and mean | 39.0 mV, 61.0 mV |
+
+The ideal code is the last code at which the lowest of the 128 noisy outputs stays above VTH_LO in at least half the rows, less the margin. The lowest searched output is the lowest of 16 rows of 128 columns at the final code. A three-row vote near the turn point is itself noisy, which is why about one seed in eight ends more than two codes away.
+
+The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, flow/), with both the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, and the flow bench times the routed design at each corner with a 5% derate:
+
+| Figure | Value |
+|---|---|
+| cells, including the flow's port buffers | 635 |
+| cell area (taps, fill and decaps excluded) | 8683 um² |
+| setup slack, slow and fast | 19.36 ns, 19.80 ns |
+| hold slack, slow and fast | 0.273 ns, 0.099 ns |
+| routing DRC and antenna violations | 0 |
+| directed checks, reset test and 20 seeds on the routed netlist at unit delay | 0 failures |
+
+The 20 ns input and output budgets of flow/vb1_search.sdc set the setup slack. The timing is read with the flow's one extracted parasitics file at both corners, and no Magic or KLayout DRC runs on the logic's GDS.
+
 ## Performance
 
-The figures come from `signoff run signoff/readout.toml` in `make check` (CI), with the pixel, comp, vbbuf, azsw and rowbias as schematics and the column core extracted from its layout. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The worst figure over the row's corners is given. Source names the netlist: "schematic and extracted" is the schematic pixel with the extracted core, "model" is the Python model with its parameters from block benches at the same corner.
+The figures come from `signoff run signoff/readout.toml` in `make check` (CI), with the pixel, comp, vbbuf, azsw, rowbias, trimdac, wcomp and flagline as schematics and the column core extracted from its layout. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The worst figure over the row's corners is given. Source names the netlist: "schematic and extracted" is the schematic pixel with the extracted core, "model" is the Python model with its parameters from block benches at the same corner.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | read_noise | at most 1.5 e- rms | 1.23 e- rms | tt | .noise estimate, schematic and extracted | noise |
-| conversion_gain | at least 500 uV/e- | 565 uV/e- (565 to 729) | ss_hot | schematic and extracted | cg |
-| dark_output | 0.3 to 1.5 V | 0.576 to 0.627 V | 16 samples at each corner | schematic and extracted | dark |
+| conversion_gain | at least 500 uV/e- | 554 uV/e- (554 to 716) | ss_hot | schematic and extracted | cg |
+| dark_output | 0.3 to 1.5 V | 0.574 to 0.626 V | 16 samples at each corner | schematic and extracted | dark |
 | comp_settling | at most 100 us | 55 us | every corner | schematic and extracted | startup |
-| iir_gain | at most 10 % | 1.50 % | tt | transistors against the model | iir |
-| column_power | at most 14 uW | 1.20 uW | tt | schematic and extracted | power |
-| model_agreement | at most 5 % | 1.98 % (1.10 to 1.98) | ff_hot | model against transistors | model |
-| readout_typical | at most 2 % | 0.26 % | tt | schematic and extracted | readout |
-| readout | at most 5 % | 0.84 % | ff_hot | schematic and extracted | readout |
+| iir_gain | at most 10 % | 1.42 % | tt | transistors against the model | iir |
+| column_power | at most 14 uW | 1.21 uW | tt | schematic and extracted | power |
+| model_agreement | at most 5 % | 1.44 % (0.61 to 1.44) | tt | model against transistors | model |
+| readout_typical | at most 2 % | 0.29 % | tt | schematic and extracted | readout |
+| readout | at most 5 % | 1.09 % | ff_hot | schematic and extracted | readout |
 | autozero_stability | at least 60 deg | 110.9 deg | ff_hot | schematic and extracted | azloop |
 | replica_stability | at least 60 deg | 80.1 deg | tt | schematic and extracted | azloop |
 | vb_line_stability | at least 60 deg | 67.0 deg (67.0 to 93.2) | ff_hot, least load | schematic and extracted | vbline |
 | read_noise_stretch | at most 0.6 e- rms | 1.23 e- rms, missed | tt | .noise estimate, schematic and extracted | noise |
 | photon_counting | at least 3 peaks | 0 peaks, missed | tt | model | model |
-| row_select_dark_output | 0.3 to 1.5 V | 0.582 to 0.624 V | every corner | schematic and extracted | rowsel |
-| row_select_conversion_gain | at least 500 uV/e- | 565 uV/e- | ss_hot | schematic and extracted | rowsel |
+| search_logic | at most 0 failures | 0 | one run | RTL in Icarus | logic |
+| search_flow_setup | at least 0 ns | 19.36 ns | slow corner, 5% derate | routed netlist | flow |
+| search_flow_hold | at least 0 ns | 0.099 ns | fast corner, 5% derate | routed netlist | flow |
+| search_flow_violations | at most 0 | 0 | one run | routed layout | flow |
+| row_select_dark_output | 0.3 to 1.5 V | 0.581 to 0.621 V | every corner | schematic and extracted | rowsel |
+| row_select_conversion_gain | at least 500 uV/e- | 554 uV/e- | ss_hot | schematic and extracted | rowsel |
 | row_select_settling | at most 2.5 us | 0.52 us | ss_hot | schematic and extracted | rowsel |
-| replica_tracking | -0.1 to 0.2 | -0.029 to -0.015 | 16 samples at each corner | schematic and extracted | dark |
-| range_monotonic | at least 0 mV | 51.3 mV | ss_hot | schematic and extracted | range |
-| range_monotonic_low_supply | at least 0 mV | 62.2 mV | ff_hot at 1.62 V | schematic and extracted | range |
-| vb_line_settling | at most 1 mV | 0.20 mV | ff_hot | schematic and extracted | vbline |
-| column_power_array | at most 2 uW | 1.20 uW | tt | schematic and extracted | power |
+| replica_tracking | -0.1 to 0.2 | -0.029 to -0.017 | 16 samples at each corner | schematic and extracted | dark |
+| range_monotonic | at least 0 mV | 50.3 mV | ss_hot | schematic and extracted | range |
+| range_monotonic_low_supply | at least 0 mV | 60.7 mV | ff_hot at 1.62 V | schematic and extracted | range |
+| vb_line_settling | at most 1 mV | 0.19 mV | ff_hot | schematic and extracted | vbline |
+| column_power_array | at most 2 uW | 1.21 uW | tt | schematic and extracted | power |
+| search_gate_level | at most 0 failures | 0 | one run | routed netlist, unit delay | flow |
+| model_linear_range | at most 20 % | 6.0 % (4.2 to 6.0) | ss_hot | model against transistors | model |
+| trim_least_step | above 0 mV | 0.232 mV | ff_hot | schematic and extracted | trimdac |
+| trim_vb1_shift | at most 0.1 mV | 0.023 mV | ss_hot | schematic and extracted | trimdac |
+| trim_full_scale_net_current | at most -5 nA | -18.3 nA (-26.6 to -18.3) | ff_hot | schematic and extracted | trimdac |
+WCOMP_DS_ROWS| flags_valid | at most 43.0 us | 42.46 us | ss_cold | schematic | flags |
+| flags_held | 1 | 1 | every corner | schematic | flags |
+| flags_masked | 0 | 0 | every corner | schematic | flags |
 
 The read noise is an estimate from .noise at the integration bias point, weighted by the CDS sinc of two 14 us windows 16 us apart, with both chains' kT/C added by calculation. ngspice has no periodic noise analysis. At tt it splits into M1 flicker 0.89 e-, M4 thermal 0.61 e-, M1 thermal 0.47 e-, M4 flicker 0.34 e-, kT/C 0.10 e-, the bias blocks 0.05 e- and M2 0.03 e-. The line buffer does not enter, because C_CS holds one sample of the line for both windows.
 
@@ -145,17 +282,17 @@ The model's own figures come from the model bench of the same run, at every corn
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG, model (uV/e-) | 714 | 737 | 573 | 720 |
-| CG, transistors (uV/e-) | 702 | 729 | 565 | 706 |
+| CG, model (uV/e-) | 699 | 723 | 557 | 699 |
+| CG, transistors (uV/e-) | 689 | 716 | 554 | 691 |
 | read noise, model (e- rms) | 1.229 | 1.055 | 1.405 | 1.356 |
 | read noise, .noise estimate (e- rms) | 1.229 | 1.057 | 1.402 | 1.352 |
-| linear range, model (e-) | 83 | 73 | 93 | 93 |
-| linear range, range bench (e-) | 113 | 102 | 159 | 188 |
-| dark level of OUT_R and OUT_S, model (V) | 0.616, 0.614 | 0.592, 0.590 | 0.619, 0.614 | 0.630, 0.623 |
-| dark level of OUT_R and OUT_S, mean of the dark bench's 16 samples (V) | 0.610, 0.608 | 0.582, 0.581 | 0.613, 0.608 | 0.624, 0.619 |
-| dark spread of OUT_R and OUT_S, model (mV) | 1.28, 1.28 | 1.27, 1.27 | 1.26, 1.28 | 1.73, 1.70 |
-| dark spread of OUT_R and OUT_S, 16 samples (mV) | 2.56, 2.52 | 2.42, 2.39 | 2.02, 1.98 | 2.93, 2.84 |
-| dark CDS spread, model and 16 samples (mV) | 0.069, 0.051 | 0.057, 0.038 | 0.126, 0.064 | 0.171, 0.122 |
+| linear range, model (e-) | 87 | 74 | 93 | 98 |
+| linear range, transistors' settled rows in the model bench (e-) | 91 | 79 | 99 | 103 |
+| dark level of OUT_R and OUT_S, model (V) | 0.615, 0.612 | 0.590, 0.588 | 0.616, 0.611 | 0.626, 0.619 |
+| dark level of OUT_R and OUT_S, mean of the dark bench's 16 samples (V) | 0.607, 0.606 | 0.580, 0.579 | 0.611, 0.606 | 0.621, 0.616 |
+| dark spread of OUT_R and OUT_S, model (mV) | 2.74, 2.74 | 2.92, 2.92 | 1.50, 1.44 | 3.19, 3.11 |
+| dark spread of OUT_R and OUT_S, 16 samples (mV) | 2.62, 2.60 | 2.42, 2.39 | 2.09, 2.07 | 3.20, 3.13 |
+| dark CDS spread, model and 16 samples (mV) | 0.068, 0.041 | 0.055, 0.035 | 0.122, 0.058 | 0.165, 0.108 |
 | resolved histogram peaks at a 3 e- mean (pch_peaks) | 0 | 0 | 0 | 0 |
 
 The model fits S(f) = S_w + K_f/f^α to the noise deck's FD-referred density (at tt S_w = 1.27e-14 V²/Hz, K_f = 3.8e-10 V², α = 0.99), integrates it through the same CDS weight and adds the chains' kT/C. Its histogram is a Poisson mixture of Gaussians of that noise, and a peak counts as resolved where the valley on each side falls below 0.9 of it. Three peaks of a 3 e- mean need 0.379 e- rms or less.
@@ -184,7 +321,7 @@ The dark output of both chains over the 16 mismatch samples at each corner (dark
 
 ![dark output spread](dark_spread.png)
 
-The range, full well and dynamic range at each corner are in [records.md](records.md), which `make plots` writes from the same run. The full well of the transistors is interpolated between the range bench's rows, and the model's full well holds COL at its mid-window level, so it reads lower.
+The range, full well and dynamic range at each corner are in [records.md](records.md), which `make plots` writes from the same run. The full well of the transistors is interpolated on a log scale between the range bench's 1000 and 3000 e- rows, so it is coarse, while the model's follows COL through the window from its FD and COL sweep.
 
 The drawn column core, turned on its side:
 
@@ -225,11 +362,13 @@ M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that
 
 Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 102 e- at ss_cold (1.62 V), 113 e- at tt (1.8 V), 159 e- at ss_hot (1.62 V), 115 e- at ff_hot on 1.62 V and 188 e- at ff_hot (1.98 V), from the range bench. At the crossing of slow pMOS and fast nMOS at 1.62 V and -40 C (`make crossed`, outside CI) it is 62 e-. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
 
-Dark signal and temperature. The mean dark CDS offset (OUT_S less OUT_R) is -1.36 mV at tt and -1.12 mV at ss_cold, and -4.97 mV (ss_hot) and -5.10 mV (ff_hot) at 85 C, where FD rises by 0.0145 mV/us between the windows through the reset pMOS's p+ drain. That is about 7 to 9 e- at 85 C. Its spread over the 16 samples is 0.04 to 0.12 mV. The dark level itself follows the replica and stays within 0.576 to 0.627 V over the corners and samples (dark bench).
+Dark signal and temperature. The mean dark CDS offset (OUT_S less OUT_R) is -1.30 mV (-1.90 e-) at tt and -1.06 mV (-1.50 e-) at ss_cold, and -4.91 mV (-8.89 e-) at ss_hot and -5.03 mV (-7.31 e-) at ff_hot, where FD rises between the windows through the reset pMOS's p+ drain. The dark bench takes each sample's CG from a second row of 50 e- in the same deck, with the window comparators in place and idle. The spread over the 16 samples is 0.04 to 0.11 mV. The dark level itself follows the replica and stays within 0.574 to 0.626 V over the corners and samples (dark bench).
 
 Sharing. comp, vbbuf and rowbias each serve one array of up to 128 columns. The benches load the VB line with 1.3 mm of 1 um metal2 (170 ohm and 300 fF) and 128 columns' C_CS, with the column under test at the far end. A longer line, more columns or a larger C_CS needs its own vbline run, because every PHI_CS edge shares the 18 mV between VB1 and VB2 over all of them. rowbias settles a 2 pF row line within 1.4 us, and a longer line needs a longer wait before the auto-zero starts at 2.5 us.
 
-Trim point. VBS, the buffer's input, follows comp's VB through R_T (100 kohm of high-resistance poly). A current that you draw from or push into VBS while CB2 is high moves VB2, and with it every column's window current, by about 0.1 mV per nA, and leaves VB1, the replicas and the pixels' auto-zero current alone. Leave VBS otherwise unloaded, and keep any trim current off while CB2 is low.
+Trim point. VBS, the buffer's input, follows comp's VB through R_T (100 kohm of high-resistance poly), and the trim DAC's output sits on it. A current into VBS while CB2 is high moves VB2, and with it every column's window current, by 0.117 to 0.147 mV per nA, and leaves VB1, the replicas and the pixels' auto-zero current alone. Leave VBS otherwise unloaded, and keep any other current off it while CB2 is low.
+
+The search on transistors. Each part of the V_b1 search has its own bench, and the logic runs against a behavioural model of the array. The loop closed on transistors, with the logic co-simulated, seeded reset noise on every FD and rows of 10 e-, 40 e- and a saturating charge at the searched code, is not built, so no figure here shows CG, the readout step or the range at a searched code. Every locked row runs at code 0. In FIR+IIR mode the search does not run and the dark level is the untrimmed one.
 
 Auto-zero residue. The auto-zero loops settle through lead networks (0.9 pF behind 500 kohm on AZL, and 31 kohm in series with COLR's MIM), which keep their phase margins above 60 deg at the locked corners and at every crossing of `make crossed`. AZL parks at VREF between rows, so in every reset the pixel loop must first carry that capacitor to its auto-zero level, and the pixel current ends the reset above the current that the column's sink draws at that instant: 2.5% at tt, 1.3% at ss_cold, 5.0% at ss_hot and 2.6% at ff_hot, and 10.9% at ff, 1.98 V, 85 C with high capacitors. Against the replicas' own current at the end of their reset it is 4.1%, -0.6%, 4.8%, 7.1% and 15.7%. These come from the dark bench in `signoff sim` at the four corners and from benches/crossed.toml at the crossing, no samples, with the shared compensation block before the window comparators joined the array, and the sink's current was probed in copies of those decks with one added measure. The residue is set by the corner, about 8 nA per volt between the auto-zero level and VREF, and not by each pixel's threshold. It raises CG by up to 3.5% and moves the replica tracking by about -0.015. If you lengthen the reset, the residue falls with a time constant of about 0.8 us.
 
