@@ -85,7 +85,7 @@ XLOADHN hi_load hi 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.169 as=0.
 XLOADHP hi_load hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.26 as=0.26 pd=2.52 ps=2.52
 
 .control
-save v(out_r) v(out_s) v(vth_lo) v(vth_hi) v(lo) v(hi) v(ck_ramp) v(out_ramp)
+save v(out_r) v(out_s) v(vth_lo) v(vth_hi) v(lo_n) v(lo) v(hi) v(ck_ramp) v(out_ramp)
 tran 5n $&t_stop 0 20n
 
 * sample the slot
@@ -98,6 +98,7 @@ let lo_line_before = -1e3
 let lo_line_flags = -1e3
 let hi_line_before = -1e3
 let hi_line_flags = -1e3
+let lo_n_fall = -1e3
 let lo_rise = -1e3
 let hi_flags = -1e3
 let lo_line_top = -1e3
@@ -117,17 +118,23 @@ meas tran lo_line_top max v(vth_lo) from=$&t_wclk_on to=$&t_wclk_off
 meas tran lo_line_bottom min v(vth_lo) from=$&t_wclk_on to=$&t_wclk_off
 meas tran hi_line_top max v(vth_hi) from=$&t_wclk_on to=$&t_wclk_off
 meas tran hi_line_bottom min v(vth_hi) from=$&t_wclk_on to=$&t_wclk_off
+meas tran lo_n_fall when v(lo_n)=$&half fall=1 from=$&t_wclk_on to=$&t_wclk_off
 meas tran lo_rise when v(lo)=$&half rise=1 from=$&t_wclk_on to=$&t_wclk_off
+if lo_n_fall < 0
+  echo "error: the LO_N line never fell in the slot for an output below VTH_LO"
+  quit 1
+end
 if lo_rise < 0
   echo "error: LO never rose in the slot for an output below VTH_LO"
   quit 1
 end
 
-* sample the held outputs and the lines at the decision, when LO reaches the logic's input
-meas tran out_r_flags find v(out_r) at=$&lo_rise
-meas tran out_s_flags find v(out_s) at=$&lo_rise
-meas tran lo_line_flags find v(vth_lo) at=$&lo_rise
-meas tran hi_line_flags find v(vth_hi) at=$&lo_rise
+* sample the held outputs and the lines at the decision
+* the wired-OR takes it when LO_N crosses half the supply, so the column decides against the levels there
+meas tran out_r_flags find v(out_r) at=$&lo_n_fall
+meas tran out_s_flags find v(out_s) at=$&lo_n_fall
+meas tran lo_line_flags find v(vth_lo) at=$&lo_n_fall
+meas tran hi_line_flags find v(vth_hi) at=$&lo_n_fall
 if out_r_before < -100 or out_r_flags < -100 or out_s_before < -100 or out_s_flags < -100
   echo "error: a held output sample is missing"
   quit 1
@@ -158,9 +165,10 @@ let swing_vth_lo_mv = max(lo_line_top - lo_line_before, lo_line_before - lo_line
 let swing_vth_hi_mv = max(hi_line_top - hi_line_before, hi_line_before - hi_line_bottom)*1e3
 print swing_vth_lo_mv swing_vth_hi_mv
 
-* report the decision, in us from the row start
+* report the decision and LO at the logic's input, in us from the row start
+let decision_line_us = lo_n_fall*1e6
 let decision_us = lo_rise*1e6
-print decision_us
+print decision_line_us decision_us
 
 * find where LO flips on the slow ramp
 meas tran lo_flip find v(out_ramp) when v(lo)=$&half rise=1 from=$&ramp_start to=$&t_stop
