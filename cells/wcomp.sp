@@ -18,7 +18,7 @@ XHO AH WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 * low comparator
 * pMOS pair for the 0.45 V threshold, OUT_R on the mirror's diode side, so the output's swing stays off OUT_R.
 * 12 um^2 a device; its gate charge on OUT_R grows with the area, so the pair is no larger than the offset needs
-* the tail runs four times stronger until the flags are enabled, so the mirror settles in time at ss_cold;
+* the tail runs four times stronger until EN, so the mirror settles in time at ss_cold;
 * the gate charge on OUT_R depends only on the final current
 XTL SL PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTLB SLB PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=3
@@ -32,7 +32,8 @@ XNL2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd
 * high comparator
 * nMOS pair for the 1.0 V threshold. Its source falls as the LO pair's rises at turn-on, and 8 um of width
 * cancels most of the LO pair's gate charge on OUT_R
-* its tail is boosted as the LO tail is, so its source and mirror settle before the flags are enabled at ss_cold
+* its tail is boosted until EN as well, because at one times the tail the VTH_HI line was still 5 mV low 0.5 us
+* after WCLK at ss_cold and took 1 us to settle
 XTH SH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTHB SHB RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=3
 XTHS SH ENN SHB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -46,18 +47,18 @@ XPH2 BH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=
 XDL SL OUT_S SL VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDH SH OUT_S SH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* flag enable
-* both pairs' outputs start at the asserting level, so the pull-downs wait until a tail copy has charged C_E:
-* 0.2 to 0.5 us after WCLK, behind the pairs' own settling at every corner, so the lines do not glitch
+* boost end
+* a tail copy charges C_E and fires EN 0.18 to 0.57 us after WCLK
 XEC EC PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XECR EC WCLKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCE EC VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XEN1 ENN EC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEN2 ENN EC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* flag enable, second stage
-* the boost's end kicks both lines and OUT_R again, so a second tail copy charges C_F from EN on, and the flags
-* wait until it trips; both delays and the pairs' settling scale with the same tail current
+* flag enable
+* both pairs' outputs start at the asserting level and the boost's end kicks both lines and OUT_R, so the
+* pull-downs wait for FEN, which a second tail copy fires once it has charged C_F from EN on. FEN comes 0.13 to
+* 0.43 us after EN, and the lines are back within 2 mV of their pins 0.07 us after EN at every corner
 XFC FC PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFCR FC ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCF FC VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
