@@ -30,22 +30,26 @@ XNL1 AL AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd
 XNL2 BL AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * high comparator
-* nMOS pair for the 1.0 V threshold. Its source falls as the LO pair's rises at turn-on, and 8 um of width
+* nMOS pair for the 1.0 V threshold. Its source falls as the LO pair's rises at turn-on, and 7.5 um of width
 * cancels most of the LO pair's gate charge on OUT_R
 * its tail is boosted until EN as well, because at one times the tail the VTH_HI line was still 5 mV low 0.5 us
 * after WCLK at ss_cold and took 1 us to settle
 XTH SH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTHB SHB RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=3
 XTHS SH ENN SHB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM1H AH OUT_R SH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2H BH VTH_HI SH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1H AH OUT_R SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XM2H BH VTH_HI SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPH1 AH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPH2 BH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* equal sinks on both mirror sides give AH its working level at every corner before the flags are enabled;
+* with M1H off AH fell on leakage alone, and its drain kick on OUT_R came after the decision at ss_cold only
+XBA AH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBB BH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dummy inputs on OUT_S
 * the same devices with source and drain joined at the tail nodes, so OUT_S carries OUT_R's load and kick
 XDL SL OUT_S SL VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDH SH OUT_S SH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDH SH OUT_S SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * boost end
 * a tail copy charges C_E and fires EN 0.18 to 0.57 us after WCLK
