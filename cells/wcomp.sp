@@ -41,10 +41,13 @@ XM1H AH OUT_R SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd
 XM2H BH VTH_HI SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPH1 AH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPH2 BH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* equal sinks on both mirror sides give AH its working level at every corner before the flags are enabled;
-* with M1H off AH fell on leakage alone, and its drain kick on OUT_R came after the decision at ss_cold only
-XBA AH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBB BH RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* equal sinks on both mirror sides pull AH from its clamp to its working level during the boost. With M1H off,
+* AH fell on leakage alone, and its drain kick on OUT_R came after the decision at ss_cold only. EN cuts the
+* sinks, so their mismatch stays out of the HI threshold (left on, they took its sigma from 3.7 to 6.3 mV at tt)
+XBA ABA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBB BBA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBAS AH ENN ABA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBBS BH ENN BBA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dummy inputs on OUT_S
 * the same devices with source and drain joined at the tail nodes, so OUT_S carries OUT_R's load and kick
