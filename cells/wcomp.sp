@@ -43,8 +43,8 @@ XPH1 AH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=
 XPH2 BH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * equal sinks on both mirror sides pull AH from its clamp to its working level during the boost. With M1H off,
 * AH fell on leakage alone, and its drain kick on OUT_R came after the decision at ss_cold only. EN cuts the
-* sinks, so their mismatch stays out of the HI threshold (left on, they took its sigma over 16 samples at tt
-* from 3.7 to 6.3 mV; cut at EN, 3.9 mV)
+* sinks, so their mismatch stays out of the HI threshold (left on, they raised its sigma over 16 samples at tt
+* to 6.3 mV, against 3.7 mV with 8 um pair devices and no sinks; cut at EN, 3.9 mV)
 XBA ABA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBB BBA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBAS AH ENN ABA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
