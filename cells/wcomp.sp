@@ -44,7 +44,7 @@ XPH2 BH AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=
 * equal sinks on both mirror sides pull AH from its clamp to its working level during the boost. With M1H off,
 * AH fell on leakage alone, and its drain kick on OUT_R came after the decision at ss_cold only. EN cuts the
 * sinks, so their mismatch stays out of the HI threshold (left on, they raised its sigma over 16 samples at tt
-* to 6.3 mV, against 3.7 mV with 8 um pair devices and no sinks; cut at EN, 3.9 mV)
+* to 6.3 mV, against 3.7 mV with 8 um pair devices and no sinks; cut at EN, 3.9 to 4.3 mV)
 XBA ABA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBB BBA RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBAS AH ENN ABA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -56,20 +56,22 @@ XDL SL OUT_S SL VDD sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1 ad=2.32 as=2.32 pd=16
 XDH SH OUT_S SH VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * boost end
-* a tail copy charges C_E and fires EN 0.2 to 0.62 us after WCLK
-XEC EC PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long pMOS devices in strong inversion charge C_E and fire EN 0.23 to 0.66 us after WCLK. Tail copies spread the
+* delay by tens of percent in weak inversion at ss_cold and put some columns' flags past 43.0 us
+XEC1 EC1 WCLKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEC2 EC WCLKN EC1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XECR EC WCLKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCE EC VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCE EC VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XEN1 ENN EC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEN2 ENN EC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * flag enable
 * both pairs' outputs start at the asserting level and the boost's end kicks both lines and OUT_R, so the
-* pull-downs wait for FEN, which a second tail copy fires once it has charged C_F from EN on. FEN comes 0.13 to
-* 0.44 us after EN, and the lines are back within 2 mV of their pins 0.07 us after EN at every corner
-XFC FC PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-downs wait for FEN, which a long pMOS fires once it has charged C_F from EN on. FEN comes 0.13 to 0.39 us
+* after EN, and the lines are back within 2 mV of their pins 0.07 us after EN at every corner
+XFC FC ENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFCR FC ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCF FC VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCF FC VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XFN1 FENN FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFN2 FENN FC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFE1 FEN FENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
