@@ -67,15 +67,16 @@ XEN2 ENN EC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 
 * flag enable
 * both pairs' outputs start at the asserting level and the boost's end kicks both lines and OUT_R, so the
-* pull-downs wait for FEN, which a long pMOS fires once it has charged C_F from EN on. FEN comes 0.13 to 0.39 us
-* after EN, and the lines are back within 2 mV of their pins 0.07 us after EN at every corner
+* pull-downs wait for FEN, which a long pMOS fires once it has charged C_F from EN on. FEN comes 0.12 to 0.36 us
+* after EN, and the lines are back within 2 mV of their pins 0.07 us after EN at every corner.
+* The inverters on C_F are 0.5 um long, because minimum ones leaked 3.7 nA a column at ff_hot while WCLK is low
 XFC FC ENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFCR FC ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCF FC VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XFN1 FENN FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFN2 FENN FC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFE1 FEN FENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFE2 FEN FENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFN1 FENN FC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFN2 FENN FC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFE1 FEN FENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFE2 FEN FENN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * low flag gate
 * pulls LO_N while OUT_R is below VTH_LO, once enabled and unless masked

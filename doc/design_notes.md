@@ -355,21 +355,24 @@ The wcomp bench sampled the held output and both threshold lines at 43.0 us, and
 The single enable ended the boost and released the flag gates at the same instant. The flags now wait for a second enable, FEN, which fires once C_F has charged from EN on. At one times the tail the HI pair was slow as well: the VTH_HI line was still 5 mV low 0.5 us after WCLK at ss_cold and took 1 us to settle, so the HI tail is boosted until EN as the LO tail is. With C_F charged by a tail copy, a 5 x 5 um MIM brought LO to the logic at 42.91 us at ss_cold, too close to 43.0 us, and 4 x 4 um at 42.75 us. The lines are back within 2 mV of their pins 0.05 to 0.07 us after EN at every corner, while a delay on the tail current follows EN by 0.13 us at ff_hot and 0.43 us at ss_cold, so the delay does not track the settling and ff_hot keeps the least margin.
 
 ### Tail-copy delays spread past 43.0 us over mismatch
-Over 16 samples at ss_cold, LO reached the logic at 42.57 to 43.28 us, and three samples were later than 43.0 us. EN and FEN both came from tail copies that run in weak inversion at ss_cold, where their current spreads by tens of percent: in the latest sample EN came 0.88 us after WCLK instead of 0.62 us, and FEN 0.69 us after EN instead of 0.43 us. Copies of four times the area loaded the bias gate PB so much that LO_N never fell in the slot at ss_cold. EN and FEN are now timed by long pMOS devices in strong inversion, two 0.42/20 um in series on a 6 x 6 um MIM for EN and one on a 7 x 7 um MIM for FEN, whose current spreads far less. EN comes 0.23 to 0.66 us after WCLK and FEN 0.13 to 0.39 us after EN. Over 16 samples LO reaches the logic at 42.63 to 42.90 us at ss_cold (the latest is a column whose own offset of -5.5 mV leaves 14.5 mV of overdrive), 42.69 to 42.79 us at ss_hot and 42.22 to 42.28 us at tt. The boost's length no longer follows a slow column's tail, but over the same samples the worse line is at most 0.04 mV off at the decision at ss_cold and ss_hot.
+Over 16 samples at ss_cold, LO reached the logic at 42.57 to 43.28 us, and three samples were later than 43.0 us. EN and FEN both came from tail copies that run in weak inversion at ss_cold, where their current spreads by tens of percent: in the latest sample EN came 0.88 us after WCLK instead of 0.62 us, and FEN 0.69 us after EN instead of 0.43 us. Copies of four times the area loaded the bias gate PB so much that LO_N never fell in the slot at ss_cold. EN and FEN are now timed by long pMOS devices in strong inversion, two 0.42/20 um in series on a 6 x 6 um MIM for EN and one on a 7 x 7 um MIM for FEN, whose current spreads far less. EN comes 0.23 to 0.66 us after WCLK and FEN 0.12 to 0.36 us after EN. Over 16 samples LO reaches the logic at 42.63 to 42.90 us at ss_cold (the latest is a column whose own offset of -5.5 mV leaves 14.5 mV of overdrive), 42.67 to 42.75 us at ss_hot, 42.22 to 42.26 us at tt and 42.03 to 42.06 us at ff_hot. The boost's length no longer follows a slow column's tail, but over the same samples the worse line is at most 0.04 mV off at the decision at ss_cold and ss_hot.
 
 ### OUT_R's residual changed sign with temperature
 With the delayed enable the threshold lines met their limit, and OUT_R moved by -0.13 mV at tt, +0.77 at ss_cold, -0.40 at ss_hot and 0.00 at ff_hot. No HI width can centre a spread of 1.17 mV inside +-0.5 mV. The HI mirror's diode AH is clamped to VDD while WCLK is low and carries no current while OUT_R is below VTH_HI, so it fell on leakage alone. It reached 0.86 V at tt and 0.74 V at ss_hot before the decision, but at ss_cold it was still at 1.50 V at the decision and falling at 43.8 us, so the kick of M1H's drain overlap on OUT_R came after the decision at ss_cold only. Without the AH clamp the residual rose by 0.18 mV at ss_cold and by 0.45 to 0.60 mV at the other corners, which confirmed the cause. Equal 0.42/8 um sinks on AH and BH, mirrored from RB, now pull AH to its working level during the boost, and the residual became -0.44 to -0.05 mV (sink lengths of 4 and 16 um moved it by at most 0.02 mV). A 7.5 um HI pair centred it at -0.30 to +0.16 mV. Left on through the slot, the sinks raised the HI flip level's sigma over 16 samples at tt to 6.3 mV (5.4 mV with 16 um sinks), against 3.7 mV with the 8 um pair and no sinks, because their mismatch and the pMOS mirror's act on the extra current. EN now cuts them, which gives 3.9 and 4.3 mV in two runs with different draws. The HI flip level was measured with a hand-edited copy of the wcomp deck that ramps the ramped column through VTH_HI; no bench reports it.
 
 | wcomp bench, schematic, `signoff sim` | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Worse threshold line at the decision (mV) | 0.065 | 0.012 | 0.020 | 0.246 |
-| OUT_R at the decision (mV) | 0.107 | 0.093 | 0.262 | 0.218 |
-| OUT_S at the decision (mV) | 1.24 | 0.79 | 0.54 | 1.52 |
-| LO_N at half the supply (us) | 42.264 | 42.684 | 42.741 | 42.063 |
-| LO at the logic's input (us) | 42.263 | 42.683 | 42.740 | 42.062 |
+| Worse threshold line at the decision (mV) | 0.080 | 0.011 | 0.033 | 0.246 |
+| OUT_R at the decision (mV) | 0.110 | 0.097 | 0.260 | 0.218 |
+| OUT_S at the decision (mV) | 1.25 | 0.79 | 0.54 | 1.52 |
+| LO_N at half the supply (us) | 42.244 | 42.664 | 42.702 | 42.063 |
+| LO at the logic's input (us) | 42.243 | 42.663 | 42.700 | 42.062 |
 | LO flip level against VTH_LO (mV) | 0.44 | 1.22 | 0.78 | 0.03 |
 
-Over 16 samples at tt the LO offset is 3.30 mV sigma (2.62 mV before the change, whose added devices take other mismatch draws), OUT_R moves by 0.02 to 0.31 mV and the worse line by 0.02 to 0.11 mV. At ss_hot one sample of 16 leaves 0.52 mV on OUT_R. The flags bench gives LO and HI at the logic at 42.06 to 42.74 us. CG, the readout's step error, the dark CDS and the column power at tt and ss_cold moved by less than 0.4 uV/e-, 0.01%, 0.01 mV and 0.01 uW (cg, readout, dark and power, `--samples 0`).
+Over 16 samples at tt the LO offset is 3.30 mV sigma (2.62 mV before the change, whose added devices take other mismatch draws), OUT_R moves by 0.01 to 0.29 mV and the worse line by 0.01 to 0.13 mV. At ss_hot one sample of 16 leaves 0.52 mV on OUT_R, and at ff_hot the worse line is at most 0.30 mV off. The flags bench gives LO and HI at the logic at 42.06 to 42.70 us. CG, the readout's step error, the dark CDS and the column power at tt and ss_cold moved by less than 0.4 uV/e-, 0.01%, 0.01 mV and 0.01 uW (cg, readout, dark and power, `--samples 0`).
+
+### The flag enable's inverters leaked at ff_hot
+With minimum-length inverters on C_F, the other 127 columns' supply in the power bench rose from 3.31 to 4.24 uW at ff_hot while WCLK is low, 3.7 nA a column. Inverters 0.5 um long bring it back to 3.31 uW.
 
 ### A near-zero flip error read as a missing prefix
 signoff judged wcomp_flip_level at ff_hot as not measured, because 0.034 mV against a 5 mV limit looks like a figure printed without its prefix. The flip error and the OUT_R kick, genuine millivolt figures that can sit near zero, are now listed in the bench's as_printed with the threshold kick.
