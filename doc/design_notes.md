@@ -334,13 +334,13 @@ The HI pair's output rests between the rails while WCLK is low, and it drove an 
 The first comparator gated its 0.42/20 um tails straight from WCLK. Their 70 fF gates coupled WCLK's edge into the tail nodes (the LO tail node dipped to 0.06 V at tt), and OUT_R moved by 1.0 mV. The tails are now short devices mirrored from one 0.42/20 um reference, and they turn on within 0.2 us of WCLK.
 
 ### The flag lines glitched at every WCLK rise
-Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines at the start of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs waited for a flag enable, a tail copy that charges a 3.5 x 3.5 um MIM and fires 0.2 to 0.6 us after WCLK, which now ends the boost instead (see the flags enabled while the lines still moved, below).
+Both pairs' outputs start at the asserting level, because their mirrors are off, so every column pulled both lines at the start of the slot, and the lines' keepers would have needed more than 1 us to recover. The pull-downs waited for a flag enable, a tail copy that charged a 3.5 x 3.5 um MIM and fired 0.2 to 0.6 us after WCLK. That enable, EN, now ends the boost, and the flags wait for a second one (see the flags enabled while the lines still moved, below).
 
 ### The first mirror loads were too slow at ss_cold
 2/8 um mirror loads put 270 fF on the LO mirror's diode, which the tail's tens of nA charged in about 2 us at ss_cold, past the 43.0 us at which the flags must be valid. 1/4 um loads settle within 1 us at every corner.
 
 ### Kickback against offset
-The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt. With 8/1.5 um the pair alone gives 2.5 mV (loads of 4/16 um, whose spread is negligible), and the loads decide the rest. 1/4 um loads gave 3.6 and 4.8 mV in two runs of 16 samples, because they run in weak inversion like the pair. Long, narrow 0.42/16 um loads run near strong inversion and give 2.6 mV, but their gates made LO reach the logic at 42.99 us at ss_cold, so the LO tail now runs four times stronger until the flags are enabled, which brings it to 42.3 us. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.05 to 0.81 mV for an output 20 mV below VTH_LO (0.14 at tt, 0.81 at ss_cold, 0.42 at ss_hot, 0.05 at ff_hot). 2 um wide devices left 1.1 to 2.1 mV, and 9 and 10 um devices 0.45 to 0.69 and 0.58 to 0.95 mV, because the residual falls below zero at the other corners while it stays above 0.5 mV at ss_cold. The cancellation is weakest at ss_cold, where the nMOS pair sits furthest below threshold, so wcomp_kickback_out_r missed there and stood in signoff/pending until the HI mirror got its sinks (below). OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
+The LO pair's gate charge on OUT_R between idle and decision grows with the device's area. Alone, 8/1 um devices gave 1.5 to 1.8 mV (ss_cold and tt), 8/1.5 um 2.2 to 3.1 mV (all four corners) and 8/3 um 4.9 to 6.2 mV (ss_cold and tt). The offset needs that area, since 8/1 um with 0.42/4 um loads gave 5.5 mV sigma over 16 samples at tt. With 8/1.5 um the pair alone gives 2.5 mV (loads of 4/16 um, whose spread is negligible), and the loads decide the rest. 1/4 um loads gave 3.6 and 4.8 mV in two runs of 16 samples, because they run in weak inversion like the pair. Long, narrow 0.42/16 um loads run near strong inversion and give 2.6 mV, but their gates made LO reach the logic at 42.99 us at ss_cold, so the LO tail now runs four times stronger until EN, which brought it to 42.3 us. The HI pair's source falls at turn-on while the LO pair's rises, and its gate charge (-1.4 to -2.7 mV at 8/1 um) cancels most of the LO pair's. With 8/1 um HI devices the residual is 0.05 to 0.81 mV for an output 20 mV below VTH_LO (0.14 at tt, 0.81 at ss_cold, 0.42 at ss_hot, 0.05 at ff_hot). 2 um wide devices left 1.1 to 2.1 mV, and 9 and 10 um devices 0.45 to 0.69 and 0.58 to 0.95 mV, because the residual falls below zero at the other corners while it stays above 0.5 mV at ss_cold. The residual was largest at ss_cold. That was first put down to the nMOS pair sitting furthest below threshold there, but the cause was the HI mirror's late drain kick (below), and wcomp_kickback_out_r stood in signoff/pending until the mirror got its sinks. OUT_S takes 0.4 to 1.3 mV from its dummy inputs.
 
 ### Sampled inputs lost the decision
 Sampling OUT_R and each threshold onto the pair gates through minimum transmission gates kept the pairs' charge off OUT_R and the lines. The floating gates then followed their sources as the tails came on, by about 0.2 V, and the pairs' unequal currents shrank a 17 mV overdrive to 1.8 mV at tt and turned it to 1.4 mV of the other sign at ss_cold, so LO was lost. Sampling capacitors large enough to hold the gates would add about 1 pF to each output, so the comparator stays continuous.
@@ -352,10 +352,10 @@ Held through 1e12 ohm from its source, OUT_R settled at 0.03 V instead of 0.43 V
 The wcomp bench sampled the held output and both threshold lines at 43.0 us, and later when LO reached the logic's input, while the column's flag was taken as soon as the flags were enabled. At that instant the 128 comparators' tail nodes were still moving after the boost's end. VTH_LO swung from +30 to -12.7 mV between 41.75 and 41.83 us at ff_hot, and sampled at the decision the worse line was off by 4.6 to 14.6 mV and OUT_R by 1.5 to 2.1 mV, where 43.0 us had shown 0.001 to 0.017 and 0.05 to 0.81 mV. The bench now samples when the column's LO_N line crosses half the supply, where the wired-OR takes the decision, and still reports when LO reaches the logic's input.
 
 ### The flags were enabled while the lines still moved
-The single enable ended the boost and released the flag gates at the same instant. The flags now wait for a second enable, FEN, which fires once C_F has charged from EN on. At one times the tail the HI pair was slow as well: the VTH_HI line was still 5 mV low 0.5 us after WCLK at ss_cold and took 1 us to settle, so the HI tail is boosted until EN as the LO tail is. With C_F charged by a tail copy, a 5 x 5 um MIM brought LO to the logic at 42.91 us at ss_cold, too close to 43.0 us, and 4 x 4 um at 42.75 us. The lines are back within 2 mV of their pins 0.05 to 0.07 us after EN at every corner, while a delay on the tail current follows EN by 0.13 us at ff_hot and 0.43 us at ss_cold, so the delay does not track the settling and ff_hot keeps the least margin.
+The single enable ended the boost and released the flag gates at the same instant. The flags now wait for a second enable, FEN, which fires once C_F has charged from EN on. At one times the tail the HI pair was slow as well. The VTH_HI line was still 5 mV low 0.5 us after WCLK at ss_cold and took 1 us to settle, so the HI tail is boosted until EN as the LO tail is. With C_F charged by a tail copy, a 5 x 5 um MIM brought LO to the logic at 42.91 us at ss_cold, too close to 43.0 us, and 4 x 4 um at 42.75 us. The lines are back within 2 mV of their pins 0.05 to 0.07 us after EN at every corner, while a delay on the tail current follows EN by 0.13 us at ff_hot and 0.43 us at ss_cold, so the delay does not track the settling and ff_hot keeps the least margin.
 
 ### Tail-copy delays spread past 43.0 us over mismatch
-Over 16 samples at ss_cold, LO reached the logic at 42.57 to 43.28 us, and three samples were later than 43.0 us. EN and FEN both came from tail copies that run in weak inversion at ss_cold, where their current spreads by tens of percent: in the latest sample EN came 0.88 us after WCLK instead of 0.62 us, and FEN 0.69 us after EN instead of 0.43 us. Copies of four times the area loaded the bias gate PB so much that LO_N never fell in the slot at ss_cold. EN and FEN are now timed by long pMOS devices in strong inversion, two 0.42/20 um in series on a 6 x 6 um MIM for EN and one on a 7 x 7 um MIM for FEN, whose current spreads far less. EN comes 0.23 to 0.66 us after WCLK and FEN 0.12 to 0.36 us after EN. Over 16 samples LO reaches the logic at 42.63 to 42.90 us at ss_cold (the latest is a column whose own offset of -5.5 mV leaves 14.5 mV of overdrive), 42.67 to 42.75 us at ss_hot, 42.22 to 42.26 us at tt and 42.03 to 42.06 us at ff_hot. The boost's length no longer follows a slow column's tail, but over the same samples the worse line is at most 0.04 mV off at the decision at ss_cold and ss_hot.
+Over 16 samples at ss_cold, LO reached the logic at 42.57 to 43.28 us, and three samples were later than 43.0 us. EN and FEN both came from tail copies that run in weak inversion at ss_cold, where their current spreads by tens of percent. In the latest sample EN came 0.88 us after WCLK instead of 0.62 us, and FEN 0.69 us after EN instead of 0.43 us. Copies of four times the area loaded the bias gate PB so much that LO_N never fell in the slot at ss_cold. EN and FEN are now timed by long pMOS devices in strong inversion, two 0.42/20 um in series on a 6 x 6 um MIM for EN and one on a 7 x 7 um MIM for FEN, whose current spreads far less. EN comes 0.23 to 0.66 us after WCLK and FEN 0.12 to 0.36 us after EN. Over 16 samples LO reaches the logic at 42.63 to 42.90 us at ss_cold (the latest is a column whose own offset of -5.5 mV leaves 14.5 mV of overdrive), 42.67 to 42.75 us at ss_hot, 42.22 to 42.26 us at tt and 42.03 to 42.06 us at ff_hot. The boost's length no longer follows a slow column's tail, but over the same samples the worse line is at most 0.04 mV off at the decision at ss_cold and ss_hot.
 
 ### OUT_R's residual changed sign with temperature
 With the delayed enable the threshold lines met their limit, and OUT_R moved by -0.13 mV at tt, +0.77 at ss_cold, -0.40 at ss_hot and 0.00 at ff_hot. No HI width can centre a spread of 1.17 mV inside +-0.5 mV. The HI mirror's diode AH is clamped to VDD while WCLK is low and carries no current while OUT_R is below VTH_HI, so it fell on leakage alone. It reached 0.86 V at tt and 0.74 V at ss_hot before the decision, but at ss_cold it was still at 1.50 V at the decision and falling at 43.8 us, so the kick of M1H's drain overlap on OUT_R came after the decision at ss_cold only. Without the AH clamp the residual rose by 0.18 mV at ss_cold and by 0.45 to 0.60 mV at the other corners, which confirmed the cause. Equal 0.42/8 um sinks on AH and BH, mirrored from RB, now pull AH to its working level during the boost, and the residual became -0.44 to -0.05 mV (sink lengths of 4 and 16 um moved it by at most 0.02 mV). A 7.5 um HI pair centred it at -0.30 to +0.16 mV. Left on through the slot, the sinks raised the HI flip level's sigma over 16 samples at tt to 6.3 mV (5.4 mV with 16 um sinks), against 3.7 mV with the 8 um pair and no sinks, because their mismatch and the pMOS mirror's act on the extra current. EN now cuts them, which gives 3.9 and 4.3 mV in two runs with different draws. The HI flip level was measured with a hand-edited copy of the wcomp deck that ramps the ramped column through VTH_HI; no bench reports it.
