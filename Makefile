@@ -32,7 +32,7 @@ plots: layout
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_low,ss_cold_lowcap,ss_hot_lowcap,ff_hot_highcap,fs_cold,fs_hot,sf_cold,sf_hot
 crossed: layout
 	{ echo "Crossed-corner record, written by make crossed from signoff sim on benches/crossed.toml; misses are kept"; \
-	  signoff sim benches/crossed.toml azloop cg dark rowsel range startup vbline trimdac --corner $(CROSSINGS) --samples 0 \
+	  signoff sim benches/crossed.toml azloop cg dark rowsel range startup vbline trimdac wcomp flags --corner $(CROSSINGS) --samples 0 \
 	    --out build/signoff/crossed; } 2>&1 | tee doc/crossed_corners.txt
 
 # stretch read-noise attempts, outside CI: lone devices at the pixel's bias through the CDS weight

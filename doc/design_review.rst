@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. Stage C of the plan, read with the netlists as built and one calculation of the trim range, gave cases 33 to 37. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw and rowbias, extracted column core, at tt, ss_cold, ss_hot and ff_hot) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
+Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. Stage C of the plan, read with the netlists as built and one calculation of the trim range, gave cases 33 to 37. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw, rowbias, trimdac, wcomp and flagline, extracted column core, at tt, ss_cold, ss_hot and ff_hot, and the logic and flow benches once) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks conversion_gain and dark_output
      - RST and RST_N ramp over 0.5 us (``benches/rowclocks.py``); budgets are taken at the post-reset current.
      - cg at every corner, which prints ``post_over_az``
-     - met: CG 565 to 729 uV/e-; post-reset over auto-zero current 0.912 (ss_cold) to 0.929 (ss_hot) with the pMOS-only reset (case 21), dark bench means
+     - met: CG 554 to 716 uV/e-; post-reset over auto-zero current 0.912 (ss_cold) to 0.929 (ss_hot) with the pMOS-only reset (case 21), dark bench means
    * - 2
      - At ff_hot the PARK and CB2 edges at t3 conduct before the reset opens and pull FD, so the dark output clips.
      - breaks dark_output at ff_hot
      - PARK and CB2 close 0.5 us after the reset has ramped off; ``tests/test_rowclocks.py`` holds the rule.
      - dark at ff_hot
-     - met: dark output 0.576 to 0.627 V over 16 samples at each corner
+     - met: dark output 0.575 to 0.627 V over 16 samples at each corner
    * - 3
      - A widened M4r auto-zeroes the replica at the current it later reports, so I_net is about 0.
      - breaks dark_output margin
      - M4r is exactly 32 separate M4 copies; three more copies join through a source switch only while CB2 is high, so I_net = 3/35 of I_p. The dark bench scales I_net by the C_FIR,eff it measures.
      - dark prints ``i_net_r_na`` and ``i_net_s_na`` at every corner
-     - met: I_net 10.1 to 15.3 nA over 16 samples at every corner
+     - met: I_net 10.2 to 15.3 nA over 16 samples at every corner
    * - 4
      - At ss_cold the lvt M1 needs 0.81 to 0.86 V of V_SG, so M1 has no V_SD and FD sits below the pMOS reset's threshold.
      - breaks the design at ss_cold
@@ -60,13 +60,13 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks readout_typical
      - The readout rows compare 40 e- with four times 10 e-; M1 sits at IC 1 to 2.
      - readout at every corner
-     - met: 0.26% at tt, at most 0.84% over the corners
+     - met: 0.29% at tt, at most 1.20% over the corners
    * - 9
      - FD has no DC path once the reset opens, so an operating point reports a gm that the windows never see.
      - breaks model_agreement and iir_gain
      - Each bench that needs the integration bias point runs its own one-row transient, then holds FD and M4's gate with DC sources.
      - model, iir and noise
-     - met: model within 1.98% over the corners, iir 1.50% at tt, noise 1.23 e-
+     - met: model within 1.37% over the corners, iir 1.45% at tt, noise 1.23 e-
    * - 10
      - CI holds about 120 row-equivalents, so the 30 min aim is lost at 1.3 min a row.
      - degrades CI time
@@ -102,7 +102,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - hides a conversion_gain and DRC or LVS failure
      - layout/colcore.tcl draws the core; signoff/colcore.toml checks DRC, LVS and extraction, and readout.toml simulates the extracted core in every bench. A planted layout fault leaves one signal-chain C_A unit off OUT_S.
      - ``signoff run signoff/colcore.toml``; cg at every corner in both configurations
-     - met: zero DRC errors, LVS match, 855 fF of wiring; CG 565 to 729 uV/e- extracted; the layout fault fails LVS
+     - met: zero DRC errors, LVS match, 855 fF of wiring; CG 554 to 716 uV/e- extracted; the layout fault fails LVS
    * - 16
      - Found in simulation after the review: an lvt M1 needs only 0.07 to 0.13 V of V_SG at ff_hot, so FD sits near VDD, M1 and M2 run in triode, the open pMOS reset leaks FD down, the auto-zero loop gain falls to -7 dB and CG to 110 uV/e-.
      - breaks conversion_gain, dark_output, model_agreement and autozero_stability at ff_hot
@@ -114,19 +114,19 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks dark_output and conversion_gain in any array
      - rowbias, one per array, makes the select level with a copy of the select-level branch at 32 times its current, and the row driver pulls SEL_N to it. VB1 comes from a private copy of that branch in comp on MREF's mirror.
      - rowsel: the row let go after each row and taken again at every row start, with 127 more M2 gates and 300 fF of row wire; project rows for its dark output, CG and select settling
-     - met: dark 0.582 to 0.624 V, CG 565 to 729 uV/e-, auto-zero current 147.8 to 161.8 nA, select level within 1 mV in 0.46 to 0.52 us
+     - met: dark 0.582 to 0.624 V, CG 554 to 716 uV/e-, auto-zero current 147.8 to 161.8 nA, select level within 1 mV in 0.46 to 0.52 us
    * - 18
      - The replica loop ran at ten times the pixel loop's speed, so the two kept different residues of the reset ramp: at ff_hot the pixel rose by 19% after the reset opened while the replicas fell by 13%, and I_net was 56 nA against a designed 15 nA.
      - degrades dark_output margin
      - With the pMOS-only reset (case 21) the replicas track the pixel within 0.015 of ratio for any COLR from 3.7 to 15 pF. COLR is 9.2 pF, near 32 times the pixel's auto-zero load, and sits behind 31 kohm since case 24. I_net is scaled by the C_FIR,eff that the dark bench measures.
      - dark prints pixel_ratio, replica_ratio and their difference; the project row replica_tracking bounds the difference to -0.1 to 0.2 over the 16 samples at every corner
-     - met: difference -0.029 to -0.015; I_net 10.1 to 15.3 nA at C_FIR,eff 1.53 to 1.84 pF
+     - met: difference -0.029 to -0.015; I_net 10.2 to 15.3 nA at C_FIR,eff 1.53 to 1.84 pF
    * - 19
      - At 1.62 V the linear range ends near 1.4 V, and at ff, 1.62 V, 85 C the CDS step falls past about 300 e-, so a bright pixel reads as a dim one.
      - breaks the readout of bright pixels at a fast hot corner at low supply
      - The dark level fell to 0.57 to 0.62 V (cases 18 and 21). Two leaks that folded the output back past saturation were removed (cases 22 and 23).
      - range: dark, 10, 100, 300, 1000 and 3000 e- rows at every corner and at ff_hot with 1.62 V; the project rows range_monotonic and range_monotonic_low_supply fail on a step that falls
-     - met: smallest rise 51.3 mV (ss_hot) and 62.2 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 102 to 188 e-
+     - met: smallest rise 50.3 mV (ss_hot) and 60.8 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 102 to 188 e-
    * - 20
      - The replicas' reset source was tied to COLR inside comp, so no bench could open the replica loop, and its margin came from a run CI did not repeat.
      - hides a stability failure
@@ -150,7 +150,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks the readout of bright pixels at fast hot corners
      - The select pMOS is an lvt device 3/1.5 um. A standard-V_t one stops the leak but leaves a 190 mV dead band at ss_cold.
      - range at ff_hot with 1.62 V
-     - met: 62.2 mV of smallest rise there
+     - met: 60.8 mV of smallest rise there
    * - 24
      - Crossed corners: at sf_cold (pMOS slow, nMOS fast, 1.62 V, -40 C) FD auto-zeroes at 0.555 V and the reset pMOS is barely on, so its resistance with C_FD puts a pole below the crossover of both auto-zero loops.
      - degrades autozero_stability and replica_stability outside the locked corners
@@ -220,15 +220,15 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
    * - 35
      - The threshold lines: 128 comparators kick about 88 fC into a shared VTH_LO line of 0.7 to 1.5 pF, 60 to 120 mV at the decision, which a 1 kohm pin cannot answer in nanoseconds.
      - hides a failure: a bench with a source per column shows none of it
-     - WCOMP_FIX_35
+     - The comparators are continuous pairs biased only in the search rows' hold slot, with small input devices (8/1.5 um pMOS, 7.5/1 um nMOS) whose gate charges on OUT_R cancel in part. Their tails are boosted until an internal enable, and the flag pull-downs wait for a second enable 0.12 to 0.36 us later, by which time the lines and OUT_R have settled. Sampled at 43.0 us the first build read 0.02 mV on the lines and hid a kick of 4.7 to 15.7 mV at the decision.
      - wcomp at every corner with 126 more comparators as one scaled instance on the same lines, 1.3 mm of line and 1 kohm pins: the lines' kick and OUT_R's at the decision (wcomp_kickback_threshold, wcomp_kickback_out_r) and the flip level on a slow ramp (wcomp_flip_level)
-     - WCOMP_RESULT_35
+     - met: at the decision the threshold lines move by 0.01 to 0.25 mV and OUT_R by 0.10 to 0.26 mV, LO reaches the logic by 42.70 us and flips within 1.22 mV of VTH_LO, and the offset is 3.30 mV sigma over 16 samples at tt
    * - 36
      - The comparator's inputs load OUT_R alone, so the matched C_FIR pair loses its match and the dark CDS follows the code; its kickback stays on OUT_R when the ADC samples it.
      - breaks the matched C_FIR pair
      - Dummy inputs of the same devices on OUT_S; comparators clocked only in search rows, whose outputs are not image data.
      - dark prints the dark CDS in electrons at every corner with the comparators in place and idle; wcomp prints the kick on OUT_R and OUT_S
-     - met: the dark CDS moved by less than 0.2 mV at every corner with the comparators in place (DARK_CDS_E); CG fell by about 2% on both chains and every row holds
+     - met: the dark CDS moved by less than 0.2 mV at every corner with the comparators in place (dark CDS -1.93 e- at tt, -1.51 e- at ss_cold, -8.91 e- at ss_hot and -7.33 e- at ff_hot, means of 16 samples); the kick on OUT_S is 0.54 to 1.52 mV, in search rows only; CG fell by about 2% on both chains and every row holds
    * - 37
      - cg, readout and range cannot take the trim bench's code, so the searched code reaches them only through a typed table, and the trim bench's error flag, lowest output and CG gate nothing.
      - hides a failure, and leaves unproven that the circuit does its job with its logic

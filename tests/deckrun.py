@@ -47,6 +47,17 @@ def statements(text):
     return found
 
 
+def deck_parameters(deck):
+    """The deck's own .param and .csparam lines, verbatim."""
+    lines = []
+    for statement in statements((ROOT / deck).read_text()):
+        words = statement[0].split()
+        if words and words[0].lower() in (".param", ".csparam"):
+            lines += statement
+    assert lines, f"{deck} has no parameters"
+    return lines
+
+
 def timing_lines(deck):
     """The deck's include of the row times, pointed at the committed file; nothing if the deck has none."""
     text = (ROOT / deck).read_text()

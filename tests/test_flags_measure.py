@@ -1,23 +1,12 @@
 """Arrival, hold and mask measures of the flags bench."""
 import pytest
 
-from deckrun import ROOT, pwl, run_with_control, statements
+from deckrun import deck_parameters, pwl, run_with_control
 
 DECK = "benches/flags.sp"
 ROW = 44.0
 WCLK_ON = 41.7
 WCLK_OFF = 43.9
-
-
-def deck_parameters():
-    """The bench's own .param and .csparam lines, verbatim."""
-    lines = []
-    for statement in statements((ROOT / DECK).read_text()):
-        words = statement[0].split()
-        if words and words[0].lower() in (".param", ".csparam"):
-            lines += statement
-    assert lines, f"{DECK} has no parameters"
-    return lines
 
 
 def flag(name, node, rise, fall=WCLK_OFF, masked_level=0.0):
@@ -32,7 +21,7 @@ def flag(name, node, rise, fall=WCLK_OFF, masked_level=0.0):
 
 def run_bench(folder, lo_rise=42.2, hi_rise=42.5, lo_fall=WCLK_OFF, lo_masked=0.0):
     """Run the bench's control block on stand-in receiver outputs."""
-    lines = ["* flags measure check", *deck_parameters(), "VDD vdd 0 1.8",
+    lines = ["* flags measure check", *deck_parameters(DECK), "VDD vdd 0 1.8",
              flag("VLO", "lo", lo_rise, lo_fall, lo_masked), flag("VHI", "hi", hi_rise),
              "VLON lo_n 0 1.8", "VHIN hi_n 0 1.8"]
     code, figures = run_with_control(folder, "flags_check", lines, DECK)

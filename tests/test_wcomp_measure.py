@@ -1,7 +1,7 @@
 """Kickback, decision and flip-level measures of the wcomp bench."""
 import pytest
 
-from deckrun import ROOT, pwl, run_with_control, statements
+from deckrun import deck_parameters, pwl, run_with_control
 
 DECK = "benches/wcomp.sp"
 VTH_LO = 0.45
@@ -13,17 +13,6 @@ RAMP_START = 50.0
 RAMP_LENGTH = 60.0
 RAMP_SPAN = 0.015
 LINE_FALL = 42.1
-
-
-def deck_parameters():
-    """The bench's own .param and .csparam lines, verbatim."""
-    lines = []
-    for statement in statements((ROOT / DECK).read_text()):
-        words = statement[0].split()
-        if words and words[0].lower() in (".param", ".csparam"):
-            lines += statement
-    assert lines, f"{DECK} has no parameters"
-    return lines
 
 
 def ramp_time(level):
@@ -47,7 +36,7 @@ def run_bench(folder, kick_r=0.3e-3, kick_s=0.6e-3, line_lo=0.2e-3, line_hi=0.7e
                 (drift, level + kick), (drift + 0.05, level + 10 * kick), (WCLK_OFF, level + 10 * kick),
                 (WCLK_OFF + 0.1, level), (120.0, level)]
 
-    lines = ["* wcomp measure check", *deck_parameters(), "VDD vdd 0 1.8",
+    lines = ["* wcomp measure check", *deck_parameters(DECK), "VDD vdd 0 1.8",
              pwl("VOUTR", "out_r", held(HELD, kick_r)),
              pwl("VOUTS", "out_s", held(HELD, kick_s)),
 

@@ -29,13 +29,13 @@ Every figure below comes from `signoff run signoff/readout.toml` in `make check`
 |---|---|---|---|---|
 | read_noise | at most 1.5 e- rms | 1.23 e- rms | tt, .noise estimate weighted by the CDS sinc, kT/C added | schematic pixel, extracted core |
 | conversion_gain | at least 500 uV/e- | 554 uV/e- (554 to 716) | ss_hot | schematic pixel, extracted core |
-| dark_output | 0.3 to 1.5 V | 0.574 to 0.626 V | 16 samples at each corner | schematic pixel, extracted core |
+| dark_output | 0.3 to 1.5 V | 0.575 to 0.627 V | 16 samples at each corner | schematic pixel, extracted core |
 | comp_settling | at most 100 us | 55 us | every corner | schematic pixel, extracted core |
-| iir_gain | at most 10 % | 1.42 % | tt, transistors against the model's closed form | model against extracted core |
+| iir_gain | at most 10 % | 1.45 % | tt, transistors against the model's closed form | model against extracted core |
 | column_power | at most 14 uW | 1.21 uW | tt, with 1/128 of comp, the VB line buffer and rowbias | schematic pixel, extracted core |
-| model_agreement | at most 5 % | 1.44 % (0.61 to 1.44) | tt | model against extracted core |
+| model_agreement | at most 5 % | 1.37 % (0.63 to 1.37) | tt | model against extracted core |
 | readout_typical | at most 2 % | 0.29 % | tt | schematic pixel, extracted core |
-| readout | at most 5 % | 1.09 % | ff_hot | schematic pixel, extracted core |
+| readout | at most 5 % | 1.20 % | ff_hot | schematic pixel, extracted core |
 | autozero_stability | at least 60 deg | 110.9 deg | ff_hot | schematic pixel, extracted core |
 | replica_stability | at least 60 deg | 80.1 deg | tt | schematic pixel, extracted core |
 | vb_line_stability | at least 60 deg | 67.0 deg (67.0 to 93.2) | ff_hot, least load | schematic pixel, extracted core |
@@ -50,20 +50,25 @@ The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| row_select_dark_output | 0.3 to 1.5 V | 0.581 to 0.621 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
+| row_select_dark_output | 0.3 to 1.5 V | 0.581 to 0.622 V | rowsel, row let go and taken again at every row start | schematic pixel, extracted core |
 | row_select_conversion_gain | at least 500 uV/e- | 554 uV/e- | rowsel, ss_hot | schematic pixel, extracted core |
 | row_select_settling | at most 2.5 us | 0.52 us | rowsel, ss_hot, a 0.83 to 0.85 pF row line | schematic pixel, extracted core |
 | replica_tracking | -0.1 to 0.2 | -0.029 to -0.017 | dark, post-reset current ratio of the pixel less that of the replicas, 16 samples at each corner | schematic pixel, extracted core |
 | range_monotonic | at least 0 mV | 50.3 mV | range, ss_hot, smallest rise of the CDS step from one charge to the next up to 3000 e- | schematic pixel, extracted core |
-| range_monotonic_low_supply | at least 0 mV | 60.7 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
+| range_monotonic_low_supply | at least 0 mV | 60.8 mV | range, ff_hot at 1.62 V | schematic pixel, extracted core |
 | vb_line_settling | at most 1 mV | 0.19 mV | vbline, ff_hot, a column's held sink gate against its final value at the end of each PHI_CS slot | schematic pixel, extracted core |
 | column_power_array | at most 2 uW | 1.21 uW | power, tt, the column with 1/128 of comp, the VB line buffer and rowbias | schematic pixel, extracted core |
 | search_gate_level | at most 0 failures | 0 | flow bench: the logic bench's directed checks, reset test and 20 seeds on the routed netlist, unit delay | routed netlist |
-| model_linear_range | at most 20 % | 6.0 % (4.2 to 6.0) | model, ss_hot, the model's linear range against the transistors' settled rows | model against extracted core |
+| model_linear_range | at most 20 % | 6.1 % (4.3 to 6.1) | model, ss_hot, the model's linear range against the transistors' settled rows | model against extracted core |
 | trim_least_step | above 0 mV | 0.232 mV | trimdac, ff_hot, least rise of VB2 from one code to the next | schematic DAC, extracted core |
 | trim_vb1_shift | at most 0.1 mV | 0.023 mV | trimdac, ss_hot, VB1 at full scale against code 0 | schematic DAC, extracted core |
 | trim_full_scale_net_current | at most -5 nA | -18.3 nA (-26.6 to -18.3) | trimdac, ff_hot, I_net of a dark row at full scale | schematic DAC, extracted core |
-WCOMP_ROWS| flags_valid | at most 43.0 us | 42.46 us | flags, ss_cold, the later of LO and HI at the logic's input from one column of 128 | schematic |
+| wcomp_kickback_out_r | at most 0.5 mV | 0.26 mV (0.10 to 0.26) | wcomp, ss_hot, held OUT_R at the decision against its level before WCLK, 127 more comparators deciding | schematic |
+| wcomp_kickback_threshold | at most 2 mV | 0.25 mV (0.01 to 0.25) | wcomp, ff_hot, the larger threshold line's kick at the decision, 128 comparators behind 1 kohm pins | schematic |
+| wcomp_flip_level | within 5 mV | 1.22 mV | wcomp, ss_cold, LO's flip level on a 0.5 mV/us ramp against VTH_LO | schematic |
+| wcomp_decision | at most 44.0 us | 42.70 us | wcomp, ss_hot, LO at the logic's input for an output 20 mV below VTH_LO | schematic |
+| wcomp_offset | at most 5 mV | 3.30 mV | wcomp, tt, sigma of LO's flip level over 16 samples | schematic |
+| flags_valid | at most 43.0 us | 42.70 us | flags, ss_hot, the later of LO and HI at the logic's input from one column of 128 | schematic |
 | flags_held | 1 | 1 | flags, both flags still asserted at the 43.6 us row strobe, every corner | schematic |
 | flags_masked | 0 | 0 | flags, a masked column never reaches the logic's input, every corner | schematic |
 
@@ -77,16 +82,16 @@ The model bench runs at every corner of the same run, takes its parameters from 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG, model against transistors (uV/e-) | 699 / 689 | 723 / 716 | 557 / 554 | 699 / 691 |
+| CG, model against transistors (uV/e-) | 699 / 689 | 724 / 716 | 558 / 554 | 699 / 691 |
 | read noise, model fit against .noise estimate (e- rms) | 1.229 / 1.229 | 1.055 / 1.057 | 1.405 / 1.402 | 1.356 / 1.352 |
 | linear range, model against settled rows of the model bench (e-) | 87 / 91 | 74 / 79 | 93 / 99 | 98 / 103 |
-| linear range of the range bench (e-) | 112 | 101 | 169 | 198 |
-| dark level of OUT_R, model against the dark bench's mean (V) | 0.615 / 0.607 | 0.590 / 0.580 | 0.616 / 0.611 | 0.626 / 0.621 |
-| dark spread of OUT_R, model against 16 samples (mV) | 2.74 / 2.62 | 2.92 / 2.42 | 1.50 / 2.09 | 3.19 / 3.20 |
-| dark CDS spread, model against 16 samples (mV) | 0.068 / 0.041 | 0.055 / 0.035 | 0.122 / 0.058 | 0.165 / 0.108 |
+| linear range of the range bench (e-) | 95 | 82 | 104 | 108 |
+| dark level of OUT_R, model against the dark bench's mean (V) | 0.614 / 0.608 | 0.590 / 0.580 | 0.616 / 0.611 | 0.626 / 0.622 |
+| dark spread of OUT_R, model against 16 samples (mV) | 2.74 / 1.80 | 2.92 / 1.68 | 1.51 / 1.72 | 3.20 / 2.12 |
+| dark CDS spread, model against 16 samples (mV) | 0.068 / 0.045 | 0.055 / 0.031 | 0.122 / 0.057 | 0.165 / 0.113 |
 | resolved photon-counting peaks at a 3 e- mean | 0 | 0 | 0 | 0 |
 
-The range bench takes its 10 e- reference against the first row after start-up, whose dark CDS sits 0.04 to 0.13 mV off the settled one, 0.5 to 1.9% of the 10 e- step, so its linear range reads high, most at the hot corners. The model bench runs its own rows of 10, 100, 300 and 1000 e- after a start-up row and a dark row, and the model_linear_range row holds the model against those. The model's FD sweep lets COL follow the output through the window, as the sink, the chain's select and C_FIR move it. The model's dark spread counts the current level that comp's VB1 driver sets for both sink currents alike, and the line buffer's offset. Three histogram peaks of a 3 e- mean need 0.379 e- rms or less. The planted faults of `signoff/readout.toml` are an inverted MODE at the C_B switches (caught by conversion_gain) and the signal chain's MODE pin wired to PARK, which the block bench cannot see, so the transistors' CDS step falls while the model's does not (caught by model_agreement), and in the search logic a vote that counts four rows for three (caught by search_logic). The datasheet gives the dark level, range, full well and crossed corners in full.
+The range bench and the model bench both take their 10 e- reference against a dark row that follows a start-up row. The model bench runs its own rows of 10, 100, 300 and 1000 e-, and the model_linear_range row holds the model against them. The model's FD sweep lets COL follow the output through the window, as the sink, the chain's select and C_FIR move it. The model's dark spread counts the current level that comp's VB1 driver sets for both sink currents alike, and the line buffer's offset. A spread over 16 samples is itself uncertain by about 18%, and the samples' spread at tt fell from 2.62 to 1.80 mV between the last two CI runs, whose only change in the dark bench's circuit was devices added to the idle window comparator, while their mean moved by 0.6 mV. Three histogram peaks of a 3 e- mean need 0.379 e- rms or less. The planted faults of `signoff/readout.toml` are an inverted MODE at the C_B switches (caught by conversion_gain) and the signal chain's MODE pin wired to PARK, which the block bench cannot see, so the transistors' CDS step falls while the model's does not (caught by model_agreement), and in the search logic a vote that counts four rows for three (caught by search_logic). The datasheet gives the dark level, range, full well and crossed corners in full.
 
 ## Layout
 

@@ -2,7 +2,7 @@
 
 bison-readout is a Gm-cell pixel and column readout for SKY130 (`sky130_fd_pr`, 1.8 V devices only). You get a pixel, a column core and a window comparator for each column, and one compensation block, one VB line buffer, one select-level block, one trim DAC, one pair of flag-line receivers and the V_b1 search logic for the whole array of up to 128 columns. The pixel turns its floating-diffusion (FD) voltage into a current with a pMOS transconductor, and the column integrates that current on a capacitor for a fixed window, T_int. A reset window and a signal window land on two matched integrator chains, and their difference is the correlated double sample (CDS). Integration gives the read chain a sinc-shaped transfer, which sets the thermal noise and cuts the flicker noise. The pixel auto-zeroes against the sampled column current, and a x32 replica of the pixel sets the column sink for the windows, so the dark output stays in range at every corner with no trim.
 
-The conversion gain is CG = q·gm·T_int/(C_FD·C_FIR). With the 2.5 fF FD of the testbench, 150 nA of pixel current and T_int = 14 us, CG is 565 to 729 uV/e- over the corners, the read noise is 1.23 e- rms at tt, and a column draws 1.20 uW with its share of the blocks that the array shares.
+The conversion gain is CG = q·gm·T_int/(C_FD·C_FIR). With the 2.5 fF FD of the testbench, 150 nA of pixel current and T_int = 14 us, CG is 554 to 716 uV/e- over the corners, the read noise is 1.23 e- rms at tt, and a column draws 1.21 uW with its share of the blocks that the array shares.
 
 The technique follows L. Han and A. J. P. Theuwissen, "A Deep Sub-Electron Temporal Noise CMOS Image Sensor With Adjustable Sinc-Type Filter to Achieve Photon-Counting Capability," IEEE Solid-State Circuits Letters, 2021 (the letter below), section II.
 
@@ -74,7 +74,7 @@ The other blocks are schematics.
 | VREF | 0.5 V; the column draws or returns a few nA |
 | IBIAS of trimdac | 150 nA into the pin, one for the array |
 | VTH_LO, VTH_HI | 0.45 V and 1.0 V, each through at most 1 kohm; the comparators draw no DC from them |
-| Column power at tt | 1.20 uW: the column's own 0.29 uW and 1/128 of the shared blocks (0.92 uW) |
+| Column power at tt | 1.21 uW: the column's own 0.29 uW and 1/128 of the shared blocks (0.92 uW) |
 | comp and vbbuf at tt | 108 uW for the array, most of it the buffer's tail |
 | rowbias and the row driver at tt | 8.9 uW for the array (rowbias draws 4.9 uA) |
 | idle window comparator | 0.04 nA at tt, 10 nA at ff_hot (power bench) |
@@ -119,8 +119,8 @@ benches/timing.py holds these times once, and `python3 -m benches.rowclocks` wri
 
 | Mode | MODE | C_FIR | Window | CG at tt |
 |---|---|---|---|---|
-| FIR | low | C_A, 1.2 pF (1.67 pF effective with COL and wiring) | T_int = 14 us | 702 uV/e- (transistors), 714 uV/e- (model) |
-| FIR+IIR | high | C_A + C_B, 3 pF (3.45 pF effective), C_IIR 100 fF (124 fF effective) | M x T_IIR = 10 x 0.4 us | 83.0 uV/e- (transistors), 81.8 uV/e- (model) |
+| FIR | low | C_A, 1.2 pF (1.70 pF effective with COL, wiring and the idle comparator) | T_int = 14 us | 689 uV/e- (transistors), 699 uV/e- (model) |
+| FIR+IIR | high | C_A + C_B, 3 pF (3.49 pF effective), C_IIR 100 fF (124 fF effective) | M x T_IIR = 10 x 0.4 us | 82.3 uV/e- (transistors), 81.1 uV/e- (model) |
 
 In FIR mode CG grows in proportion to T_int. In FIR+IIR mode each share keeps C_FIR/(C_FIR + C_IIR) = 0.965 of the integrated charge, so CG levels off with a time constant of about 29 periods. The closed forms are equations (1) to (3) of the letter, section II, in model/readout.py, with the last share's tail counted. The row timing of benches/timing.py is built for T_int = 14 us. For another T_int you lengthen or shorten both windows alike and keep the rest of the sequence. The curves below give the model's CG, full well, dynamic range and read noise against T_int.
 
@@ -135,7 +135,7 @@ A search row is an ordinary FIR row whose outputs are not image data. The logic 
 | Time in a search row (us) | Action |
 |---|---|
 | 41.7 | WCLK high: the comparators' tails turn on |
-| 41.9 to 42.3 | LO and HI reach the logic's input (flags bench, every corner) |
+| 42.0 to 42.7 | LO and HI reach the logic's input (flags bench, every corner) |
 | 43.0 | latest time at which LO and HI must be valid at the logic's input |
 | 43.6 | row strobe, one master-clock cycle: the logic takes the flags and may change the code |
 | 43.9 | WCLK low: the flag lines precharge again |
@@ -159,7 +159,7 @@ The last column comes from `make crossed`. A step is about 2.3 mV of dark output
 
 ### Window comparator and flag lines
 
-`wcomp` holds two continuous comparators biased only while WCLK is high: a pMOS pair (8/1.5 um) for OUT_R against VTH_LO and an nMOS pair (8/1 um) for OUT_R against VTH_HI. The same two input devices sit on OUT_S as dummies, so both chains carry the same load. Each output drives an open-drain pull-down on its flag line through a gate that the column's MASK bit closes. The flag enable waits until the comparators have settled after WCLK rises, so a line never glitches at the start of the slot. `flagline`, one for the array, precharges both lines while WCLK is low, holds them with weak keepers, and gives the logic active-high LO and HI.
+`wcomp` holds two continuous comparators biased only while WCLK is high: a pMOS pair (8/1.5 um) for OUT_R against VTH_LO and an nMOS pair (8/1 um) for OUT_R against VTH_HI. The same two input devices sit on OUT_S as dummies, so both chains carry the same load. Each output drives an open-drain pull-down on its flag line through a gate that the column's MASK bit closes. Both tails run four times stronger until an internal enable EN, 0.23 to 0.66 us after WCLK rises, so the comparators settle in time at ss_cold. The end of that boost and the turn-on of 128 comparators kick both threshold lines and OUT_R, so the pull-downs wait for a second enable FEN, 0.12 to 0.36 us after EN, by which time the lines are back within 2 mV of their pins at every corner. Both delays come from long pMOS devices in strong inversion charging small MIMs, because delays taken from tail copies spread with each column's mismatch and put some columns' flags past 43.0 us at ss_cold. `flagline`, one for the array, precharges both lines while WCLK is low, holds them with weak keepers, and gives the logic active-high LO and HI.
 
 Apply these thresholds through a pin of at most 1 kohm each:
 
@@ -168,7 +168,18 @@ Apply these thresholds through a pin of at most 1 kohm each:
 | VTH_LO | 0.45 V | M4 leaves saturation near 0.31 to 0.35 V at ss_hot, so 0.45 V keeps the searched dark level, less its noise, above that edge |
 | VTH_HI | 1.0 V | above the highest untrimmed dark level (0.652 V at ff, 1.98 V, 85 C, cap high, and about 0.72 V at 28 us), and 0.5 V below the top of the output window |
 
-COMPARATOR_TABLE
+The wcomp bench puts the column under test 20 mV below VTH_LO on a held output built as the chain's (C_A of four 0.3 pF MIM units and the rail's extracted 179 fF, let go by a select gate at 41.5 us), with 126 more comparators as one scaled instance on the same threshold lines behind 1 kohm pins and 1.3 mm of line, and a 128th column on a slow ramp. The kickbacks are taken at the decision, the instant the column's LO_N line crosses VDD/2, against the levels before WCLK. Schematic cells, `signoff run signoff/readout.toml`:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| kick on OUT_R (mV) | 0.110 | 0.097 | 0.260 | 0.218 |
+| kick on OUT_S (mV) | 1.25 | 0.79 | 0.54 | 1.52 |
+| larger kick of the two threshold lines (mV) | 0.080 | 0.011 | 0.033 | 0.246 |
+| LO at the logic's input (us in the row) | 42.24 | 42.66 | 42.70 | 42.06 |
+| LO's flip level against VTH_LO on a 0.5 mV/us ramp (mV) | -0.44 | -1.22 | -0.78 | +0.03 |
+| later of LO and HI at the logic's input, flags bench (us) | 42.24 | 42.66 | 42.70 | 42.06 |
+
+The offset of LO's flip level over 16 mismatch samples at tt is 3.30 mV sigma. At the other corners (16 samples each, `signoff sim`, not in CI) it is 3.61 mV (ss_cold), 3.48 mV (ss_hot) and 3.07 mV (ff_hot), and the latest column's LO reaches the logic at 42.90 us at ss_cold. The HI comparator's flip level spreads by 3.9 to 4.3 mV sigma at tt (a hand-edited copy of the deck, not a bench). The flags bench also shows that a masked column never reaches the logic's input, and that both flags are still asserted at the 43.6 us strobe, at every corner.
 
 The idle comparators cost about 100 fF of gate on each chain output, which lowers CG by about 2% (702 to 689 uV/e- at tt, 565 to 554 uV/e- at ss_hot). Because the dummy inputs load OUT_S alike, the dark CDS moved by less than 0.2 mV at every corner. An idle comparator draws 0.04 nA at tt and 10 nA at ff_hot.
 
@@ -243,13 +254,13 @@ The figures come from `signoff run signoff/readout.toml` in `make check` (CI), w
 |---|---|---|---|---|---|
 | read_noise | at most 1.5 e- rms | 1.23 e- rms | tt | .noise estimate, schematic and extracted | noise |
 | conversion_gain | at least 500 uV/e- | 554 uV/e- (554 to 716) | ss_hot | schematic and extracted | cg |
-| dark_output | 0.3 to 1.5 V | 0.574 to 0.626 V | 16 samples at each corner | schematic and extracted | dark |
+| dark_output | 0.3 to 1.5 V | 0.575 to 0.627 V | 16 samples at each corner | schematic and extracted | dark |
 | comp_settling | at most 100 us | 55 us | every corner | schematic and extracted | startup |
-| iir_gain | at most 10 % | 1.42 % | tt | transistors against the model | iir |
+| iir_gain | at most 10 % | 1.45 % | tt | transistors against the model | iir |
 | column_power | at most 14 uW | 1.21 uW | tt | schematic and extracted | power |
-| model_agreement | at most 5 % | 1.44 % (0.61 to 1.44) | tt | model against transistors | model |
+| model_agreement | at most 5 % | 1.37 % (0.63 to 1.37) | tt | model against transistors | model |
 | readout_typical | at most 2 % | 0.29 % | tt | schematic and extracted | readout |
-| readout | at most 5 % | 1.09 % | ff_hot | schematic and extracted | readout |
+| readout | at most 5 % | 1.20 % | ff_hot | schematic and extracted | readout |
 | autozero_stability | at least 60 deg | 110.9 deg | ff_hot | schematic and extracted | azloop |
 | replica_stability | at least 60 deg | 80.1 deg | tt | schematic and extracted | azloop |
 | vb_line_stability | at least 60 deg | 67.0 deg (67.0 to 93.2) | ff_hot, least load | schematic and extracted | vbline |
@@ -259,20 +270,25 @@ The figures come from `signoff run signoff/readout.toml` in `make check` (CI), w
 | search_flow_setup | at least 0 ns | 19.36 ns | slow corner, 5% derate | routed netlist | flow |
 | search_flow_hold | at least 0 ns | 0.099 ns | fast corner, 5% derate | routed netlist | flow |
 | search_flow_violations | at most 0 | 0 | one run | routed layout | flow |
-| row_select_dark_output | 0.3 to 1.5 V | 0.581 to 0.621 V | every corner | schematic and extracted | rowsel |
+| row_select_dark_output | 0.3 to 1.5 V | 0.581 to 0.622 V | every corner | schematic and extracted | rowsel |
 | row_select_conversion_gain | at least 500 uV/e- | 554 uV/e- | ss_hot | schematic and extracted | rowsel |
 | row_select_settling | at most 2.5 us | 0.52 us | ss_hot | schematic and extracted | rowsel |
 | replica_tracking | -0.1 to 0.2 | -0.029 to -0.017 | 16 samples at each corner | schematic and extracted | dark |
 | range_monotonic | at least 0 mV | 50.3 mV | ss_hot | schematic and extracted | range |
-| range_monotonic_low_supply | at least 0 mV | 60.7 mV | ff_hot at 1.62 V | schematic and extracted | range |
+| range_monotonic_low_supply | at least 0 mV | 60.8 mV | ff_hot at 1.62 V | schematic and extracted | range |
 | vb_line_settling | at most 1 mV | 0.19 mV | ff_hot | schematic and extracted | vbline |
 | column_power_array | at most 2 uW | 1.21 uW | tt | schematic and extracted | power |
 | search_gate_level | at most 0 failures | 0 | one run | routed netlist, unit delay | flow |
-| model_linear_range | at most 20 % | 6.0 % (4.2 to 6.0) | ss_hot | model against transistors | model |
+| model_linear_range | at most 20 % | 6.1 % (4.3 to 6.1) | ss_hot | model against transistors | model |
 | trim_least_step | above 0 mV | 0.232 mV | ff_hot | schematic and extracted | trimdac |
 | trim_vb1_shift | at most 0.1 mV | 0.023 mV | ss_hot | schematic and extracted | trimdac |
 | trim_full_scale_net_current | at most -5 nA | -18.3 nA (-26.6 to -18.3) | ff_hot | schematic and extracted | trimdac |
-WCOMP_DS_ROWS| flags_valid | at most 43.0 us | 42.46 us | ss_cold | schematic | flags |
+| wcomp_kickback_out_r | at most 0.5 mV | 0.26 mV (0.10 to 0.26) | ss_hot | schematic | wcomp |
+| wcomp_kickback_threshold | at most 2 mV | 0.25 mV (0.01 to 0.25) | ff_hot | schematic | wcomp |
+| wcomp_flip_level | within 5 mV | 1.22 mV | ss_cold | schematic | wcomp |
+| wcomp_decision | at most 44.0 us | 42.70 us | ss_hot | schematic | wcomp |
+| wcomp_offset | at most 5 mV | 3.30 mV sigma | 16 samples at tt | schematic | wcomp |
+| flags_valid | at most 43.0 us | 42.70 us | ss_hot | schematic | flags |
 | flags_held | 1 | 1 | every corner | schematic | flags |
 | flags_masked | 0 | 0 | every corner | schematic | flags |
 
@@ -282,17 +298,17 @@ The model's own figures come from the model bench of the same run, at every corn
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| CG, model (uV/e-) | 699 | 723 | 557 | 699 |
+| CG, model (uV/e-) | 699 | 724 | 558 | 699 |
 | CG, transistors (uV/e-) | 689 | 716 | 554 | 691 |
 | read noise, model (e- rms) | 1.229 | 1.055 | 1.405 | 1.356 |
 | read noise, .noise estimate (e- rms) | 1.229 | 1.057 | 1.402 | 1.352 |
 | linear range, model (e-) | 87 | 74 | 93 | 98 |
 | linear range, transistors' settled rows in the model bench (e-) | 91 | 79 | 99 | 103 |
-| dark level of OUT_R and OUT_S, model (V) | 0.615, 0.612 | 0.590, 0.588 | 0.616, 0.611 | 0.626, 0.619 |
-| dark level of OUT_R and OUT_S, mean of the dark bench's 16 samples (V) | 0.607, 0.606 | 0.580, 0.579 | 0.611, 0.606 | 0.621, 0.616 |
-| dark spread of OUT_R and OUT_S, model (mV) | 2.74, 2.74 | 2.92, 2.92 | 1.50, 1.44 | 3.19, 3.11 |
-| dark spread of OUT_R and OUT_S, 16 samples (mV) | 2.62, 2.60 | 2.42, 2.39 | 2.09, 2.07 | 3.20, 3.13 |
-| dark CDS spread, model and 16 samples (mV) | 0.068, 0.041 | 0.055, 0.035 | 0.122, 0.058 | 0.165, 0.108 |
+| dark level of OUT_R and OUT_S, model (V) | 0.614, 0.612 | 0.590, 0.589 | 0.616, 0.611 | 0.626, 0.619 |
+| dark level of OUT_R and OUT_S, mean of the dark bench's 16 samples (V) | 0.608, 0.607 | 0.580, 0.579 | 0.611, 0.606 | 0.622, 0.617 |
+| dark spread of OUT_R and OUT_S, model (mV) | 2.74, 2.74 | 2.92, 2.92 | 1.51, 1.45 | 3.20, 3.11 |
+| dark spread of OUT_R and OUT_S, 16 samples (mV) | 1.80, 1.77 | 1.68, 1.67 | 1.72, 1.71 | 2.12, 2.06 |
+| dark CDS spread, model and 16 samples (mV) | 0.068, 0.045 | 0.055, 0.031 | 0.122, 0.057 | 0.165, 0.113 |
 | resolved histogram peaks at a 3 e- mean (pch_peaks) | 0 | 0 | 0 | 0 |
 
 The model fits S(f) = S_w + K_f/f^α to the noise deck's FD-referred density (at tt S_w = 1.27e-14 V²/Hz, K_f = 3.8e-10 V², α = 0.99), integrates it through the same CDS weight and adds the chains' kT/C. Its histogram is a Poisson mixture of Gaussians of that noise, and a peak counts as resolved where the valley on each side falls below 0.9 of it. Three peaks of a 3 e- mean need 0.379 e- rms or less.
@@ -360,9 +376,9 @@ M1's flicker noise is the floor. The lowest M1 flicker term of any kit pMOS that
 
 ## Limits of use
 
-Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 102 e- at ss_cold (1.62 V), 113 e- at tt (1.8 V), 159 e- at ss_hot (1.62 V), 115 e- at ff_hot on 1.62 V and 188 e- at ff_hot (1.98 V), from the range bench. At the crossing of slow pMOS and fast nMOS at 1.62 V and -40 C (`make crossed`, outside CI) it is 62 e-. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
+Linear range. The CDS step per electron grows with charge, because M1's transconductance rises as FD falls. It stays within 2% of its 10 e- value up to 82 e- at ss_cold (1.62 V), 95 e- at tt (1.8 V), 104 e- at ss_hot (1.62 V), 106 e- at ff_hot on 1.62 V and 108 e- at ff_hot (1.98 V), from the range bench, whose dark reference follows a start-up row. `make crossed` (outside CI) gives the crossings in doc/crossed_corners.txt. Beyond the linear range the output still rises with charge up to saturation near VDD, so you can calibrate it.
 
-Dark signal and temperature. The mean dark CDS offset (OUT_S less OUT_R) is -1.30 mV (-1.90 e-) at tt and -1.06 mV (-1.50 e-) at ss_cold, and -4.91 mV (-8.89 e-) at ss_hot and -5.03 mV (-7.31 e-) at ff_hot, where FD rises between the windows through the reset pMOS's p+ drain. The dark bench takes each sample's CG from a second row of 50 e- in the same deck, with the window comparators in place and idle. The spread over the 16 samples is 0.04 to 0.11 mV. The dark level itself follows the replica and stays within 0.574 to 0.626 V over the corners and samples (dark bench).
+Dark signal and temperature. The mean dark CDS offset (OUT_S less OUT_R) is -1.32 mV (-1.93 e-) at tt and -1.07 mV (-1.51 e-) at ss_cold, and -4.92 mV (-8.91 e-) at ss_hot and -5.05 mV (-7.33 e-) at ff_hot, where FD rises between the windows through the reset pMOS's p+ drain. The dark bench takes each sample's CG from a second row of 50 e- in the same deck, with the window comparators in place and idle. Over the 16 samples the offset spreads by 0.03 to 0.11 mV (-2.07 to -1.76 e- at tt, -9.05 to -8.70 e- at ss_hot). The dark level itself follows the replica and stays within 0.575 to 0.627 V over the corners and samples (dark bench).
 
 Sharing. comp, vbbuf and rowbias each serve one array of up to 128 columns. The benches load the VB line with 1.3 mm of 1 um metal2 (170 ohm and 300 fF) and 128 columns' C_CS, with the column under test at the far end. A longer line, more columns or a larger C_CS needs its own vbline run, because every PHI_CS edge shares the 18 mV between VB1 and VB2 over all of them. rowbias settles a 2 pF row line within 1.4 us, and a longer line needs a longer wait before the auto-zero starts at 2.5 us.
 
