@@ -388,6 +388,6 @@ The search on transistors. Each part of the V_b1 search has its own bench, and t
 
 Auto-zero residue. The auto-zero loops settle through lead networks (0.9 pF behind 500 kohm on AZL, and 31 kohm in series with COLR's MIM), which keep their phase margins above 60 deg at the locked corners and at every crossing of `make crossed`. AZL parks at VREF between rows, so in every reset the pixel loop must first carry that capacitor to its auto-zero level, and the pixel current ends the reset above the current that the column's sink draws at that instant: 2.5% at tt, 1.3% at ss_cold, 5.0% at ss_hot and 2.6% at ff_hot, and 10.9% at ff, 1.98 V, 85 C with high capacitors. Against the replicas' own current at the end of their reset it is 4.1%, -0.6%, 4.8%, 7.1% and 15.7%. These come from the dark bench in `signoff sim` at the four corners and from benches/crossed.toml at the crossing, no samples, with the shared compensation block before the window comparators joined the array, and the sink's current was probed in copies of those decks with one added measure. The residue is set by the corner, about 8 nA per volt between the auto-zero level and VREF, and not by each pixel's threshold. It raises CG by up to 3.5% and moves the replica tracking by about -0.015. If you lengthen the reset, the residue falls with a time constant of about 0.8 us.
 
-Crossed corners. `make crossed` runs azloop, cg, dark, rowsel, range, startup, vbline, trimdac, wcomp and flags at ten crossings of process, supply, temperature and passives outside CI (doc/crossed_corners.txt). The least margins are 64.5 deg (pixel loop) and 65.6 deg (replica loop) at slow pMOS, fast nMOS, 1.62 V and -40 C, and 67.1 deg for the line buffer at fs, 1.62 V, 85 C. G4 ends each slot within 0.22 mV of its final value, the lowest CG is 609 uV/e- (ff, 1.98 V, 85 C, high capacitors), the dark output stays within 0.585 to 0.652 V, the smallest rise of the range is 24.3 mV (ff, 1.62 V, -40 C) and the least linear range is 80 e- (sf, 1.62 V, -40 C). The trim DAC's full scale still takes I_net to -13.9 nA or below (ss, 1.62 V, 85 C, low capacitors) with a least VB2 step of 0.196 mV. One project row misses at two crossings: the comparator's kick on OUT_R at the decision is 0.60 mV at ss, 1.98 V, -40 C and 0.56 mV at fs, 1.62 V, -40 C against its 0.5 mV, because the HI pair's cancelling charge is weakest when cold. It stays within 0.26 mV at the four locked corners, and it moves only search rows, whose outputs are not image data. Every other row holds at every crossing.
+Crossed corners. `make crossed` runs azloop, cg, dark, rowsel, range, startup, vbline, trimdac, wcomp and flags at ten crossings of process, supply, temperature and passives outside CI (doc/crossed_corners.txt). The least margins are 64.5 deg (pixel loop) and 65.6 deg (replica loop) at slow pMOS, fast nMOS, 1.62 V and -40 C, and 67.1 deg for the line buffer at fs, 1.62 V, 85 C. G4 ends each slot within 0.22 mV of its final value, the lowest CG is 609 uV/e- (ff, 1.98 V, 85 C, high capacitors), the dark output stays within 0.585 to 0.652 V, the smallest rise of the range is 24.3 mV (ff, 1.62 V, -40 C) and the least linear range is 80 e- (sf, 1.62 V, -40 C). The trim DAC's full scale still takes I_net to -13.9 nA or below (ss, 1.62 V, 85 C, low capacitors) with a least VB2 step of 0.196 mV. One project row misses at two crossings: the comparator's kick on OUT_R at the decision is 0.60 mV at ss, 1.98 V, -40 C and 0.56 mV at fs, 1.62 V, -40 C against its 0.5 mV. Both crossings are cold, where the HI pair's cancelling charge is weakest. It stays within 0.26 mV at the four locked corners, and it moves only search rows, whose outputs are not image data. Every other row holds at every crossing.
 
 What the simulations leave out. The FD is an ideal 2.5 fF capacitor and the photodiode is a current pulse of known charge, so the real FD junction's leakage and capacitance, the transfer gate and lag are not simulated. The letter waits more than 100 us between the reset and the first window to release charge trapped in the reset channel (section II). Here that wait is 3.5 us, and the kit's models have no trapping, so random telegraph noise and trapped-charge release are not simulated. The read noise is a .noise estimate at one bias point, and the clocked switches' noise enters only as kT/C. The pixel, comp, vbbuf and rowbias are schematics with estimated junctions, 160 fF of COL wire and a pi section of VB line wire, and only the column core is extracted. The other 127 columns hang on the VB line as one csrc instance scaled by m, with their lvt switches added as one wide pair, because the kit's lvt devices do not scale by m.

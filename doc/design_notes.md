@@ -371,7 +371,7 @@ With the delayed enable the threshold lines met their limit, and OUT_R moved by 
 
 Over 16 samples at tt the LO offset is 3.30 mV sigma (2.62 mV before the change, whose added devices take other mismatch draws), OUT_R moves by 0.01 to 0.29 mV and the worse line by 0.01 to 0.13 mV. At ss_hot one sample of 16 leaves 0.52 mV on OUT_R, and at ff_hot the worse line is at most 0.30 mV off. The flags bench gives LO and HI at the logic at 42.06 to 42.70 us. CG, the readout's step error, the dark CDS and the column power at tt and ss_cold moved by less than 0.4 uV/e-, 0.01%, 0.01 mV and 0.01 uW (cg, readout, dark and power, `--samples 0`).
 
-`make crossed` then found OUT_R at the decision 0.60 mV off at ss, 1.98 V, -40 C and 0.56 mV at fs, 1.62 V, -40 C, with every other crossing at 0.45 mV or less. The cold crossings again leave the HI pair's cancelling charge short, and the higher supply at ss_cold_high deepens the LO pair's turn-on. The miss stands in signoff/pending, with the locked corners at 0.26 mV at most.
+`make crossed` then found OUT_R at the decision 0.60 mV off at ss, 1.98 V, -40 C and 0.56 mV at fs, 1.62 V, -40 C, with every other crossing at 0.45 mV or less. Both are cold, where the HI pair's cancelling charge was weakest at the locked corners too; the crossings were not analysed further. The miss stands in signoff/pending, with the locked corners at 0.26 mV at most.
 
 ### The flag enable's inverters leaked at ff_hot
 With minimum-length inverters on C_F, the other 127 columns' supply in the power bench rose from 3.31 to 4.24 uW at ff_hot while WCLK is low, 3.7 nA a column. Inverters 0.5 um long bring it back to 3.31 uW.
