@@ -128,4 +128,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD sweep and the mismatch block benches, about 2 minutes a corner. In two runs in a clean clone on 8 cores, `make check` took 578 s of wall time on an otherwise idle machine and 696 s with another simulation job of three ngspice runs sharing it. `make crossed` took 8 min 14 s under that load, and `make plots` about 1 minute.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD and COL sweep, its own range rows and the mismatch block benches, 1 to 2.5 minutes a corner. The logic bench takes about 30 s and the flow bench about 2 minutes (the flow itself 79 to 126 s on 2 cores). In the last two runs of `.ci/run` in a clean clone on 8 cores, `make check` took 879 s of wall time with another job of up to three ngspice runs sharing the machine, and 1029 s with `make crossed` sharing it for its last 10 minutes. Of the signoff run on signoff/readout.toml, the rows took 400 s and its three planted faults 452 and 602 s in those two runs. `make crossed` takes about 10 minutes, and `make plots` about 30 s.
