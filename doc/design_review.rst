@@ -126,7 +126,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - breaks the readout of bright pixels at a fast hot corner at low supply
      - The dark level fell to 0.57 to 0.62 V (cases 18 and 21). Two leaks that folded the output back past saturation were removed (cases 22 and 23).
      - range: dark, 10, 100, 300, 1000 and 3000 e- rows at every corner and at ff_hot with 1.62 V; the project rows range_monotonic and range_monotonic_low_supply fail on a step that falls
-     - met: smallest rise 50.3 mV (ss_hot) and 60.8 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 102 to 188 e-
+     - met: smallest rise 50.3 mV (ss_hot) and 60.8 mV at ff_hot with 1.62 V; gain 2% above the 10 e- value at 82 to 108 e-, against a dark row that follows a start-up row
    * - 20
      - The replicas' reset source was tied to COLR inside comp, so no bench could open the replica loop, and its margin came from a run CI did not repeat.
      - hides a stability failure
@@ -156,7 +156,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - degrades autozero_stability and replica_stability outside the locked corners
      - A zero below each loop's crossover, with the reset and C_FD unchanged: 0.9 pF behind 500 kohm of poly from AZL to VSS in azsw, and 31 kohm in series with COLR's MIM in comp, which an lvt gate lets go while CB2 is high so that the replica diode reaches VB2 within the slot. A wider reset costs conversion gain at ss_hot, the nMOS helper brings back case 21, and plain capacitance needs about 2.6 pF on AZL and 90 pF on COLR (design notes).
      - ``make crossed`` (doc/crossed_corners.txt), ten crossings outside CI; azloop at the locked corners in CI
-     - met: 64.5 deg for the pixel loop and 65.6 deg for the replica loop at sf_cold, and every row holds at every crossing (``make crossed``, with one comp for the array). The pixel current ends the reset 1.2 to 4.8% above the sampled current at the locked corners and 11% at ff, 1.98 V, 85 C, cap high, against none before
+     - met: 64.5 deg for the pixel loop and 65.6 deg for the replica loop at sf_cold, and every row holds at every crossing but the window comparator's kick on OUT_R at two cold crossings (``make crossed``, with one comp for the array and the search's parts in place). The pixel current ends the reset 1.3 to 5.0% above the column sink's current at the locked corners and 10.9% at ff, 1.98 V, 85 C, cap high (dark bench with the shared block, before the comparators joined the array), against none before
    * - 25
      - A reading of the measurement code with five one-line changes: a doubled CDS measure in cg passed every test and row.
      - hides a wrong figure
