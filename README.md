@@ -128,4 +128,4 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 
 ## Run time
 
-One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD and COL sweep, its own range rows and the mismatch block benches, 1 to 2.5 minutes a corner. The logic bench takes about 30 s and the flow bench about 2 minutes (the flow itself 79 to 126 s on 2 cores). In the last two runs of `.ci/run` in a clean clone on 8 cores, `make check` took 879 s of wall time with another job of up to three ngspice runs sharing the machine, and 1029 s with `make crossed` sharing it for its last 10 minutes. Of the signoff run on signoff/readout.toml, the rows took 400 s and its three planted faults 452 and 602 s in those two runs. `make crossed` takes about 10 minutes, and `make plots` about 30 s.
+One 44 us row of the whole column at tt takes about 10 s of ngspice analysis time on this machine. The model bench adds a noise run, the FD and COL sweep, its own range rows and the mismatch block benches, 1 to 2.5 minutes a corner. The logic bench takes about 30 s and the flow bench about 2 minutes (the flow itself 79 to 126 s on 2 cores). On an otherwise idle machine with 8 cores, `.ci/run` in a clean clone with an empty HOME and only the kit and flow variables set took 1358 s of wall time, of which the rows of signoff/readout.toml took 617 s and its three planted faults 702 s. Two earlier clean-clone runs with the full environment took 879 s, with another job of up to three ngspice runs sharing the machine, and 1029 s, with `make crossed` sharing it for the last 10 minutes. `make crossed` takes about 10 minutes, and `make plots` about 30 s.
