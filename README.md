@@ -65,7 +65,7 @@ The project adds rows of its own, judged in the same run.
 | trim_full_scale_net_current | at most -5 nA | -18.3 nA (-26.6 to -18.3) | trimdac, ff_hot, I_net of a dark row at full scale | schematic DAC, extracted core |
 | wcomp_kickback_out_r | at most 0.5 mV | 0.26 mV (0.10 to 0.26) | wcomp, ss_hot, held OUT_R at the decision against its level before WCLK, 127 more comparators deciding | schematic |
 | wcomp_kickback_threshold | at most 2 mV | 0.25 mV (0.01 to 0.25) | wcomp, ff_hot, the larger threshold line's kick at the decision, 128 comparators behind 1 kohm pins | schematic |
-| wcomp_flip_level | within 5 mV | 1.22 mV | wcomp, ss_cold, LO's flip level on a 0.5 mV/us ramp against VTH_LO | schematic |
+| wcomp_flip_level | within 5 mV | 1.22 mV | wcomp, ss_cold, LO's static flip level against VTH_LO on a 0.5 mV/us ramp with the comparator already enabled, not the level at which LO reads at a search row's strobe (datasheet, V_b1 search) | schematic |
 | wcomp_decision | at most 44.0 us | 42.70 us | wcomp, ss_hot, LO at the logic's input for an output 20 mV below VTH_LO | schematic |
 | wcomp_offset | at most 5 mV | 3.30 mV | wcomp, tt, sigma of LO's flip level over 16 samples | schematic |
 | flags_valid | at most 43.0 us | 42.70 us | flags, ss_hot, the later of LO and HI at the logic's input from one column of 128 | schematic |

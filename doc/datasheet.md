@@ -44,9 +44,11 @@ The column core is placed from its LEF (`make layout` writes build/layout/colcor
 | COL | inout | analog | the column line of the pixels |
 | VB | input | analog | the VB line from vbbuf's OUT, shared by every column |
 | VREF | input | analog | 0.5 V reference |
-| OUT_R, OUT_S | output | analog | the column ADC's two inputs |
+| OUT_R, OUT_S | output | analog | the column ADC's two inputs: high-impedance, or a sampling capacitor of at most 0.16 pF, reset before it samples (below) |
 | PHI_CS, PARK, SEL_R, RST_R, IIRSH_R, IIRRST_R, SEL_S, RST_S, IIRSH_S, IIRRST_S, MODE | input | signal | the row clocks below, 0 to VDD |
 | VDD, VSS | inout | power, ground | the supply |
+
+OUT_R and OUT_S are held on their chains' capacitors with nothing driving them. Every CG figure of this datasheet holds for a high-impedance input that loads each output no more than the idle window comparator does, the only load in the benches. An ADC that samples each output onto a capacitor C_s, reset to a fixed level before it joins the held output, shares the held charge: it divides the CDS step by 1 + C_s/C_hold and pulls each held level toward its own reset level. C_hold is what stays on the output once its chain's select opens at the end of its window: C_A, four MIM units of 0.298 pF by the kit's card at nominal capacitance (0.338 pF at the high-capacitance corners ss_cold and ss_hot, 0.261 pF at ff_hot), and the output's rail, 178 to 179 fF extracted. That is 1.37 pF at tt, 1.53 pF at ss_cold and ss_hot and 1.22 pF at ff_hot, with the idle comparator's gate and the select's junctions on top. C_FIR,eff (1.70 pF at tt) is larger, because it counts COL, which leaves the output with the select. In FIR mode CG stays at 500 uV/e- or more at the four corners while C_s is at most C_hold·(CG/500 uV/e- - 1), which is least at ss_hot: 1.53 pF × (554/500 - 1) = 0.165 pF, against 0.47 to 0.66 pF at the other corners. So sample onto at most 0.16 pF, the sampling switch's own capacitance included, or put a buffer between each output and the ADC.
 
 The other blocks are schematics.
 
@@ -66,7 +68,7 @@ The other blocks are schematics.
 
 | Quantity | Value |
 |---|---|
-| VDD | 1.62 to 1.98 V, one rail |
+| VDD | 1.62 to 1.98 V, one rail, held still through both windows (below) |
 | Temperature | -40 to 85 C |
 | IBIAS of comp | 150 nA into the pin, one for the array |
 | IBIAS of vbbuf | 150 nA into the pin, one for the array |
@@ -78,6 +80,8 @@ The other blocks are schematics.
 | comp and vbbuf at tt | 108 uW for the array, most of it the buffer's tail |
 | rowbias and the row driver at tt | 8.9 uW for the array (rowbias draws 4.9 uA) |
 | idle window comparator | 0.04 nA at tt, 10 nA at ff_hot (power bench) |
+
+VDD must hold still from the reset window to the end of the signal window (11.5 to 41.5 us into the row). M1's source is on VDD and FD floats from the end of the pixel's reset (8.0 us) to the end of the signal window, so a VDD step between the windows reads as an FD step of the same size, one electron for each q/C_FD (64 uV with the testbench's 2.5 fF FD). A step of 0.1 mV between the windows thus reads as about 1.6 e-, more than the read noise. The read noise figures are stated for a noiseless supply.
 
 Every clock and bias reaches the blocks through 1 kohm in the testbenches, and the clocks switch in 5 ns. RST_N ramps over 0.5 us at both edges.
 
@@ -126,7 +130,7 @@ In FIR mode CG grows in proportion to T_int. In FIR+IIR mode each share keeps C_
 
 ## V_b1 search
 
-Untrimmed, the dark level sits where the replica's 32/35 ratio puts it, 0.58 to 0.65 V at 14 us, because the window sink carries 3/35 less than the pixel and the net current I_net (10.9 to 20.2 nA over the corners and crossings) charges both chains. The V_b1 search lowers I_net until the lowest column's reset-window output just stays above VTH_LO, and then backs off by a margin, so the signal keeps its swing to the top of the output window whatever the corner. It follows the letter's window-comparator loop on V_b1 (section III), with the trim applied to VB2 alone. The parts are one trim DAC for the array, one window comparator a column, two wired-OR flag lines with their receivers, and the search logic. The loop closed on transistors is not part of this release (see the limits of use), so every figure of this section comes from a bench of one part.
+Untrimmed, the dark level sits where the replica's 32/35 ratio puts it, 0.58 to 0.65 V at 14 us, because the window sink carries 3/35 less than the pixel and the net current I_net (10.9 to 20.2 nA over the corners and crossings) charges both chains. The V_b1 search lowers I_net toward the code at which LO, read at the search row's strobe, flags the lowest column's reset-window output, and then backs off by a margin, so the signal keeps its swing to the top of the output window whatever the corner. LO can read asserted at the strobe for an output some way above VTH_LO (see Window comparator and flag lines), so the search can end with the lowest column further above VTH_LO than the margin alone puts it, which errs on the safe side. It follows the letter's window-comparator loop on V_b1 (section III), with the trim applied to VB2 alone. The parts are one trim DAC for the array, one window comparator a column, two wired-OR flag lines with their receivers, and the search logic. The loop closed on transistors is not part of this release (see the limits of use), so every figure of this section comes from a bench of one part.
 
 ### Search rows
 
@@ -176,10 +180,12 @@ The wcomp bench puts the column under test 20 mV below VTH_LO on a held output b
 | kick on OUT_S (mV) | 1.25 | 0.79 | 0.54 | 1.52 |
 | larger kick of the two threshold lines (mV) | 0.080 | 0.011 | 0.033 | 0.246 |
 | LO at the logic's input (us in the row) | 42.24 | 42.66 | 42.70 | 42.06 |
-| LO's flip level against VTH_LO on a 0.5 mV/us ramp (mV) | -0.44 | -1.22 | -0.78 | +0.03 |
+| LO's static flip level against VTH_LO on a 0.5 mV/us ramp (mV) | -0.44 | -1.22 | -0.78 | +0.03 |
 | later of LO and HI at the logic's input, flags bench (us) | 42.24 | 42.66 | 42.70 | 42.06 |
 
 The offset of LO's flip level over 16 mismatch samples at tt is 3.30 mV sigma. At the other corners (16 samples each, `signoff sim`, not in CI) it is 3.61 mV (ss_cold), 3.48 mV (ss_hot) and 3.07 mV (ff_hot), and the latest column's LO reaches the logic at 42.90 us at ss_cold. The HI comparator's flip level spreads by 3.9 to 4.3 mV sigma at tt (a hand-edited copy of the deck, not a bench). The flags bench also shows that a masked column never reaches the logic's input, and that both flags are still asserted at the 43.6 us strobe, at every corner.
+
+The flip level of the table is a static one: the ramp starts 2 us after WCLK rises, with the comparator already enabled. It is not the level at which LO reads at the strobe of a search row. In a search row LO can read asserted at the 43.6 us strobe for a held output well above VTH_LO at the slow corners. A held OUT_R above VTH_LO, let go at 41.5 us as in the wcomp bench, was seen to read LO asserted at the strobe at ss_hot, ss_cold and tt, and at ff, 1.62 V, 85 C (copies of the wcomp deck, not a bench). No bench holds an output just above VTH_LO until the strobe, so no width of that band is stated here.
 
 The idle comparators cost about 100 fF of gate on each chain output, which lowers CG by about 2% (702 to 689 uV/e- at tt, 565 to 554 uV/e- at ss_hot). Because the dummy inputs load OUT_S alike, the dark CDS moved by less than 0.2 mV at every corner. An idle comparator draws 0.04 nA at tt and 10 nA at ff_hot.
 
@@ -231,7 +237,7 @@ The logic bench runs the RTL in Icarus around a behavioural model of the array: 
 | search rows | 21 in every seed |
 | lowest searched output above VTH_LO, worst seed and mean | 39.0 mV, 61.0 mV |
 
-The ideal code is the last code at which the lowest of the 128 noisy outputs stays above VTH_LO in at least half the rows, less the margin. The lowest searched output is the lowest of 16 rows of 128 columns at the final code. A three-row vote near the turn point is itself noisy, which is why about one seed in eight ends more than two codes away.
+The ideal code is the last code at which the lowest of the 128 noisy outputs stays above VTH_LO in at least half the rows, less the margin. The lowest searched output is the lowest of 16 rows of 128 columns at the final code. A three-row vote near the turn point is itself noisy, which is why about one seed in eight ends more than two codes away. The model's comparators flip at VTH_LO exactly, so these figures leave out the band above VTH_LO in which LO can read asserted at the strobe.
 
 The logic goes through the stock OpenROAD flow on sky130hd (`make flow`, flow/), with both the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty, and the flow bench times the routed design at each corner with a 5% derate:
 
@@ -285,7 +291,7 @@ The figures come from `signoff run signoff/readout.toml` in `make check` (CI), w
 | trim_full_scale_net_current | at most -5 nA | -18.3 nA (-26.6 to -18.3) | ff_hot | schematic and extracted | trimdac |
 | wcomp_kickback_out_r | at most 0.5 mV | 0.26 mV (0.10 to 0.26) | ss_hot | schematic | wcomp |
 | wcomp_kickback_threshold | at most 2 mV | 0.25 mV (0.01 to 0.25) | ff_hot | schematic | wcomp |
-| wcomp_flip_level | within 5 mV | 1.22 mV | ss_cold | schematic | wcomp |
+| wcomp_flip_level | within 5 mV | 1.22 mV | ss_cold, static, on a slow ramp with the comparator already enabled | schematic | wcomp |
 | wcomp_decision | at most 44.0 us | 42.70 us | ss_hot | schematic | wcomp |
 | wcomp_offset | at most 5 mV | 3.30 mV sigma | 16 samples at tt | schematic | wcomp |
 | flags_valid | at most 43.0 us | 42.70 us | ss_hot | schematic | flags |
