@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. Stage C of the plan, read with the netlists as built and one calculation of the trim range, gave cases 33 to 37, and a reading of the documents gave case 38. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw, rowbias, trimdac, wcomp and flagline, extracted column core, at tt, ss_cold, ss_hot and ff_hot, and the logic and flow benches once) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
+Before design work, the plan was reviewed by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults 1 to 12, each with its failing case. A second reading of the plan gave cases 13 to 15, and case 16 was found in simulation. The first landing was read again with its netlists and three simulations, which gave cases 17 to 21, and cases 22 to 24 were found while mending them. A reading of the measurement code gave cases 25 to 27, and the plan for the next stages, read with the netlists and the kit's model cards, gave cases 28 to 32. Stage C of the plan, read with the netlists as built and one calculation of the trim range, gave cases 33 to 37, and case 38 was found on the landing of the shared block. The table gives the fix as built, the test or run that covers it, and its result at this landing. Every result comes from ``signoff run signoff/readout.toml`` (schematic pixel, comp, vbbuf, azsw, rowbias, trimdac, wcomp and flagline, extracted column core, at tt, ss_cold, ss_hot and ff_hot, and the logic and flow benches once) unless it names another run. A part that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - hides a failure: a bench with a source per column shows none of it
      - The comparators are continuous pairs biased only in the search rows' hold slot, with small input devices (8/1.5 um pMOS, 7.5/1 um nMOS) whose gate charges on OUT_R cancel in part. Their tails are boosted until an internal enable, and the flag pull-downs wait for a second enable 0.12 to 0.36 us later, by which time the lines and OUT_R have settled. Sampled at 43.0 us the first build read 0.02 mV on the lines and hid a kick of 4.7 to 15.7 mV at the decision.
      - wcomp at every corner with 126 more comparators as one scaled instance on the same lines, 1.3 mm of line and 1 kohm pins: the lines' kick and OUT_R's at the decision (wcomp_kickback_threshold, wcomp_kickback_out_r) and the static flip level on a slow ramp with the comparator already enabled (wcomp_flip_level)
-     - met: at the decision the threshold lines move by 0.01 to 0.25 mV and OUT_R by 0.10 to 0.26 mV, LO reaches the logic by 42.70 us, its static flip level on a slow ramp lies within 1.22 mV of VTH_LO, and the offset is 3.30 mV sigma over 16 samples at tt
+     - met: at the decision the threshold lines move by 0.01 to 0.25 mV and OUT_R by 0.10 to 0.26 mV, LO reaches the logic by 42.70 us, its static flip level on a slow ramp lies within 1.22 mV of VTH_LO (LO read at the strobe for an output above VTH_LO has no bench), and the offset is 3.30 mV sigma over 16 samples at tt
    * - 36
      - The comparator's inputs load OUT_R alone, so the matched C_FIR pair loses its match and the dark CDS follows the code; its kickback stays on OUT_R when the ADC samples it.
      - breaks the matched C_FIR pair
@@ -236,8 +236,8 @@ Before design work, the plan was reviewed by reviewers who had only the requirem
      - trim bench at the four corners, not built
      - open
    * - 38
-     - LO can read asserted at the search strobe above VTH_LO; a sampling capacitor divides CG; a VDD step between windows reads as charge.
-     - misleads
-     - The datasheet states each condition.
-     - none
-     - open: LO at the strobe has no bench
+     - A VDD step between windows reads as FD charge, and no bench moves the supply.
+     - hides a failure
+     - No VDD_PIX pin yet. The datasheet asks for a still VDD through both windows.
+     - supply bench, not built
+     - open

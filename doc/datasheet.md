@@ -48,7 +48,7 @@ The column core is placed from its LEF (`make layout` writes build/layout/colcor
 | PHI_CS, PARK, SEL_R, RST_R, IIRSH_R, IIRRST_R, SEL_S, RST_S, IIRSH_S, IIRRST_S, MODE | input | signal | the row clocks below, 0 to VDD |
 | VDD, VSS | inout | power, ground | the supply |
 
-OUT_R and OUT_S are held on their chains' capacitors with nothing driving them. Every CG figure of this datasheet holds for a high-impedance input that loads each output no more than the idle window comparator does, the only load in the benches. An ADC that samples each output onto a capacitor C_s, reset to a fixed level before it joins the held output, shares the held charge: it divides the CDS step by 1 + C_s/C_hold and pulls each held level toward its own reset level. C_hold is what stays on the output once its chain's select opens at the end of its window: C_A, four MIM units of 0.298 pF by the kit's card at nominal capacitance (0.338 pF at the high-capacitance corners ss_cold and ss_hot, 0.261 pF at ff_hot), and the output's rail, 178 to 179 fF extracted. That is 1.37 pF at tt, 1.53 pF at ss_cold and ss_hot and 1.22 pF at ff_hot, with the idle comparator's gate and the select's junctions on top. C_FIR,eff (1.70 pF at tt) is larger, because it counts COL, which leaves the output with the select. In FIR mode CG stays at 500 uV/e- or more at the four corners while C_s is at most C_hold·(CG/500 uV/e- - 1), which is least at ss_hot: 1.53 pF × (554/500 - 1) = 0.165 pF, against 0.47 to 0.66 pF at the other corners. So sample onto at most 0.16 pF, the sampling switch's own capacitance included, or put a buffer between each output and the ADC.
+OUT_R and OUT_S are held on their chains' capacitors with nothing driving them. Every CG figure of this datasheet holds for a high-impedance input that loads each output no more than the idle window comparator does, the only load in the benches. An ADC that samples each output onto a capacitor C_s, reset to a fixed level before it joins the held output, shares the held charge: it divides the CDS step by 1 + C_s/C_hold and pulls each held level toward its own reset level. C_hold is what stays on the output once its chain's select opens at the end of its window: C_A, four MIM units of 0.298 pF by the kit's card at nominal capacitance (0.338 pF at the high-capacitance corners ss_cold and ss_hot, 0.261 pF at ff_hot), and the output's rail, 178 to 179 fF extracted. That is 1.37 pF at tt, 1.53 pF at ss_cold and ss_hot and 1.22 pF at ff_hot, with the idle comparator's gate and the select's junctions on top. C_FIR,eff (1.70 pF at tt) is larger, because it counts COL, which leaves the output with the select. In FIR mode CG stays at 500 uV/e- or more at the four corners while C_s is at most C_hold·(CG/500 uV/e- - 1), which is least at ss_hot: 1.53 pF × (554/500 - 1) = 0.165 pF, with CG from the cg bench of `signoff run signoff/readout.toml` (schematic pixel, extracted core), against 0.47 to 0.66 pF at the other corners. So sample onto at most 0.16 pF, the sampling switch's own capacitance included, or put a buffer between each output and the ADC.
 
 The other blocks are schematics.
 
@@ -81,7 +81,7 @@ The other blocks are schematics.
 | rowbias and the row driver at tt | 8.9 uW for the array (rowbias draws 4.9 uA) |
 | idle window comparator | 0.04 nA at tt, 10 nA at ff_hot (power bench) |
 
-VDD must hold still from the reset window to the end of the signal window (11.5 to 41.5 us into the row). M1's source is on VDD and FD floats from the end of the pixel's reset (8.0 us) to the end of the signal window, so a VDD step between the windows reads as an FD step of the same size, one electron for each q/C_FD (64 uV with the testbench's 2.5 fF FD). A step of 0.1 mV between the windows thus reads as about 1.6 e-, more than the read noise. The read noise figures are stated for a noiseless supply.
+VDD must hold still from the reset window to the end of the signal window (11.5 to 41.5 us into the row). M1's source is on VDD and FD floats from the end of the pixel's reset (8.0 us) to the end of the signal window, so a VDD step between the windows reads as charge on FD, about one electron for each q/C_FD of step (64 uV with the testbench's 2.5 fF FD, by calculation). A step of 0.1 mV between the windows thus reads as about 1.6 e-, more than the read noise. No bench moves the supply. The read noise figures are stated for a noiseless supply.
 
 Every clock and bias reaches the blocks through 1 kohm in the testbenches, and the clocks switch in 5 ns. RST_N ramps over 0.5 us at both edges.
 
